@@ -3,13 +3,24 @@
 NGSPICE ?= ngspice
 PYTHON ?= python3
 SIGNOFF ?= signoff
+PYTHON_EXE ?= /opt/eda/bin/python3
 
 LOGIC_DIR := build/logic
 RTL := rtl/sar_search.sv rtl/sar_cosim.sv
 
-.PHONY: all logic channel reltol-check signoff test test-logic test-extract clean
+LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/*.py))
 
-all: logic
+.PHONY: all gds logic channel reltol-check crossings signoff test test-logic test-extract clean
+
+all: logic gds
+
+# Drawn blocks, one KLayout script each
+# Each script writes its GDS and the layout picture in doc/.
+gds: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.py
+	mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) $< $@
 
 # Logic for d_cosim
 # vlnggen names its output after the last source ending in .v and falls back
@@ -41,25 +52,45 @@ test-extract:
 # Main job: the whole channel at the typical corner, printing the phase
 # signoff sim exits with 1 while the model's rows on this bench are open; the
 # verdict is signoff run's, so the main job ignores that status.
-channel: logic
-	-$(SIGNOFF) sim signoff/miclockin.toml channel --corner tt
+channel: logic gds
+	-$(SIGNOFF) sim signoff/miclockin.toml channel --corner tt --samples 0
 
 # The channel at typical with reltol halved, once, outside CI
 RELTOL_DIR := build/reltol
 
-reltol-check: logic
+reltol-check: logic gds
 	mkdir -p $(RELTOL_DIR)
 	sed 's/reltol=1e-5/reltol=5e-6/' benches/channel.sp > $(RELTOL_DIR)/channel_half.sp
 	grep -q 'reltol=5e-6' $(RELTOL_DIR)/channel_half.sp
 	sed -e 's|^deck = "benches/channel.sp"|deck = "$(RELTOL_DIR)/channel_half.sp"|' \
 	  -e '/^\[\[fault\]\]/,$$d' signoff/miclockin.toml > $(RELTOL_DIR)/check.toml
-	-$(SIGNOFF) sim $(RELTOL_DIR)/check.toml channel --corner tt --out $(RELTOL_DIR)/out
+	-$(SIGNOFF) sim $(RELTOL_DIR)/check.toml channel --corner tt --samples 0 --out $(RELTOL_DIR)/out
+
+# Each block's shortest bench once at the crossings of the ranges, outside CI
+# The corners of passives against transistors live only in this scratch configuration,
+# because CI runs every configuration in signoff/.
+CROSS_DIR := build/crossings
+CROSS_BENCHES ?= tia buffer comparator noise search channel
+CROSSINGS := tt tt:vdd=1.08 slow slow:temp=85 fast fast:vdd=1.08 fast:temp=-20 ss_bcs ff_wcs
+
+crossings: logic gds
+	mkdir -p $(CROSS_DIR)
+	sed -e '/^\[\[fault\]\]/,$$d' -e '/^\[\[spec\]\]/,/^$$/d' signoff/miclockin.toml > $(CROSS_DIR)/crossings.toml
+	printf '%s\n' '' '[[corner]]' 'name = "ss_bcs"' 'process = "ss"' 'vdd = 1.08' 'temp = -20' \
+	  'res = "bcs"' 'cap = "bcs"' 'hbt = "bcs"' '' '[[corner]]' 'name = "ff_wcs"' 'process = "ff"' \
+	  'vdd = 1.32' 'temp = 85' 'res = "wcs"' 'cap = "wcs"' 'hbt = "wcs"' >> $(CROSS_DIR)/crossings.toml
+	for bench in $(CROSS_BENCHES); do for crossing in $(CROSSINGS); do echo $$bench $$crossing; done; done | \
+	  xargs -P $$(nproc) -n 2 sh -c 'corner=$${1%%:*}; at=$${1#$$corner}; at=$${at#:}; \
+	    $(SIGNOFF) sim $(CROSS_DIR)/crossings.toml $$0 --corner $$corner --samples 0 $${at:+--at $$at} \
+	      --out $(CROSS_DIR)/$$0_$$1 > $(CROSS_DIR)/$$0_$$1.log 2>&1; \
+	    echo "$$0 $$1 exit $$?: $$(grep -E "^$$0 " $(CROSS_DIR)/$$0_$$1.log)"' | sort
 
 # Every configuration in signoff/, whole
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-signoff: logic
+signoff: logic gds
 	@test -n "$(CONFIGS)" || { echo "signoff: no configuration in signoff/"; exit 1; }
+	@echo "== signoff/pending: what is not met or not built yet"; cat signoff/pending
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$config"; $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status

@@ -4,8 +4,10 @@ miclockin buffer: loop gain of one output follower with its filter source and 10
 VDD vdd 0 {vdd}
 VDDB vddb 0 {vdd}
 IREF nref 0 10u
-XPB1 nref nref vddb vddb sg13_lv_pmos w=16u l=16u ng=4
-XPB2 ibias nref vddb vddb sg13_lv_pmos w=16u l=16u ng=4
+XPB1T nrefm nref vddb vddb sg13_lv_pmos w=16u l=8u ng=4
+XPB1B nref nref nrefm vddb sg13_lv_pmos w=16u l=8u ng=4
+XPB2T ibiasm nref vddb vddb sg13_lv_pmos w=16u l=8u ng=4
+XPB2B ibias nref ibiasm vddb sg13_lv_pmos w=16u l=8u ng=4
 XBIAS vdd 0 ibias idref vg vmid vref bias
 
 * filter source: the mixer, held on

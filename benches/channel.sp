@@ -1,89 +1,118 @@
-miclockin channel: search, then a reference and a sensing reading of 30 degrees, each taken twice with inverted clocks
+miclockin channel: search, then a reference and a sensing reading of 30 degrees, each of eight normal and inverted segments
 
 .include $ROOT/design/channel.spice
+.include $ROOT/design/bias.spice
+.include $ROOT/design/tia.spice
+.include $ROOT/design/dac.spice
+.include $ROOT/design/dac_array.spice
+.include $ROOT/design/comparator.spice
+.include $ROOT/design/mixer.spice
+.include $ROOT/design/buffer.spice
 
 * timing, all from the one excitation frequency
+* A reading is eight segments of four cycles, normal (N) or with both clocks inverted (I), in the order
+* N I I N I N N I, so a straight drift cancels. Each segment's first cycle settles, the other three are averaged.
+* CLKQ is CLKI a quarter period later, inversions included, so the I and Q filters settle alike.
 .param fexc=150k
 .param tper={1/fexc}
 .param tedge=5n
 .param tstrobe=30u
 .param tstrobes=50u
-.param tread={46*tper}
-.param tseg={15*tper}
-.param tsettle={7*tper}
 .param tclocks={36*tper}
+.param tread={46*tper}
+.param treading={32*tper}
 .param tswitch={tper/8}
-.param tstop={tread + 4*tseg + 0.5u}
+.param paths=0
+.param tsearch2={tread + 34*tper}
+.param tsens={tread + (paths ? 78 : 36)*tper}
+.param tstop={tsens + treading + tper}
 .param phase=30
 .param ipd=5u
+.param amp=0.4u
+.param ipd_ref={ipd}
+.param amp_ref={amp}
+.param ripple=0
+.param ripple_phase=45
 .csparam fexc={fexc}
 .csparam tread={tread}
-.csparam tseg={tseg}
-.csparam tsettle={tsettle}
+.csparam tsens={tsens}
 .csparam tstop={tstop}
 .csparam ipd={ipd}
+.csparam ipd_ref={ipd_ref}
 
-* supplies, ramped at power-up
+* supplies, ramped at power-up, with optional ripple on VDD at the excitation frequency
 * The transient starts from every node at zero (uic), which is the power-up itself.
-VDD vdd 0 pwl 0 0 5u {vdd}
+VDD vddr 0 pwl 0 0 5u {vdd}
+VRIPPLE vdd vddr sin 0 {ripple} {fexc} 0 0 {ripple_phase}
 VDDB vddb 0 pwl 0 0 5u {vdd}
 VDDI vddi 0 pwl 0 0 5u {vdd}
 
 * bias current from a long PMOS mirror, quiet at low frequencies
+* Each side is two 8u devices in series, because the models stop at L of 10u.
 IREF nref 0 10u
-XPB1 nref nref vddb vddb sg13_lv_pmos w=16u l=16u ng=4
-XPB2 ibias nref vddi vddi sg13_lv_pmos w=16u l=16u ng=4
+XPB1T nrefm nref vddb vddb sg13_lv_pmos w=16u l=8u ng=4
+XPB1B nref nref nrefm vddb sg13_lv_pmos w=16u l=8u ng=4
+XPB2T ibiasm nref vddi vddi sg13_lv_pmos w=16u l=8u ng=4
+XPB2B ibias nref ibiasm vddi sg13_lv_pmos w=16u l=8u ng=4
 
-* photodiode: 5 uA DC, 400 nA peak, 10 pF
-* The AC part is in phase with CLKI's fundamental until the sensing reading, then lags by 30 degrees.
-VPHI phi 0 pwl 0 0 {tread + 2*tseg + tswitch} 0 {tread + 2*tseg + tswitch + 1u} {phase}
-BPD iin 0 i = ipd + 0.4u*sin(2*pi*fexc*time - v(phi)*pi/180)
+* photodiode: 10 pF, DC and peak current of the reference path, then of the sensing path
+* The AC part is in phase with CLKI's fundamental in the reference reading. One cycle into the
+* gap after it the source moves to the sensing path, which lags by the applied phase.
+VSEL sel 0 pwl 0 0 {tread + treading + tper + tswitch} 0 {tread + treading + tper + tswitch + 1u} 1
+BPD iin 0 i = {ipd_ref} + ({ipd} - {ipd_ref})*v(sel) + ({amp_ref} + ({amp} - {amp_ref})*v(sel))*sin(2*pi*{fexc}*time - v(sel)*{phase}*pi/180)
 CPD iin 0 10p
 
-* demodulation clocks: square waves at fexc from the end of the search on, both inverted for the second half of each reading
-* They start ten cycles before the first reading, so the gate line has settled from their start when the first window opens.
+* demodulation clocks: square waves at fexc from the end of the search on
+* They start ten cycles before the first reading, inverted, so that the gate line has settled from their
+* start when the first window opens and each reading follows inverted cycles.
 VPI pi 0 pulse 0 1 {tclocks} {tedge} {tedge} {tper/2 - tedge} {tper}
 VPQ pq 0 pulse 0 1 {tclocks + tper/4} {tedge} {tedge} {tper/2 - tedge} {tper}
-VINV inv 0 pwl 0 0
-+ {tread + tseg + tswitch} 0 {tread + tseg + tswitch + tedge} 1
-+ {tread + 2*tseg + tswitch} 1 {tread + 2*tseg + tswitch + tedge} 0
-+ {tread + 3*tseg + tswitch} 0 {tread + 3*tseg + tswitch + tedge} 1
-BCI ci 0 v = v(vdd)*(v(pi) + v(inv) - 2*v(pi)*v(inv))
-BCQ cq 0 v = v(vdd)*(v(pq) + v(inv) - 2*v(pq)*v(inv))
+VINVI invi 0 pwl 0 0
++ {tclocks + tswitch} 0 {tclocks + tswitch + tedge} 1
++ {tread + tswitch} 1 {tread + tswitch + tedge} 0
++ {tread + 4*tper + tswitch} 0 {tread + 4*tper + tswitch + tedge} 1
++ {tread + 12*tper + tswitch} 1 {tread + 12*tper + tswitch + tedge} 0
++ {tread + 16*tper + tswitch} 0 {tread + 16*tper + tswitch + tedge} 1
++ {tread + 20*tper + tswitch} 1 {tread + 20*tper + tswitch + tedge} 0
++ {tread + 28*tper + tswitch} 0 {tread + 28*tper + tswitch + tedge} 1
++ {tsens + tswitch} 1 {tsens + tswitch + tedge} 0
++ {tsens + 4*tper + tswitch} 0 {tsens + 4*tper + tswitch + tedge} 1
++ {tsens + 12*tper + tswitch} 1 {tsens + 12*tper + tswitch + tedge} 0
++ {tsens + 16*tper + tswitch} 0 {tsens + 16*tper + tswitch + tedge} 1
++ {tsens + 20*tper + tswitch} 1 {tsens + 20*tper + tswitch + tedge} 0
++ {tsens + 28*tper + tswitch} 0 {tsens + 28*tper + tswitch + tedge} 1
+VINVQ invq 0 pwl 0 0
++ {tclocks + tswitch} 0 {tclocks + tswitch + tedge} 1
++ {tread + tswitch} 1 {tread + tswitch + tedge} 0
++ {tread + 4*tper + tswitch} 0 {tread + 4*tper + tswitch + tedge} 1
++ {tread + 12*tper + tswitch} 1 {tread + 12*tper + tswitch + tedge} 0
++ {tread + 16*tper + tswitch} 0 {tread + 16*tper + tswitch + tedge} 1
++ {tread + 20*tper + tswitch} 1 {tread + 20*tper + tswitch + tedge} 0
++ {tread + 28*tper + tswitch} 0 {tread + 28*tper + tswitch + tedge} 1
++ {tsens + tswitch} 1 {tsens + tswitch + tedge} 0
++ {tsens + 4*tper + tswitch} 0 {tsens + 4*tper + tswitch + tedge} 1
++ {tsens + 12*tper + tswitch} 1 {tsens + 12*tper + tswitch + tedge} 0
++ {tsens + 16*tper + tswitch} 0 {tsens + 16*tper + tswitch + tedge} 1
++ {tsens + 20*tper + tswitch} 1 {tsens + 20*tper + tswitch + tedge} 0
++ {tsens + 28*tper + tswitch} 0 {tsens + 28*tper + tswitch + tedge} 1 td={tper/4}
+BCI ci 0 v = v(vdd)*(v(pi) + v(invi) - 2*v(pi)*v(invi))
+BCQ cq 0 v = v(vdd)*(v(pq) + v(invq) - 2*v(pq)*v(invq))
 RCI ci clki 100
 RCQ cq clkq 100
 
-* search clock: five 1 us strobes at 20 kHz
-VCS cs 0 pulse 0 {vdd} {tstrobe} {tedge} {tedge} {1u - tedge} {tstrobes} 5
+* search clock: five 1 us strobes at 20 kHz, and five more before the sensing reading when each path has its own search
+VCS1 cs1 0 pulse 0 {vdd} {tstrobe} {tedge} {tedge} {1u - tedge} {tstrobes} 5
+VCS2 cs2 0 pulse 0 {paths*vdd} {tsearch2} {tedge} {tedge} {1u - tedge} {tstrobes} 5
+BCS cs 0 v = v(cs1) + v(cs2)
 RCS cs clks 100
 
-* step comb through each strobe edge
-* Breakpoints every 0.2 ns for 10 ns hold the step small while the comparator's clock buffer
-* switches. With free steps, about one mismatch sample in forty stopped there on a too small timestep.
-VCOMBr1 combr1 0 pulse 0 1m {tstrobe + 0*tstrobes - 0.5n} 0.2n 0.2n 0.05n 0.5n 21
-VCOMBf1 combf1 0 pulse 0 1m {tstrobe + 0*tstrobes + 1u - 0.5n} 0.2n 0.2n 0.05n 0.5n 21
-VCOMBr2 combr2 0 pulse 0 1m {tstrobe + 1*tstrobes - 0.5n} 0.2n 0.2n 0.05n 0.5n 21
-VCOMBf2 combf2 0 pulse 0 1m {tstrobe + 1*tstrobes + 1u - 0.5n} 0.2n 0.2n 0.05n 0.5n 21
-VCOMBr3 combr3 0 pulse 0 1m {tstrobe + 2*tstrobes - 0.5n} 0.2n 0.2n 0.05n 0.5n 21
-VCOMBf3 combf3 0 pulse 0 1m {tstrobe + 2*tstrobes + 1u - 0.5n} 0.2n 0.2n 0.05n 0.5n 21
-VCOMBr4 combr4 0 pulse 0 1m {tstrobe + 3*tstrobes - 0.5n} 0.2n 0.2n 0.05n 0.5n 21
-VCOMBf4 combf4 0 pulse 0 1m {tstrobe + 3*tstrobes + 1u - 0.5n} 0.2n 0.2n 0.05n 0.5n 21
-VCOMBr5 combr5 0 pulse 0 1m {tstrobe + 4*tstrobes - 0.5n} 0.2n 0.2n 0.05n 0.5n 21
-VCOMBf5 combf5 0 pulse 0 1m {tstrobe + 4*tstrobes + 1u - 0.5n} 0.2n 0.2n 0.05n 0.5n 21
-
-* search logic, co-simulated, with kit buffers into the DAC
+* strobe-edge comb and search logic
+XCOMB1 strobe_comb first={tstrobe} period={tstrobes}
+XCOMB2 strobe_comb first={paths ? tsearch2 : 2*tstop} period={tstrobes}
+.include $ROOT/benches/search_logic.inc
 VRST rst 0 pwl 0 0 20u 0 {20u + tedge} {vdd}
-ABIN [cmp rst clks] [dcmp drst dclk] inbridge
-.model inbridge adc_bridge in_low={0.4*vdd} in_high={0.6*vdd}
-ALOGIC [dcmp drst dclk] [ddone dc3 dc2 dc1 dc0] logic
-.model logic d_cosim simulation="$ROOT/build/logic/sar_cosim.so"
-ABOUT [dc3 dc2 dc1 dc0 ddone] [c3 c2 c1 c0 done] outbridge
-.model outbridge dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n
-XB0 d0 c0 vdd 0 sg13g2_buf_1
-XB1 d1 c1 vdd 0 sg13g2_buf_1
-XB2 d2 c2 vdd 0 sg13g2_buf_1
-XB3 d3 c3 vdd 0 sg13g2_buf_1
-CCMP cmp 0 5f
++ {tsearch2 - 20u} {vdd} {tsearch2 - 20u + tedge} {(1 - paths)*vdd}
++ {tsearch2 - 10u} {(1 - paths)*vdd} {tsearch2 - 10u + tedge} {vdd}
 
 * channel and its loads
 XDUT vdd 0 iin ibias clki clkq clks d0 d1 d2 d3 cmp outi outq channel
@@ -103,24 +132,39 @@ if tend lt tstop - 1n
 else
 
   * outputs and reading segments for the phase extraction
-  * The windows are written as whole excitation cycles from time zero, because echo keeps only six digits.
+  * The windows are written as whole excitation cycles from time zero, because echo keeps only six
+  * digits. numdgt 15 gives wrdata sixteen, so that no two time points print alike.
   set wr_singlescale
   set wr_vecnames
+  set numdgt=15
   wrdata outputs.txt v(outi) v(outq)
-  let first = tread*fexc + tsettle*fexc
-  let last = (tread + tseg)*fexc
-  let cycles = tseg*fexc
+  compose pattern values 0 1 1 0 1 0 0 1
+  let segment = 4
   echo "fexc $&fexc" > segments.txt
-  echo "cycles ref_normal $&first $&last" >> segments.txt
-  let first = first + cycles
-  let last = last + cycles
-  echo "cycles ref_inverted $&first $&last" >> segments.txt
-  let first = first + cycles
-  let last = last + cycles
-  echo "cycles sens_normal $&first $&last" >> segments.txt
-  let first = first + cycles
-  let last = last + cycles
-  echo "cycles sens_inverted $&first $&last" >> segments.txt
+  echo "qshift 0.25" >> segments.txt
+  foreach reading 0 1
+    let start = tread*fexc + $reading*(tsens - tread)*fexc
+    let count = 0
+    while count lt length(pattern)
+      let first = start + count*segment + 1
+      let last = start + count*segment + segment
+      let state = pattern[count]
+      if $reading eq 0
+        if state eq 0
+          echo cycles ref_normal $&first $&last >> segments.txt
+        else
+          echo cycles ref_inverted $&first $&last >> segments.txt
+        end
+      else
+        if state eq 0
+          echo cycles sens_normal $&first $&last >> segments.txt
+        else
+          echo cycles sens_inverted $&first $&last >> segments.txt
+        end
+      end
+      let count = count + 1
+    end
+  end
 
   * power while measuring, bias input included
   meas tran ivdd avg i(vdd) from=$&tread to=$&tstop
@@ -129,19 +173,19 @@ else
   let power_uw = -1e6*vsupply*(ivdd + ibias)
   echo "power_uw = $&power_uw"
 
-  * VMID against mid-supply, and the final code
+  * VMID against mid-supply, and the final code of the sensing reading
   meas tran vmid avg v(xdut.vmid) from=$&tread to=$&tstop
   let vmid_offset_mv = 1000*(vmid - vsupply/2)
   echo "vmid_offset_mv = $&vmid_offset_mv"
-  meas tran dv0 find v(d0) at=$&tread
-  meas tran dv1 find v(d1) at=$&tread
-  meas tran dv2 find v(d2) at=$&tread
-  meas tran dv3 find v(d3) at=$&tread
+  meas tran dv0 find v(d0) at=$&tsens
+  meas tran dv1 find v(d1) at=$&tsens
+  meas tran dv2 find v(d2) at=$&tsens
+  meas tran dv3 find v(d3) at=$&tsens
   let final_code = (dv0 gt vsupply/2) + 2*(dv1 gt vsupply/2) + 4*(dv2 gt vsupply/2) + 8*(dv3 gt vsupply/2)
   echo "final_code = $&final_code"
 
-  * DC current left at the input and the DAC current, from Rf's current into the summing node
-  meas tran irf avg @n.xdut.xtia.xrf.nr1[ibody] from=$&tread to=$&tstop
+  * DC current left at the input and the DAC current in the sensing reading, from Rf's current into the summing node
+  meas tran irf avg @n.xdut.xtia.xrf.nr1[ibody] from=$&tsens to=$&tstop
   let residual_ua = 1e6*irf
   let idac_ua = 1e6*(ipd - irf)
   echo "residual_ua = $&residual_ua"

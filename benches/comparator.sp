@@ -5,15 +5,17 @@
 * supply
 Vsupply vdd 0 {vdd}
 
-* input through the channel's R_c C_c filter
+* input through the channel's two-section filter
 Vsignal signal 0 {vdd/2 + vin}
-Xfilter_r signal inp 0 rppd w=0.5u l=1946u
-Xfilter_c inp 0 cap_cmim w=73u l=73u
+Xfilter_r1 signal filt 0 rppd w=0.5u l=1946u
+Xfilter_c1 filt 0 cap_cmim w=55u l=55u
+Xfilter_r2 filt inp 0 rppd w=0.5u l=1946u
+Xfilter_c2 inp 0 cap_cmim w=55u l=55u
 
 * mid-supply reference with its divider impedance
 Vmid mid 0 {vdd/2}
-Xmid_r mid inn 0 rppd w=1u l=116u
-Xmid_c inn 0 cap_cmim w=115u l=115u
+Xmid_r mid inn 0 rppd w=0.5u l=389u
+Xmid_c inn 0 cap_cmim w=141u l=141u
 
 * search clock
 Vclock clock 0 pulse(0 {vdd} 20n 5n 5n 1u 50u)

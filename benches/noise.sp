@@ -1,13 +1,16 @@
 miclockin noise: input-referred current noise of the channel with the mixers held on and the DAC at full code
 
 .include $ROOT/design/channel.spice
+.include $ROOT/design/dac.spice
 
 * supplies and bias
 VDD vdd 0 {vdd}
 VDDB vddb 0 {vdd}
 IREF nref 0 10u
-XPB1 nref nref vddb vddb sg13_lv_pmos w=16u l=16u ng=4
-XPB2 ibias nref vddb vddb sg13_lv_pmos w=16u l=16u ng=4
+XPB1T nrefm nref vddb vddb sg13_lv_pmos w=16u l=8u ng=4
+XPB1B nref nref nrefm vddb sg13_lv_pmos w=16u l=8u ng=4
+XPB2T ibiasm nref vddb vddb sg13_lv_pmos w=16u l=8u ng=4
+XPB2B ibias nref ibiasm vddb sg13_lv_pmos w=16u l=8u ng=4
 
 * photodiode: 10 pF, noiseless source matching full code
 CPD iin 0 10p

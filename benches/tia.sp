@@ -1,11 +1,15 @@
 miclockin tia: closed-loop bandwidth and loop gain with the photodiode, the DAC at full code and the real loads
 
+.include $ROOT/design/dac.spice
+
 * supplies and bias
 VDD vdd 0 {vdd}
 VDDB vddb 0 {vdd}
 IREF nref 0 10u
-XPB1 nref nref vddb vddb sg13_lv_pmos w=16u l=16u ng=4
-XPB2 ibias nref vddb vddb sg13_lv_pmos w=16u l=16u ng=4
+XPB1T nrefm nref vddb vddb sg13_lv_pmos w=16u l=8u ng=4
+XPB1B nref nref nrefm vddb sg13_lv_pmos w=16u l=8u ng=4
+XPB2T ibiasm nref vddb vddb sg13_lv_pmos w=16u l=8u ng=4
+XPB2B ibias nref ibiasm vddb sg13_lv_pmos w=16u l=8u ng=4
 XBIAS vdd 0 ibias idref vg vmid vref bias
 
 * DAC at full code through tie cells
@@ -30,8 +34,10 @@ XBUFI vdd 0 filti outi outi ibias buffer
 XBUFQ vdd 0 filtq outq outq ibias buffer
 CLI outi 0 10p
 CLQ outq 0 10p
-XRC out cmpin 0 rppd w=0.5u l=1946u
-XCC cmpin 0 cap_cmim w=73u l=73u
+XRC1 out cmpf 0 rppd w=0.5u l=1946u
+XCC1 cmpf 0 cap_cmim w=55u l=55u
+XRC2 cmpf cmpin 0 rppd w=0.5u l=1946u
+XCC2 cmpin 0 cap_cmim w=55u l=55u
 VCLKS clksl 0 0
 RCLKS clksl clks 100
 XCMP vdd 0 cmpin vmid clks cmp comparator
@@ -39,7 +45,7 @@ XCMP vdd 0 cmpin vmid clks cmp comparator
 .control
 set num_threads=1
 op
-let vout_op = v(out) - v(vref)
+let vout_op = 1000*(v(out) - v(vref))
 echo "output_offset_mv = $&vout_op"
 
 * closed-loop transimpedance

@@ -19,17 +19,19 @@ XCG VG VDD cap_cmim w=200u l=200u
 * 60 pF to VDD so the gate line follows the supply, and its resistor noise at 100 kHz stays near 8 nV/rtHz
 
 * VMID divider
-XRM1 VDD VMID VSS rppd w=1u l=175u
-XRM2 VMID VSS VSS rppd w=1u l=175u
-* 2 x 45 kOhm, 13 uA at 1.2 V and 22.5 kOhm Thevenin, so the half unit lifts VMID by about 6 mV
-XCM1 VMID VDD cap_cmim w=82u l=82u
-XCM2 VMID VSS cap_cmim w=82u l=82u
-* 2 x 10 pF split between the rails so VMID stays at half of VDD above the divider's corner
+XRM1 VDD VMID VSS rppd w=0.5u l=843u
+XRM2 VMID VSS VSS rppd w=0.5u l=714u
+* 433 and 367 kOhm, 200 kOhm Thevenin: the half unit's 0.25 uA would lift VMID by 50 mV, and the
+* uneven split takes that back at 1.2 V, leaving 5 mV or less from 1.08 to 1.32 V
+XCM1 VMID VSS cap_cmim w=100u l=100u
+XCM2 VMID VSS cap_cmim w=100u l=100u
+* 2 x 15 pF to VSS, corner 27 kHz, the first of two poles between supply ripple and VREF
 
 * VREF half-LSB shift
 XRS VMID VREF VSS rppd w=1u l=389u
 * 100 kOhm, the same strip as Rf, so the half unit's 0.25 uA puts VREF exactly half an LSB of TIA output above VMID
-XCS1 VREF VDD cap_cmim w=129u l=129u
+XCS1 VREF VSS cap_cmim w=129u l=129u
 XCS2 VREF VSS cap_cmim w=129u l=129u
-* 2 x 25 pF, corner 25 kHz, keeps the shift resistor's noise off the TIA's reference input at 100 kHz
+* 2 x 25 pF to VSS, corner 32 kHz, the second pole: VREF must not follow the supply at the excitation
+* frequency, because the photodiode's 10 pF turns VREF ripple into input current
 .ends bias

@@ -15,10 +15,13 @@ XBUFI VDD VSS FILTI OUTI OUTI IBIAS buffer
 XBUFQ VDD VSS FILTQ OUTQ OUTQ IBIAS buffer
 
 * search comparator and its input filter
-XRC TOUT CMPIN VSS rppd w=0.5u l=1946u
-* R_c 1 MOhm of rppd, so the filter loads the TIA with only a microampere; rhigh here stopped some mismatch runs on a too small timestep when the comparator strobed
-XCC CMPIN VSS cap_cmim w=73u l=73u
-* C_c 8 pF, tau near 8 us, six time constants between a trial and its strobe
+XRC1 TOUT CMPF VSS rppd w=0.5u l=1946u
+XCC1 CMPF VSS cap_cmim w=55u l=55u
+XRC2 CMPF CMPIN VSS rppd w=0.5u l=1946u
+XCC2 CMPIN VSS cap_cmim w=55u l=55u
+* two sections of 1 MOhm rppd and 4.5 pF: the TIA's 150 kHz signal reaches the strobe at a twentieth of its
+* 40 mV, and a trial step settles to about 2% in the 49 us before its strobe
+* R_c in rhigh stopped some mismatch runs on a too small timestep when the comparator strobed.
 XCMP VDD VSS CMPIN VMID CLKS CMP comparator
 
 * estimated wire loads
@@ -28,6 +31,7 @@ XWTOUT TOUT VSS cparasitic c=60f
 XWVG VG VSS cparasitic c=30f
 XWVREF VREF VSS cparasitic c=40f
 XWVMID VMID VSS cparasitic c=40f
+XWCMPF CMPF VSS cparasitic c=10f
 XWCMPIN CMPIN VSS cparasitic c=20f
 XWCLKI CLKI VSS cparasitic c=50f
 XWCLKQ CLKQ VSS cparasitic c=50f

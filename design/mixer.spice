@@ -8,7 +8,7 @@ XIC2 CLKT CLKB VDD VSS sg13g2_inv_2
 
 * transmission gate
 XTN IN CLKT X VSS sg13_lv_nmos w=8u l=0.5u
-XTP IN CLKB X VDD sg13_lv_pmos w=16u l=0.5u
+XTP IN CLKB X VDD sg13_lv_pmos w=16u l=0.5u ng=2
 * 1.7 kOhm or less from 0.50 to 0.68 V at slow, -20 C and 1.08 V, under 5% of R_m
 
 * filter

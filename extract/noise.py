@@ -152,32 +152,63 @@ def read_spectrum(path):
     return frequency, density
 
 
-def precision(frequency, density, fexc, window_cycles, spacing_cycles, peak, steps=20000):
+def reading_weight(fexc, segment, settling, pattern, per_cycle):
+    """Weight in 1/s that turns the TIA input current into a reading's I difference.
+
+    The hold mixer is taken as a multiplier by its clock (1 while high, 0 while low) whose
+    filter output is averaged. A normal window adds 2 clock(t) / T, an inverted one subtracts
+    2 (1 - clock(t)) / T, where T is the length of all normal (or inverted) windows together,
+    so a sine of peak A gives (4/pi) A cos(phase).
+    """
+    step = 1.0 / (fexc * per_cycle)
+    count = segment * len(pattern) * per_cycle
+    normal = sum(1 for state in pattern if state == "N") * (segment - settling) / fexc
+    inverted = sum(1 for state in pattern if state == "I") * (segment - settling) / fexc
+    weight = []
+    for index in range(count):
+        cycles = (index + 0.5) / per_cycle
+        high = cycles % 1.0 < 0.5
+        state = pattern[int(cycles // segment)]
+        if cycles % segment < settling:
+            weight.append(0.0)
+        elif state == "N":
+            weight.append(2.0 * high / normal)
+        else:
+            weight.append(-2.0 * (not high) / inverted)
+    return step, weight
+
+
+def precision(frequency, density, fexc, segment, settling, pattern, peak, per_cycle=32):
     """Phase sigma in degrees of sensing minus reference from an input-referred spectrum.
 
-    A reading is the difference of two averages over window_cycles, spacing_cycles apart,
-    so noise at f passes with |sinc(pi f Tw)| 2|sin(pi f Td)|. The signal in that difference
-    is 4/pi times the peak current, and the two readings are independent.
+    The variance of a reading is the spectrum weighted by the squared Fourier transform of
+    its weight, over the spectrum's own band. The two readings are taken as independent.
     """
-    window = window_cycles / fexc
-    spacing = spacing_cycles / fexc
-    low, high = frequency[0], frequency[-1]
+    if not pattern or set(pattern) - {"N", "I"} or "N" not in pattern or "I" not in pattern:
+        raise NoiseError(f"pattern {pattern!r} must hold N and I segments only, and both")
+    if not 0 <= settling < segment:
+        raise NoiseError("the settling cycles must be fewer than a segment's")
+    step, weight = reading_weight(fexc, segment, settling, pattern, per_cycle)
+
+    # Fourier transform on a grid eight times finer than the reading
+    points = 8 * len(weight)
+    resolution = 1.0 / (points * step)
     logs = [math.log(value) for value in frequency]
     log_density = [math.log(value) for value in density]
-
-    def density_at(at):
+    variance = 0.0
+    first = max(1, math.ceil(frequency[0] / resolution))
+    last = min(points // 2, math.floor(frequency[-1] / resolution))
+    times = [(index + 0.5) * step for index in range(len(weight))]
+    active = [(time, value) for time, value in zip(times, weight) if value]
+    for bin_index in range(first, last + 1):
+        at = bin_index * resolution
+        omega = 2 * math.pi * at
+        real = math.fsum(value * math.cos(omega * time) for time, value in active) * step
+        imaginary = math.fsum(value * math.sin(omega * time) for time, value in active) * step
         position = min(max(bisect.bisect_right(frequency, at) - 1, 0), len(frequency) - 2)
         share = (math.log(at) - logs[position]) / (logs[position + 1] - logs[position])
-        return math.exp(log_density[position] * (1 - share) + log_density[position + 1] * share)
-
-    variance = 0.0
-    for step in range(steps):
-        lower = low * (high / low) ** (step / steps)
-        upper = low * (high / low) ** ((step + 1) / steps)
-        at = math.sqrt(lower * upper)
-        weight = abs(math.sin(math.pi * at * window) / (math.pi * at * window)) \
-            * 2 * abs(math.sin(math.pi * at * spacing))
-        variance += (density_at(at) * weight) ** 2 * (upper - lower)
+        level = math.exp(log_density[position] * (1 - share) + log_density[position + 1] * share)
+        variance += level * level * (real * real + imaginary * imaginary) * resolution
     reading = math.sqrt(variance) / (4 / math.pi * peak)
     return math.degrees(reading) * math.sqrt(2)
 
@@ -193,8 +224,9 @@ def main(argv=None):
     parser.add_argument("--top", default="xdut", help="instance name of the channel in the bench")
     parser.add_argument("--spectrum", help="wrdata of inoise_spectrum over frequency, for the precision estimate")
     parser.add_argument("--fexc", type=float, default=150e3, help="excitation frequency, Hz")
-    parser.add_argument("--window", type=float, default=8, help="averaging window, cycles")
-    parser.add_argument("--spacing", type=float, default=15, help="normal to inverted half-reading, cycles")
+    parser.add_argument("--segment", type=int, default=4, help="cycles of one normal or inverted segment")
+    parser.add_argument("--settling", type=int, default=1, help="cycles at the start of a segment left out")
+    parser.add_argument("--pattern", default="NIININNI", help="order of normal (N) and inverted (I) segments")
     parser.add_argument("--peak", type=float, default=100e-9, help="peak photodiode AC current, A")
     try:
         arguments = parser.parse_args(argv)
@@ -202,8 +234,8 @@ def main(argv=None):
         if arguments.spectrum:
             frequency, density = read_spectrum(arguments.spectrum)
             figures["precision_estimate_deg"] = precision(frequency, density, arguments.fexc,
-                                                          arguments.window, arguments.spacing,
-                                                          arguments.peak)
+                                                          arguments.segment, arguments.settling,
+                                                          arguments.pattern, arguments.peak)
     except NoiseError as error:
         print(f"noise: error: {error}", file=sys.stderr)
         return 1

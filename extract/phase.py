@@ -71,8 +71,10 @@ def read_outputs(path):
         if len(tokens) != len(header):
             raise PhaseError(f"{where}: expected {len(header)} values, found {len(tokens)}")
         values = [parse_number(token, where) for token in tokens]
-        if time and values[index["time"]] <= time[-1]:
-            raise PhaseError(f"{where}: time does not increase")
+        # ngspice can print two points a few femtoseconds apart with one time. Such a
+        # pair spans nothing, so it adds nothing to a window's mean.
+        if time and values[index["time"]] < time[-1]:
+            raise PhaseError(f"{where}: time goes backwards")
         time.append(values[index["time"]])
         outi.append(values[index["outi"]])
         outq.append(values[index["outq"]])
@@ -83,9 +85,15 @@ def read_outputs(path):
 
 
 def read_segments(path):
-    """Return fexc and the four averaging windows from the bench's segment file."""
+    """Return fexc, the Q windows' shift and the averaging windows from the bench's segment file.
+
+    Each of the four halves (ref_normal, ref_inverted, sens_normal, sens_inverted) may have many
+    windows. The Q windows are the I windows moved by qshift cycles, because the bench delays
+    CLKQ, inversions included, by a quarter period behind CLKI.
+    """
     fexc = None
-    windows = {}
+    qshift = None
+    lines = []
     for number, line in enumerate(read_lines(path), 1):
         tokens = line.split()
         if not tokens:
@@ -101,6 +109,15 @@ def read_segments(path):
             if fexc <= 0:
                 raise PhaseError(f"{where}: fexc must be positive")
 
+        elif tokens[0] == "qshift":
+            if len(tokens) != 2:
+                raise PhaseError(f"{where}: expected 'qshift CYCLES'")
+            if qshift is not None:
+                raise PhaseError(f"{where}: qshift given twice")
+            qshift = parse_number(tokens[1], where)
+            if not 0 <= qshift < 1:
+                raise PhaseError(f"{where}: qshift must lie in [0, 1) cycles")
+
         elif tokens[0] in ("window", "cycles"):
             kind = tokens[0]
             if len(tokens) != 4:
@@ -108,41 +125,49 @@ def read_segments(path):
             name = tokens[1]
             if name not in WINDOWS:
                 raise PhaseError(f"{where}: unknown window {name!r}")
-            if name in windows:
-                raise PhaseError(f"{where}: window {name} given twice")
             start = parse_number(tokens[2], where)
             stop = parse_number(tokens[3], where)
             if stop <= start:
                 raise PhaseError(f"{where}: window {name} stops before it starts")
-            windows[name] = (start, stop, kind)
+            lines.append((where, name, start, stop, kind))
 
         else:
             raise PhaseError(f"{where}: unknown line {tokens[0]!r}")
 
     if fexc is None:
         raise PhaseError(f"{path}: no fexc line")
-    missing = [name for name in WINDOWS if name not in windows]
+    missing = [name for name in WINDOWS if name not in {line[1] for line in lines}]
     if missing:
         raise PhaseError(f"{path}: no window {', '.join(missing)}")
 
     # A cycles line counts whole excitation periods from time zero, which a
     # deck can print exactly where its echo keeps only six digits of a time.
-    seconds = {}
-    for name, (start, stop, kind) in windows.items():
+    windows = {name: [] for name in WINDOWS}
+    placed = []
+    for where, name, start, stop, kind in lines:
         if kind == "cycles":
             for count in (start, stop):
                 if count != round(count):
-                    raise PhaseError(f"{path}: window {name} starts or stops at {count} cycles, "
+                    raise PhaseError(f"{where}: window {name} starts or stops at {count} cycles, "
                                      "not a whole number")
             start, stop = start / fexc, stop / fexc
-        seconds[name] = (start, stop)
-    return fexc, seconds
+        for other, other_start, other_stop in placed:
+            if start < other_stop and other_start < stop:
+                same = abs(start - other_start) < 1e-6 / fexc and abs(stop - other_stop) < 1e-6 / fexc
+                if same and other == name:
+                    raise PhaseError(f"{where}: window {name} given twice")
+                raise PhaseError(f"{where}: window {name} overlaps a window of {other}")
+        placed.append((name, start, stop))
+        windows[name].append((start, stop))
+    return fexc, (qshift or 0.0) / fexc, windows
 
 
 def interpolate(time, values, at):
     position = min(max(bisect.bisect_right(time, at) - 1, 0), len(time) - 2)
     t0, t1 = time[position], time[position + 1]
     v0, v1 = values[position], values[position + 1]
+    if t1 == t0:
+        return v1
     return v0 + (v1 - v0) * (at - t0) / (t1 - t0)
 
 
@@ -165,25 +190,29 @@ def wrap(degrees):
     return wrapped
 
 
-def compute(time, outi, outq, fexc, windows, applied=None):
+def compute(time, outi, outq, fexc, qshift, windows, applied=None):
     """Return the figures as an ordered dict of name to value."""
 
     # Window checks
     for name in WINDOWS:
-        start, stop = windows[name]
-        if start < time[0] or stop > time[-1]:
-            raise PhaseError(
-                f"window {name} ({start:.6e} to {stop:.6e} s) lies outside the data "
-                f"({time[0]:.6e} to {time[-1]:.6e} s)")
-        cycles = (stop - start) * fexc
-        if round(cycles) < 1 or abs(cycles - round(cycles)) > CYCLE_TOLERANCE:
-            raise PhaseError(f"window {name} spans {cycles:.9f} cycles, not a whole number")
+        for start, stop in windows[name]:
+            if start < time[0] or stop + qshift > time[-1]:
+                raise PhaseError(
+                    f"window {name} ({start:.6e} to {stop + qshift:.6e} s) lies outside the data "
+                    f"({time[0]:.6e} to {time[-1]:.6e} s)")
+            cycles = (stop - start) * fexc
+            if round(cycles) < 1 or abs(cycles - round(cycles)) > CYCLE_TOLERANCE:
+                raise PhaseError(f"window {name} spans {cycles:.9f} cycles, not a whole number")
 
-    # Window means
+    # Means of each half over all its windows, weighted by their lengths
     means = {}
     for name in WINDOWS:
-        start, stop = windows[name]
-        means[name] = (window_mean(time, outi, start, stop), window_mean(time, outq, start, stop))
+        length = math.fsum(stop - start for start, stop in windows[name])
+        mean_i = math.fsum(window_mean(time, outi, start, stop) * (stop - start)
+                           for start, stop in windows[name]) / length
+        mean_q = math.fsum(window_mean(time, outq, start + qshift, stop + qshift) * (stop - start)
+                           for start, stop in windows[name]) / length
+        means[name] = (mean_i, mean_q)
 
     # Normal minus inverted
     readings = {}
@@ -211,7 +240,8 @@ def compute(time, outi, outq, fexc, windows, applied=None):
         figures["phase_err_deg"] = figures["phase_deg"] - applied
     figures["amplitude_mv"] = 1e3 * ref["amplitude"]
 
-    # The readings are two half-readings apart, so the drift is per half-reading.
+    # Half the level change from the reference to the sensing reading, which were two half-readings
+    # apart when each reading was one normal and one inverted half.
     figures["level_drift_i_mv"] = 1e3 * (sens["level_i"] - ref["level_i"]) / 2.0
     figures["level_drift_q_mv"] = 1e3 * (sens["level_q"] - ref["level_q"]) / 2.0
     return figures
@@ -219,8 +249,8 @@ def compute(time, outi, outq, fexc, windows, applied=None):
 
 def extract(data_path, segments_path, applied=None):
     time, outi, outq = read_outputs(data_path)
-    fexc, windows = read_segments(segments_path)
-    return compute(time, outi, outq, fexc, windows, applied)
+    fexc, qshift, windows = read_segments(segments_path)
+    return compute(time, outi, outq, fexc, qshift, windows, applied)
 
 
 def format_figures(figures):

@@ -58,24 +58,50 @@ class KnownShares(unittest.TestCase):
 
 
 class Precision(unittest.TestCase):
-    """White noise of S0 gives a half-reading difference of S0 / sqrt(Tw) rms for windows
-    that do not overlap; at 1 pA/rtHz, 8 cycles of 150 kHz and 100 nA peak that is
-    0.1369 nA against 127.3 nA, or 0.0872 degree for sensing minus reference."""
+    """White noise of S0 through a reading of four normal and four inverted windows of three
+    cycles (T = 80 us each way) gives an I difference of S0 sqrt(2 / T) rms, because each side's
+    weight is 2 clock(t) / T. At 1 pA/rtHz and 100 nA peak that is 0.1581 nA against 127.3 nA,
+    or 0.1006 degree for sensing minus reference."""
 
     def test_white_spectrum(self):
         frequency, density = noise.read_spectrum(os.path.join(CASES, "noise_spectrum_white.txt"))
-        window = 8 / 150e3
-        expected = math.degrees(1e-12 / math.sqrt(window) / (4 / math.pi * 100e-9)) * math.sqrt(2)
-        result = noise.precision(frequency, density, 150e3, 8, 15, 100e-9)
+        averaged = 4 * 3 / 150e3
+        expected = math.degrees(1e-12 * math.sqrt(2 / averaged) / (4 / math.pi * 100e-9)) * math.sqrt(2)
+        self.assertAlmostEqual(expected, 0.10062, places=4)
+        result = noise.precision(frequency, density, 150e3, 4, 1, "NIININNI", 100e-9)
         self.assertAlmostEqual(result / expected, 1.0, delta=0.005)
-        self.assertAlmostEqual(expected, 0.08716, places=4)
+
+    def test_twice_the_noise_or_half_the_signal(self):
+        frequency, density = noise.read_spectrum(os.path.join(CASES, "noise_spectrum_white.txt"))
+        once = noise.precision(frequency, density, 150e3, 4, 1, "NIININNI", 100e-9)
+        doubled = noise.precision(frequency, [2 * value for value in density], 150e3, 4, 1,
+                                  "NIININNI", 100e-9)
+        halved = noise.precision(frequency, density, 150e3, 4, 1, "NIININNI", 50e-9)
+        self.assertAlmostEqual(doubled / once, 2.0, places=6)
+        self.assertAlmostEqual(halved / once, 2.0, places=6)
+
+    def test_drift_cancelling_order_rejects_low_frequencies(self):
+        # A spectrum that is all below 2 kHz reaches a reading only through its order of
+        # segments: N I I N I N N I cancels a straight drift, N N N N I I I I does not.
+        frequency = [100.0, 2e3, 2.1e3, 1e7]
+        density = [1e-9, 1e-9, 1e-18, 1e-18]
+        balanced = noise.precision(frequency, density, 150e3, 4, 1, "NIININNI", 100e-9)
+        blocked = noise.precision(frequency, density, 150e3, 4, 1, "NNNNIIII", 100e-9)
+        self.assertGreater(blocked, 5 * balanced)
+
+    def test_bad_pattern(self):
+        frequency, density = noise.read_spectrum(os.path.join(CASES, "noise_spectrum_white.txt"))
+        for pattern in ("", "NNNN", "NIXN"):
+            with self.subTest(pattern=pattern):
+                with self.assertRaises(noise.NoiseError):
+                    noise.precision(frequency, density, 150e3, 4, 1, pattern, 100e-9)
 
     def test_command_prints_the_estimate(self):
         result = run_command("--contributions", os.path.join(CASES, "noise_summary_ok.txt"),
                              "--spectrum", os.path.join(CASES, "noise_spectrum_white.txt"))
         self.assertEqual(result.returncode, 0, result.stderr)
         printed = dict(line.split(" = ") for line in result.stdout.splitlines())
-        self.assertAlmostEqual(float(printed["precision_estimate_deg"]), 0.08716, delta=0.0005)
+        self.assertAlmostEqual(float(printed["precision_estimate_deg"]), 0.10062, delta=0.0005)
 
 
 class BadInput(unittest.TestCase):

@@ -19,10 +19,13 @@ import phase  # noqa: E402
 
 FEXC = 150e3
 PERIOD = 1.0 / FEXC
-FIRST_HALF = 47 * PERIOD
-HALF_READING = 15 * PERIOD
-SETTLING = 6 * PERIOD
-AVERAGED = 8 * PERIOD
+FIRST_READING = 47
+SEGMENT = 4
+SETTLING = 1
+PATTERN = "NIININNI"
+READING = SEGMENT * len(PATTERN)
+READINGS_APART = READING + SEGMENT
+SWITCH = PERIOD / 8
 TAU = 2e-6
 LEVEL = 0.6
 AMPLITUDE = 0.04
@@ -30,12 +33,15 @@ TOLERANCE_DEG = 0.01
 FIGURE = re.compile(r"^\s*\w+\s*=", re.MULTILINE)
 
 
-def run_windows(offset):
-    """Window start and stop of each half-reading, in the order the bench runs them."""
-    windows = {}
-    for count, name in enumerate(phase.WINDOWS):
-        start = FIRST_HALF + count * HALF_READING + SETTLING + offset
-        windows[name] = (start, start + AVERAGED)
+def run_windows(segment=SEGMENT, settling=SETTLING):
+    """The bench's averaging windows in whole cycles, as (name, first, last)."""
+    windows = []
+    apart = segment * (len(PATTERN) + 1)
+    for reading, first in (("ref", FIRST_READING), ("sens", FIRST_READING + apart)):
+        for count, state in enumerate(PATTERN):
+            start = first + count * segment
+            half = "normal" if state == "N" else "inverted"
+            windows.append((f"{reading}_{half}", start + settling, start + segment))
     return windows
 
 
@@ -64,50 +70,62 @@ def synthetic_run(
     q_leads=False,
     swap_columns=False,
     swap_sensing_halves=False,
-    window_offset=0.37e-6,
+    segment=SEGMENT,
+    settling=SETTLING,
     seed=1,
 ):
     """Write outputs.txt and segments.txt of a modelled channel and return their paths.
 
     The photodiode signal is a sine with a DC level and an optional linear
     drift. Each output is an RC that tracks the signal while its clock is high
-    and holds while it is low, solved exactly between clock edges. The sensing
-    reading lags the reference by applied_deg.
+    and holds while it is low, solved exactly between clock edges. CLKI is
+    inverted an eighth of a period into each inverted segment and back into each
+    normal one, and CLKQ is CLKI a quarter period later, inversions included.
+    Both readings follow inverted cycles, so that they start alike.
+    The sensing reading lags the reference by applied_deg from a cycle into the gap
+    between the readings on. Longer segments than the bench's serve the tests that
+    compare with the steady state.
     """
-    windows = run_windows(window_offset)
+    reading_length = segment * len(PATTERN)
+    readings_apart = reading_length + segment
     omega = 2 * math.pi * FEXC * (1 + frequency_error)
     lag = math.atan(omega * TAU)
     sine_gain = 1 / math.hypot(1, omega * TAU)
-    sensing_start = FIRST_HALF + 2 * HALF_READING
-    stop_time = FIRST_HALF + 4 * HALF_READING + 5 * PERIOD
+    sensing_start = (FIRST_READING + reading_length + 1) * PERIOD + SWITCH
+    stop_time = (FIRST_READING + readings_apart + reading_length + 2) * PERIOD
 
     def signal_phase(t):
         shift = reference_deg if t < sensing_start else reference_deg + applied_deg
         return math.radians(shift)
 
     def inverted(t):
-        half = math.floor((t - FIRST_HALF) / HALF_READING)
-        if half in (2, 3) and swap_sensing_halves:
-            return half == 2
-        return half in (1, 3)
+        cycle = (t - SWITCH) / PERIOD - FIRST_READING
+        reading = 0 if cycle < readings_apart else 1
+        count = math.floor((cycle - reading * readings_apart) / segment)
+        if count < 0 or count >= len(PATTERN):
+            return True
+        state = PATTERN[count] == "I"
+        if reading == 1 and swap_sensing_halves:
+            state = not state
+        return state
 
     def clock_high(t, quarter):
-        cycle = (t * FEXC - quarter / 4.0) % 1.0
-        high = cycle < 0.5
-        return high != inverted(t)
+        delayed = t - quarter * PERIOD / 4
+        high = (delayed * FEXC) % 1.0 < 0.5
+        return high != inverted(delayed)
 
     def steady(t, shift):
         return (LEVEL + input_slope * (t - TAU)
                 + AMPLITUDE * sine_gain * math.sin(omega * t - shift - lag))
 
-    # Time grid: random steps plus every clock edge, as ngspice places breakpoints
-    quarter_period = PERIOD / 4
+    # Time grid: random steps plus every clock and inversion edge, as ngspice places breakpoints
+    eighth = PERIOD / 8
     generator = random.Random(seed)
-    edges = [k * quarter_period for k in range(int(stop_time / quarter_period) + 1)]
+    edges = [k * eighth for k in range(int(stop_time / eighth) + 1)]
     grid = list(edges)
     t = generator.uniform(20e-9, 150e-9)
     while t < edges[-1]:
-        if abs(t - round(t / quarter_period) * quarter_period) > 5e-9:
+        if abs(t - round(t / eighth) * eighth) > 5e-9:
             grid.append(t)
         t += generator.uniform(20e-9, 150e-9)
     grid.sort()
@@ -138,21 +156,21 @@ def synthetic_run(
     with open(data_path, "w") as handle:
         handle.write("".join(f" {name:<15}" for name in names) + "\n")
         for t, i_value, q_value in rows:
-            handle.write(f" {t:.12e}  {i_value:.8e}  {q_value:.8e} \n")
+            handle.write(f" {t:.15e}  {i_value:.12e}  {q_value:.12e} \n")
 
     segments_path = os.path.join(directory, "segments.txt")
     with open(segments_path, "w") as handle:
-        handle.write(f"fexc {FEXC:.0f}\n")
-        for name in phase.WINDOWS:
-            start, stop = windows[name]
-            handle.write(f"window {name} {start:.12e} {stop:.12e}\n")
+        handle.write(f"fexc {FEXC:.0f}\nqshift 0.25\n")
+        for name, first, last in run_windows(segment, settling):
+            handle.write(f"cycles {name} {first} {last}\n")
     return data_path, segments_path
 
 
 def reading_centres_apart(windows):
-    reference = sum(windows["ref_normal"] + windows["ref_inverted"]) / 4
-    sensing = sum(windows["sens_normal"] + windows["sens_inverted"]) / 4
-    return sensing - reference
+    def centre(reading):
+        spans = [span for name in windows if name.startswith(reading) for span in windows[name]]
+        return sum(start + stop for start, stop in spans) / (2 * len(spans))
+    return centre("sens") - centre("ref")
 
 
 def run_command(*arguments):
@@ -174,9 +192,10 @@ class KnownPhase(unittest.TestCase):
                 self.assertLess(abs(figures["phase_err_deg"]), TOLERANCE_DEG)
 
     def test_reference_phase_is_the_rotation_less_the_filter_lag(self):
-        # The trapezoid on this grid reads the absolute phase about 0.012 degree
-        # low. Only the difference of the readings gets the tight tolerance.
-        figures = self.figures()
+        # Settled segments read the steady state. The trapezoid on this grid reads the
+        # absolute phase about 0.012 degree low, so only the difference of the readings
+        # gets the tight tolerance.
+        figures = self.figures(segment=12, settling=8)
         expected = 14.0 - math.degrees(cmath.phase(filter_gain()))
         self.assertLess(abs(figures["phase_ref_deg"] - expected), 0.05)
 
@@ -212,11 +231,11 @@ class FrequencyOffset(unittest.TestCase):
         with tempfile.TemporaryDirectory() as directory:
             data, segments = synthetic_run(directory, frequency_error=offset)
             figures = phase.extract(data, segments, applied=30.0)
-            windows = phase.read_segments(segments)[1]
+            windows = phase.read_segments(segments)[2]
 
         # A faster signal advances on the clocks, which reads as less lag.
         expected = -360 * offset * FEXC * reading_centres_apart(windows)
-        self.assertAlmostEqual(expected, -0.54, places=6)
+        self.assertAlmostEqual(expected, -0.648, places=6)
         self.assertLess(abs(figures["phase_err_deg"] - expected), 0.02 * abs(expected))
 
 
@@ -224,7 +243,7 @@ class AmplitudeAndDrift(unittest.TestCase):
 
     def test_known_amplitude(self):
         with tempfile.TemporaryDirectory() as directory:
-            data, segments = synthetic_run(directory)
+            data, segments = synthetic_run(directory, segment=12, settling=8)
             figures = phase.extract(data, segments)
         expected = 2e3 * AMPLITUDE * abs(filter_gain())
         self.assertNotIn("phase_err_deg", figures)
@@ -235,19 +254,23 @@ class AmplitudeAndDrift(unittest.TestCase):
         q_slope = 4.0
         with tempfile.TemporaryDirectory() as directory:
             data, segments = synthetic_run(directory, input_slope=input_slope, q_slope=q_slope)
-            figures = phase.extract(data, segments)
+            drifting = phase.extract(data, segments)
+            data, segments = synthetic_run(directory)
+            still = phase.extract(data, segments)
 
-        # Normal and inverted windows are one half-reading apart, so the
-        # drift also enters each difference once.
-        step = HALF_READING
-        expected_i = 1e3 * input_slope * step
-        expected_q = 1e3 * (input_slope + q_slope) * step
-        self.assertAlmostEqual(figures["level_drift_i_mv"], expected_i, delta=1e-4)
-        self.assertAlmostEqual(figures["level_drift_q_mv"], expected_q, delta=1e-4)
+        # The reading centres lie READINGS_APART cycles apart, and the figure is half the level
+        # change between them. Without drift the level still moves a little with the phase,
+        # because the segments settle differently after each kind of edge.
+        step = READINGS_APART * PERIOD / 2
+        self.assertAlmostEqual(drifting["level_drift_i_mv"] - still["level_drift_i_mv"],
+                               1e3 * input_slope * step, delta=1e-4)
+        self.assertAlmostEqual(drifting["level_drift_q_mv"] - still["level_drift_q_mv"],
+                               1e3 * (input_slope + q_slope) * step, delta=1e-4)
 
-        clean = 2 * AMPLITUDE * filter_gain().conjugate() * cmath.exp(1j * math.radians(14.0))
-        delta = complex(clean.real - input_slope * step, clean.imag - (input_slope + q_slope) * step)
-        self.assertAlmostEqual(figures["amplitude_mv"] / (1e3 * abs(delta)), 1.0, delta=1e-4)
+        # Normal and inverted windows share one centre in each reading, so a straight
+        # drift leaves the amplitude and the phase alone.
+        self.assertAlmostEqual(drifting["amplitude_mv"] / still["amplitude_mv"], 1.0, delta=1e-5)
+        self.assertLess(abs(drifting["phase_deg"] - still["phase_deg"]), 1e-4)
 
 
 class WindowMean(unittest.TestCase):
@@ -281,7 +304,9 @@ class HandWorkedCase(unittest.TestCase):
     def test_figures(self):
         for data, segments in (("outputs_ok.txt", "segments_ok.txt"),
                                ("outputs_reordered.txt", "segments_ok.txt"),
-                               ("outputs_ok.txt", "segments_cycles_ok.txt")):
+                               ("outputs_ok.txt", "segments_cycles_ok.txt"),
+                               ("outputs_ok.txt", "segments_split_ok.txt"),
+                               ("data_time_repeated.txt", "segments_ok.txt")):
             with self.subTest(data=data, segments=segments):
                 result = run_command("--data", os.path.join(CASES, data),
                                      "--segments", os.path.join(CASES, segments),
@@ -306,8 +331,7 @@ class BadInput(unittest.TestCase):
         ("data_truncated_row.txt", "segments_ok.txt", "expected 3 values"),
         ("data_truncated.txt", "segments_ok.txt", "outside the data"),
         ("data_header_only.txt", "segments_ok.txt", "fewer than two data rows"),
-        ("data_time_backwards.txt", "segments_ok.txt", "time does not increase"),
-        ("data_time_repeated.txt", "segments_ok.txt", "time does not increase"),
+        ("data_time_backwards.txt", "segments_ok.txt", "time goes backwards"),
         ("data_flat.txt", "segments_ok.txt", "zero amplitude"),
         ("outputs_ok.txt", "segments_missing.txt", "cannot read"),
         ("outputs_ok.txt", "segments_empty.txt", "no fexc"),
@@ -324,6 +348,9 @@ class BadInput(unittest.TestCase):
         ("outputs_ok.txt", "segments_unknown_line.txt", "unknown line"),
         ("outputs_ok.txt", "segments_cycles_not_whole.txt", "not a whole number"),
         ("outputs_ok.txt", "segments_cycles_repeated.txt", "given twice"),
+        ("outputs_ok.txt", "segments_overlap.txt", "overlaps a window of ref_normal"),
+        ("outputs_ok.txt", "segments_qshift_outside.txt", "qshift must lie"),
+        ("outputs_ok.txt", "segments_repeated_qshift.txt", "qshift given twice"),
     ]
 
     def check_refused(self, result, fragment):

@@ -1,7 +1,33 @@
 # Low-frequency noise of the DAC current
 
-The noise bench's spectrum showed 84 pA/rtHz at 100 Hz and 8.5 pA/rtHz at 10 kHz at the input. The half-reading difference removes static errors only, so noise from a few hundred hertz to tens of kilohertz stays in a reading. Weighted by the difference of two 8-cycle averages 15 cycles apart, this spectrum gives about 1.2 degrees of phase sigma at 100 nA peak, far above the specification's 0.2 degree stretch figure.
+The noise bench's spectrum showed 84 pA/rtHz at 100 Hz and 8.5 pA/rtHz at 10 kHz at the input. The
+hold mixers pass baseband noise with a gain of one, and the difference of a normal and an inverted
+half removes static errors only, so noise from a few hundred hertz to tens of kilohertz stays in a
+reading. The first estimate weighted the spectrum by the difference of two 8-cycle averages 15 cycles
+apart and gave about 1.2 degrees of phase sigma at 100 nA peak, far above the specification's
+0.2 degree stretch figure.
 
-**Cause.** The DAC current is a copy of IBIAS. Every relative fluctuation of the bias diode, the reference sink and the bias source itself reaches the input at 7.5 uA full scale. The first bias block also had a 1 MOhm rhigh filter on the bias line, whose thermal noise passes unfiltered below its 32 kHz corner and was the largest single term at 1 kHz.
+**Cause.** The DAC current is a copy of IBIAS. Every relative fluctuation of the bias diode, the
+reference sink, the reference diode, the gate-line resistor and the bias source itself reaches the
+input at up to 7.5 uA. At 5 kHz, where a 15-cycle half-reading is most sensitive, those five were
+1.4 to 1.7 pA/rtHz each, and the TIA's own 1/f noise added 1.1. The first bias block also had a
+1 MOhm rhigh filter on the bias line, whose thermal noise passed unfiltered below its 32 kHz corner.
 
-**Fix so far.** The series resistor is gone, the bias fingers are 4u by 8u (16 times the gate area), and the benches feed IBIAS from a long PMOS mirror. The same weighting now gives about 0.36 degree. What is left is spread over the reference sink and bias diode, the gate-line resistor's thermal noise, the DAC units' own 1/f noise and the bias source, so a further halving needs larger devices in all of them. The case stays open on the pending list.
+**First fix.** The series resistor went, the bias fingers grew to 4u by 8u, and the benches feed
+IBIAS from a long PMOS mirror. That brought the estimate to 0.36 degree.
+
+**The lever chosen.** Two levers were weighed on the same spectrum (typical, 85 C), now weighted by
+the reading's own clock and window pattern, which also counts the white noise that the mixers bring
+down from the excitation frequency. Quartering the noise power of the bias diode and the reference
+sink (four times their gate area) and halving that of the gate-line resistor (twice its capacitor)
+gave 0.32 degree with the old reading. A reading of eight segments of four cycles, in the order
+N I I N I N N I with the first cycle of each left to settle, chops at about 19 kHz instead of 5 kHz
+and cancels a straight drift. It gave 0.20 degree with the same circuit and the same reading time,
+so the reading changed and the DAC array kept its sizes. The TIA's larger input pair and mirror took
+its share of the estimate from 0.06 to 0.03 degree.
+
+**Where it stands.** The noise bench prints precision_estimate_deg from the .noise spectrum between
+100 Hz and 1 MHz: 0.196 degree at typical and 85 C after the TIA and bias changes. White noise
+alone at the 1.2 pA/rtHz of 100 kHz would give 0.12, so little is left to win in the reading. The
+estimate takes the mixer as an ideal multiplier by its clock, which passes the third and fifth
+harmonics at full weight, so it errs high. The specification's row is judged on the model.
