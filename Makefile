@@ -86,13 +86,25 @@ crossings: logic gds
 	    echo "$$0 $$1 exit $$?: $$(grep -E "^$$0 " $(CROSS_DIR)/$$0_$$1.log)"' | sort
 
 # Every configuration in signoff/, whole
+# The configurations run side by side, so that the short ones fill the cores while the
+# channel's long runs finish. A run that leaves no status counts as failed.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIGNOFF_LOGS := build/signoff-logs
 
 signoff: logic gds
 	@test -n "$(CONFIGS)" || { echo "signoff: no configuration in signoff/"; exit 1; }
 	@echo "== signoff/pending: what is not met or not built yet"; cat signoff/pending
+	@rm -rf $(SIGNOFF_LOGS); mkdir -p $(SIGNOFF_LOGS)
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( $(SIGNOFF) run $$config > $(SIGNOFF_LOGS)/$$name.log 2>&1; \
+	    echo $$? > $(SIGNOFF_LOGS)/$$name.status ) & \
+	done; wait
 	@status=0; for config in $(CONFIGS); do \
-	  echo "== $(SIGNOFF) run $$config"; $(SIGNOFF) run $$config || status=1; \
+	  name=$$(basename $$config .toml); \
+	  echo "== $(SIGNOFF) run $$config"; cat $(SIGNOFF_LOGS)/$$name.log; \
+	  test "$$(cat $(SIGNOFF_LOGS)/$$name.status 2>/dev/null)" = 0 || \
+	    { echo "signoff: $$config did not pass"; status=1; }; \
 	done; exit $$status
 
 test: test-logic test-extract signoff
