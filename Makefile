@@ -84,6 +84,7 @@ crossings: logic gds
 	    $(SIGNOFF) sim $(CROSS_DIR)/crossings.toml $$0 --corner $$corner --samples 0 $${at:+--at $$at} \
 	      --out $(CROSS_DIR)/$$0_$$1 > $(CROSS_DIR)/$$0_$$1.log 2>&1; \
 	    echo "$$0 $$1 exit $$?: $$(grep -E "^$$0 " $(CROSS_DIR)/$$0_$$1.log)"' | sort
+	$(PYTHON) doc/crossings_table.py $(CROSS_DIR) > $(CROSS_DIR)/table.md; status=$$?; cat $(CROSS_DIR)/table.md; exit $$status
 
 # Every configuration in signoff/, whole
 # The configurations run side by side, so that the short ones fill the cores while the

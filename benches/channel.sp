@@ -22,9 +22,11 @@ miclockin channel: search, then a reference and a sensing reading of 30 degrees,
 .param tread={46*tper}
 .param treading={32*tper}
 .param tswitch={tper/8}
+* With paths = 1 the sensing path gets its own search. Its reset, 20 us before tsearch2, must
+* follow the reference reading's last Q window, and its final code comes 14 cycles before tsens.
 .param paths=0
-.param tsearch2={tread + 34*tper}
-.param tsens={tread + (paths ? 78 : 36)*tper}
+.param tsearch2={tread + 40*tper}
+.param tsens={tread + (paths ? 84 : 36)*tper}
 .param tstop={tsens + treading + tper}
 .param phase=30
 .param ipd=5u

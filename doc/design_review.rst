@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reading the specification and the plan and
 working concrete cases through them by hand. Each finding below is a case that was shown to fail,
-with its fix as built and the run that now covers it. A second reading of the plan added the last
-table. Figures name the bench, corner and view that produced them; every one is from the schematic.
+with its fix as built and the run that now covers it. A second reading of the plan added the second
+table, and a review of the first complete channel, run with the project's own benches, the third.
+Figures name the bench, corner and view that produced them. They are from the schematic unless they
+say extracted; the DAC unit array is simulated from its extracted layout wherever the channel is.
 
 Findings on the plan
 --------------------
@@ -22,16 +24,20 @@ Findings on the plan
      - TIA loop at the fast corner with Cf near 1 pF: Rf 91 kOhm, GBW near 14 MHz and the second
        pole at twice GBW leave 42 to 44 degrees of phase margin, below the 45 degree row.
      - serious
-     - Cf is 1.5 pF (cap_cmim 32u by 32u) and Cc 2 pF with a 2.6 kOhm nulling resistor. The
-       tia bench measures 59.1 degrees at typical, 64.0 at slow and 53.6 at fast.
+     - First built with Cf 1.5 pF, which met the rows at the three corners (53.6 degrees at
+       fast) but not at slow and hot (third table, case 1). The TIA now has a faster amplifier
+       and Cf 1.18 pF (cap_cmim 28u by 28u): 65.7 degrees at typical, 71.4 at slow and 59.1 at
+       fast, and no less than 59.0 at any crossing of the ranges.
      - tia bench, rows tia_stability and tia_bandwidth at every corner; the planted fault
        tia_cf_tenth
    * - 2
      - The half-LSB unit's 0.25 uA flows into VMID through its 100 kOhm; with a 1 uA divider VMID
        rises 75 to 82 mV and the DAC and mixer lose their headroom at 1.08 V.
      - moderate
-     - The divider is two 45 kOhm rppd strips (13 uA, 22.5 kOhm Thevenin).
-     - channel bench records vmid_offset_mv (5.7 mV at typical)
+     - First built as two 45 kOhm strips (22.5 kOhm Thevenin). Supply ripple later moved the
+       divider to 433 and 367 kOhm (200 kOhm Thevenin), whose uneven split cancels the half
+       unit's 50 mV lift at 1.2 V (third table, case 8).
+     - channel bench records vmid_offset_mv
    * - 3
      - A set bit driving a PMOS switch gate high turns its units off, so the search ends at
        code 15 with nothing cancelled.
@@ -44,16 +50,17 @@ Findings on the plan
      - Noise at 85 C with the DAC at full code, 0.5 um2 units and R_m of 100 kOhm: about
        1.7 pA/rtHz against 1.5.
      - serious
-     - Units of 6.4 um2 (W 0.4u, L 16u), a 1:1 reference mirror, R_m 50 kOhm with C_m 40 pF,
-       VREF decoupled by 50 pF. See the note on noise at 100 kHz for the first cut's 1.53.
+     - Units of 6.4 um2 (W 0.4u and two 8u halves in series), a 1:1 reference mirror, R_m
+       50 kOhm with C_m 40 pF, VREF decoupled by 50 pF. See the note on noise at 100 kHz for
+       the first cut's 1.53.
      - noise bench, row input_noise, with each block's share printed by its post script
    * - 5
      - Drift between the two half-readings does not cancel; a 40 us gate line is still moving
        when the windows open.
      - moderate
      - Gate-line tau of 14 us typical and 15.5 us at the wcs resistor and capacitor corner; the
-       demodulation clocks start ten cycles before the first reading and the first window opens
-       7 cycles after the first reading starts.
+       demodulation clocks start ten cycles before the first reading. A reading is now eight
+       segments in the order N I I N I N N I, which cancels a straight drift outright.
      - channel bench records level_drift_i_mv and level_drift_q_mv; rows phase_typical and
        phase_corners
    * - 6
@@ -88,16 +95,128 @@ Cases from the second reading
        current's, stays in every reading; a figure at 100 kHz does not show it.
      - serious for the precision figure
      - Held: the first cut's spectrum gave 1.2 degrees at 100 nA peak. The bias line lost its
-       1 MOhm filter resistor, the bias fingers grew to 4u by 8u, and the reference mirror is 1:1,
-       which brought the estimate to 0.36 degree. The specification's 0.2 degree is not met yet.
+       1 MOhm filter resistor, the bias fingers grew to 4u by 8u and the reference mirror is 1:1,
+       which gave 0.36 degree. The reading then changed to eight alternating segments of four
+       cycles, which moves its sensitivity from 5 kHz to 19 kHz, and the TIA's 1/f noise halved:
+       0.196 degree at typical, 85 C. The DAC array kept its sizes (see the note on
+       low-frequency noise).
      - noise bench prints precision_estimate_deg from its spectrum (100 Hz to 1 MHz, weighted by
-       the half-reading difference); listed as open
+       the reading's own clock and window pattern); the specification's row is judged on the
+       model, which is not built yet
+
+Findings of the review of the first channel
+-------------------------------------------
+
+Each case was seen on the first complete channel with the project's own benches, one bench at one
+corner at a time, outside CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 30 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Test or run that covers it
+   * - 1
+     - TIA at slow process, 1.08 V and 85 C: 0.72 MHz against the 1 MHz row. The mirror's Vsg of
+       0.735 V left the input pair 0.1 V of Vds, and Cf of 1.5 pF capped the bandwidth near
+       0.9 MHz with wcs passives.
+     - serious
+     - Wider mirror (W/L 16), pair W 64u L 1u at 15 uA a side, second stage 60 uA, Cf 1.18 pF.
+       1.44 MHz at slow and 85 C, and 1.44 MHz or more with 59 degrees or more at every crossing
+       (note on the TIA at slow and hot).
+     - tia bench; own row tia_bandwidth_slow_hot, at least 1.0 MHz at slow and 85 C
+   * - 2
+     - The DAC units, its reference diode and the benches' IBIAS mirrors were 16 um long, outside
+       the lv models' range of 0.13 to 10 um, so the DAC's noise, matching and LSB were
+       extrapolated.
+     - moderate
+     - Every such device is two 8 um devices in series. The noise bench gave 1.258 against 1.263
+       pA/rtHz before, and the search bench code 10 with 5.04 uA at typical.
+     - noise, search and channel benches; no device outside the range in design/ or benches/
+   * - 3
+     - During the search the single 8 us R_c C_c left about 5 mV of the 150 kHz signal on the
+       comparator input, a fifth of the 25 mV half-LSB step, met at alternating phases by strobes
+       7.5 cycles apart.
+     - moderate
+     - Two sections of 1 MOhm and 4.5 pF. The ripple at a judging strobe is 1.80 mV at typical,
+       1.44 at slow and 2.27 at fast (note on search ripple).
+     - search bench prints cmp_ripple_mv; own row search_ripple, at most 2.5 mV at every corner
+   * - 4
+     - Phase error of 0.13 to 0.17 degree at 1.08 V (typical at 27 C, slow and fast at 85 C)
+       against 0.01 at 1.2 V, with the mean output level moving between half-readings.
+     - moderate
+     - The followers compressed above mid-supply at 1.08 V (gain 0.82 at 0.60 V) because their
+       mirror took 0.55 V of Vsg. The mirror is W 64u L 4u. The channel bench then gives 0.0026
+       degree at typical and 1.08 V, 0.017 at slow and 85 C, and 0.0006 at fast and 1.08 V
+       (note on the followers at low supply).
+     - channel bench with --at vdd=1.08 and --at temp=85, outside CI; the crossings table
+   * - 5
+     - ngspice wrote two rows with one time to eleven digits near a strobe edge, and the
+       extraction stopped with "time does not increase", so no phase was printed.
+     - moderate
+     - The bench writes sixteen digits, and the extraction takes a repeated time, which adds
+       nothing to a mean, and refuses time that goes backwards.
+     - tests/cases/data_time_repeated.txt must give the hand-worked figures;
+       data_time_backwards.txt must fail
+   * - 6
+     - The tia bench printed output_offset_mv in volts.
+     - minor
+     - The bench prints millivolts.
+     - tia bench log
+   * - 7
+     - CI did not print signoff/pending.
+     - minor
+     - make test prints the whole list before the sign-off runs.
+     - every CI log
+   * - 8
+     - 1 mV of supply ripple at 150 kHz, 45 degrees from the excitation, moved the typical
+       error from 0.012 to 0.19 degree. VREF carried half of the ripple, and the photodiode's
+       10 pF turned it into input current.
+     - serious
+     - VMID behind a 200 kOhm divider with 30 pF to VSS, and VREF's 50 pF to VSS: 0.029 of the
+       ripple at the TIA output, from 0.75 (.ac with the mixers held on; note on supply ripple).
+       The channel bench then gives -0.0020 degree with 1 mV against 0.0030 without.
+     - own row phase_supply_ripple, within 0.1 degree at typical with 1 mV
+   * - 9
+     - Both readings shared one search, one DC level and one amplitude, where the probe's
+       reference reading comes from another light path.
+     - moderate
+     - The channel bench can give each reading its own search (paths = 1), here 2.5 uA and
+       250 nA peak for the reference, 5 uA and 400 nA for the sensing path. The channel bench
+       gives -0.0007 degree.
+     - own row phase_own_paths, within 0.5 degree at typical
+   * - 10
+     - The corners ran without mismatch, and 0.3% of gain mismatch between the I and Q paths
+       would move the 30 degree reading by about 0.08 degree.
+     - moderate
+     - Held: ten fixed-seed samples of the whole channel at typical, with the DAC array
+       extracted, give -0.024 to +0.023 degree, and -0.045 to +0.043 at mean plus and minus
+       three sigma.
+     - own row phase_mismatch, 10 fixed-seed samples at typical, mean plus and minus three
+       sigma within 0.5 degree
+   * - 11
+     - channel.sp and search.sp repeated about 30 lines of search stimulus.
+     - minor
+     - benches/search_logic.inc holds the co-simulated logic, its bridges and the strobe-edge
+       comb, which both decks include.
+     - channel and search benches
 
 Planted circuit fault
 ---------------------
 
-The planted fault draws the TIA's Cf at a tenth of its value (0.15 pF), a slip of one typed
-dimension. The tia bench then gives a phase margin of 16 degrees at typical, and tia_stability
-catches it. Cc at a tenth was tried first and is not a useful fault here: the loop still kept 56
-degrees at typical and 59 at fast, because the feedback zero of Rf and Cf sets the crossover and
-the second stage's pole lies far above it.
+The planted fault draws the TIA's Cf at about a tenth of its value (0.12 pF for 1.18 pF), a slip of
+one typed dimension. The tia bench then gives a phase margin of 14.3 degrees at typical, 16.2 at
+slow and 12.6 at fast, and tia_stability catches it. Cc at a tenth was tried first, on the first
+TIA, and is not a useful fault there: the loop still kept 56 degrees at typical and 59 at fast,
+because the feedback zero of Rf and Cf sets the crossover and the second stage's pole lies far
+above it.
+
+Planted layout fault
+--------------------
+
+The layout fault lands the drain via of one bit-2 unit of the DAC array on the bit-3 line, one
+line pitch to the right, as a slip in placing that one via would. Bit 2 then has 7 units and bit 3
+has 17, and the LVS of signoff/dac.toml catches it ("port N2 lacks 1 sg13_lv_pmos source/drain").

@@ -9,23 +9,24 @@ the probe's LED driver and microcontroller, which supply the bias current and th
 A transimpedance amplifier (TIA) takes the photodiode current, after a 4-bit PMOS current DAC has
 cancelled its DC part at the input. A four-step search sets the DAC code with a StrongARM comparator.
 Two transmission-gate mixers demodulate the TIA output with square I and Q clocks into RC filters, and
-two followers drive the outputs. Each reading is taken twice, the second time with both clocks
-inverted, and the difference of the two halves removes every static error.
+two followers drive the outputs. Each reading alternates segments with both clocks as they are and
+with both inverted, and the difference of the two kinds removes every static error.
 
 ```
                     VDD
                      |
          DAC: 32 PMOS units of 0.25 uA      (one half unit feeds VREF)
-         30 of them steered by D0..D3
+         30 of them steered by D0..D3       (unit array drawn, common centroid)
                      |
  IIN --+-------------+-----[ TIA ]---+-- TOUT --+-----------------+
        |             |     + = VREF  |          |                 |
     PD 10 pF         +--Rf 100k------+    mixer I (CLKI)    mixer Q (CLKQ)
-                     +--Cf 1.5p------+    TG, 50k, 40 pF    TG, 50k, 40 pF
+                     +--Cf 1.18p-----+    TG, 50k, 40 pF    TG, 50k, 40 pF
                                      |          |                 |
-                            R_c 1M, C_c 8p  follower I       follower Q
-                                     |          |                 |
-                comparator against VMID      OUTI              OUTQ
+                        two sections of     follower I       follower Q
+                        1M and 4.5 pF           |                 |
+                                     |       OUTI              OUTQ
+                comparator against VMID  (drawn, common centroid)
                 strobed by CLKS
                                      |
                     CMP -> sar_search (SystemVerilog) -> D0..D3
@@ -33,31 +34,45 @@ inverted, and the difference of the two halves removes every static error.
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads; nothing is drawn or
-extracted yet. The run column names the bench of `signoff/miclockin.toml` and the corner.
+The comparator and the DAC unit array are drawn; wherever a bench uses them, signoff simulates
+their extracted layout (capacitance only). Every other block is the schematic with estimated wire
+loads. The run column names the bench of `signoff/miclockin.toml` and the corner.
+
+| Row | Limit | Figure | View | Run |
+|---|---|---|---|---|
+| Phase error at typical (phase_typical) | within 0.3 deg | 0.0030 deg | schematic, extracted comparator and DAC array | channel, tt |
+| Phase error at every corner (phase_corners) | within 0.5 deg | 0.0146 deg worst (slow); 0.0030 at tt, 0.0003 at fast | schematic, extracted comparator and DAC array | channel, tt, slow and fast |
+| Residual DC current after the search (residual_dc, residual_dc_extracted) | within 1.0 uA at mean plus and minus 3 sigma | PH_RESIDUAL | schematic, extracted comparator and DAC array | search, slow, -20 and 85 C, 20 mismatch samples each, in signoff/miclockin.toml and signoff/dac.toml |
+| Comparator offset (comparator_offset, comparator_offset_extracted) | within 30 mV at mean plus and minus 3 sigma | -9.2 to +13.1 mV | extracted comparator | comparator, slow, -20 and 85 C, 30 mismatch samples each, signoff/comparator.toml |
+| TIA bandwidth (tia_bandwidth) | at least 1 MHz | 1.448 MHz worst (slow); 1.443 at slow and 85 C | schematic, extracted DAC array | tia, every corner |
+| TIA phase margin (tia_stability) | at least 45 deg | 59.1 deg worst (fast) | schematic, extracted DAC array | tia, every corner |
+| Follower phase margin (buffer_stability) | at least 45 deg | 78.1 deg worst (slow) | schematic | buffer, every corner |
+| Input noise at 100 kHz (input_noise) | at most 1.5 pA/rtHz | 1.233 pA/rtHz | schematic, extracted DAC array | noise, tt, 85 C, .noise estimate |
+| Power (power) | at most 600 uW | 191.6 uW | schematic, extracted comparator and DAC array | channel, tt, from the transient |
+| Model against transistors (model_agreement) | within 0.15 deg | not built | model | the model is not built yet |
+| Phase nonlinearity, stretch (model_nonlinearity) | at most 0.3 deg | not built | model | the model is not built yet |
+| Phase precision at 100 nA, stretch (model_precision) | at most 0.2 deg sigma | not built; 0.198 deg estimated | estimate from .noise | precision_estimate_deg of the noise bench, tt, 85 C |
+| Logic bench, reset test and flow | 0 failures, 0 unknowns, 0 violations, slack of 0 or more | not built | | pending |
+
+The project's own rows, for cases met at review and at the crossings of the ranges:
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| Phase error at typical (phase_typical) | within 0.3 deg | 0.0115 deg | channel, tt, schematic |
-| Phase error at every corner (phase_corners) | within 0.5 deg | 0.016 deg worst (slow); 0.006 at fast | channel, tt, slow and fast, schematic; the extracted core is not drawn yet |
-| Residual DC current after the search (residual_dc) | within 1.0 uA at mean plus and minus 3 sigma | -0.68 to +0.67 uA | search, slow, -20 and 85 C, 20 mismatch samples each, schematic |
-| Comparator offset (comparator_offset) | within 30 mV at mean plus and minus 3 sigma | -10.8 to +11.5 mV | comparator, slow, -20 and 85 C, 30 mismatch samples each, schematic; not extracted yet |
-| TIA bandwidth (tia_bandwidth) | at least 1 MHz | 1.12 MHz worst (slow) | tia, all three corners, schematic |
-| TIA phase margin (tia_stability) | at least 45 deg | 53.6 deg worst (fast) | tia, all three corners, schematic |
-| Follower phase margin (buffer_stability) | at least 45 deg | 75.7 deg worst (slow) | buffer, all three corners, schematic |
-| Input noise at 100 kHz (input_noise) | at most 1.5 pA/rtHz | 1.26 pA/rtHz | noise, tt, 85 C, .noise estimate on the schematic |
-| Power (power) | at most 600 uW | 168 uW | channel, tt, schematic, from the transient |
-| Model against transistors (model_agreement) | within 0.15 deg | not built | the model is not built yet |
-| Phase nonlinearity, stretch (model_nonlinearity) | at most 0.3 deg | not built | the model is not built yet |
-| Phase precision at 100 nA, stretch (model_precision) | at most 0.2 deg sigma | not built; 0.36 deg estimated | the estimate is precision_estimate_deg of the noise bench, tt, 85 C, from the .noise spectrum of the schematic |
-| Logic bench, reset test and flow | 0 failures, 0 unknowns, 0 violations, slack of 0 or more | not built | pending |
+| tia_bandwidth_slow_hot | at least 1.0 MHz | 1.443 MHz | tia, slow, 85 C |
+| search_ripple | at most 2.5 mV | 1.80 mV at tt, 1.44 at slow, 2.27 at fast | search, every corner, nominal |
+| phase_supply_ripple | within 0.1 deg | -0.0020 deg | channel, tt, 1 mV peak on VDD at 150 kHz, 45 degrees from the excitation |
+| phase_own_paths | within 0.5 deg | -0.0007 deg | channel, tt, each reading with its own search (reference 2.5 uA and 250 nA peak, sensing 5 uA and 400 nA) |
+| phase_mismatch | within 0.5 deg at mean plus and minus 3 sigma | -0.045 to +0.043 deg | channel, tt, 10 mismatch samples |
 
-All figures are from one `signoff run signoff/miclockin.toml` of this tree (SIGNOFF OPEN, with the
-open rows on the pending list). The channel bench also records, at typical, a VMID offset of
-5.7 mV from mid-supply, a final code of 10 at 5 uA with 5.04 uA of DAC current, and a drift of
-the mean output level of about 1 uV per half-reading. The DAC's LSB follows the NMOS and PMOS
-output conductance over the corners, so 5 uA ends at code 11 when slow and at code 9 when fast,
-with 0.27 and 0.30 uA left at the input.
+PH_SOURCE The channel bench also records a VMID offset of -0.19 mV from mid-supply at typical,
+and the final code and DAC current of the sensing reading. The DAC's LSB follows the units' output
+conductance over the corners (0.479 uA at slow, 0.523 at fast), and 5 uA sits within 0.04 uA of a
+rounding threshold at both ends. At slow the nominal search ends at code 10 with 0.21 uA left and
+the mismatch samples split between codes 10 and 11, which sets the spread of residual_dc. At fast
+5 uA lies 0.036 uA, about 4 mV at the comparator, above the threshold of code 10, and the filter's
+settling tail and ripple together turn that decision, so the search ends at code 9 with 0.30 uA left.
+
+The crossings of the ranges, each block's shortest bench once, are tabulated in doc/crossings.md.
 
 ## Ports
 
@@ -66,7 +81,7 @@ with 0.27 and 0.30 uA left at the input.
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | IIN | input | photodiode cathode, the TIA's summing node |
 | IBIAS | input | 10 uA sourced into an NMOS diode; every current in the block is a copy of it |
-| CLKI, CLKQ | input | square demodulation clocks at the excitation frequency, Q 90 degrees after I |
+| CLKI, CLKQ | input | square demodulation clocks at the excitation frequency; CLKQ is CLKI a quarter period later, inversions included |
 | CLKS | input | search strobe, 20 kHz with a 1 us high pulse, five pulses a search |
 | D0 to D3 | input | DAC code from sar_search, through kit standard cells |
 | CMP | output | comparator decision, held by the SR latch |
@@ -75,61 +90,106 @@ with 0.27 and 0.30 uA left at the input.
 ## How a reading works
 
 After power-up the logic runs five strobes of CLKS. Each falling edge sets the next trial bit,
-and while CLKS is high the comparator judges the RC-filtered TIA output against VMID. VREF sits
+and while CLKS is high the comparator judges the filtered TIA output against VMID. VREF sits
 half an LSB of TIA output above VMID (a 0.25 uA unit into a 100 kOhm strip equal to Rf), so the
 search rounds to the nearest code instead of truncating. The code then stays until the next reset.
+The comparator's two-section filter leaves under 2.5 mV of the 150 kHz signal at a strobe.
 
 The demodulation clocks start after the search. Each mixer is a transmission gate in series with
 its 50 kOhm filter resistor; it follows the TIA output while its clock is high and holds while the
-clock is low. A reading takes two halves of 15 cycles, the second with both clocks inverted, and
-the phase extraction averages each output over the last 8 whole cycles of each half. The
-difference of the two halves is (4/pi) A cos(phi - theta) on I and the matching sine on Q, and the
-phase is atan2 of the Q and I differences. The reported figure is the sensing reading minus the
-reference reading, so the TIA's and filters' own lags drop out.
+clock is low. A reading is eight segments of four excitation cycles in the order N I I N I N N I,
+where N has the clocks as they are and I has both inverted, an eighth of a period after the segment
+starts. The phase extraction averages each output over the last three whole cycles of every
+segment, and Q's windows a quarter period after I's. The mean of the N windows minus that of the I
+windows is (4/pi) A cos(phi - theta) on I and the matching sine on Q, and the phase is atan2 of
+the Q and I differences. The reported figure is the sensing reading minus the reference reading,
+so the TIA's and filters' own lags drop out.
 
-The clocks must run for at least 10 cycles (67 us at 150 kHz) before the first half-reading starts,
+A few things make this work with only one cycle of settling in each segment:
+
+- CLKQ must be CLKI delayed by exactly a quarter period, inversions included. The Q filter then
+  settles after each inversion exactly as the I filter does, so the settling costs both the same
+  gain and rotation, which the atan2 and the reading difference remove.
+- Both readings must follow inverted cycles (the clocks start inverted, and a segment of four
+  inverted cycles separates the readings), so that each reading starts alike.
+- The order N I I N I N N I has its N and I windows centred on one point, so a straight drift
+  cancels, and it chops at about 19 kHz, well above the bias chain's 1/f noise.
+
+The clocks must run for at least 10 cycles (67 us at 150 kHz) before the first reading starts,
 because starting the mixers leaves a settling tail with the 14 us time constant of the DAC's gate
-line.
+line. Between the search and a reading, the same 10 cycles serve.
+
 IBIAS must be quiet at low frequencies, because the DAC current is a copy of it: its relative
-noise reaches the input at 7.5 uA full scale.
+noise reaches the input at up to 7.5 uA. In the benches IBIAS comes from a long PMOS mirror (W 16u
+and L 16u a side, two devices in series), and the noise bench counts its noise with the block's.
+
+The supply may carry ripple at the excitation frequency from the LED driver. VMID and VREF are
+decoupled to VSS behind two poles near 30 kHz, so 1 mV peak on VDD leaves 0.03 mV at the TIA output
+and costs 0.005 degree at typical.
 
 ## Using it
 
 The project needs these tools on the machine: ngspice 45 with the XSPICE d_cosim model and OSDI,
-Verilator 5, the IHP SG13G2 PDK under `$PDK_ROOT`, GNU make, g++ and Python 3 (standard library
-only), and `signoff`, the project's sign-off command. signoff judges every bench against the
-locked limits; the last line of `signoff run` gives the verdict, and only SIGNOFF PASS is signed
-off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending.
+Verilator 5, the IHP SG13G2 PDK under `$PDK_ROOT`, the KLayout Python module (the Makefile runs the
+layout scripts with `$PYTHON_EXE`, by default /opt/eda/bin/python3), GNU make, g++ and Python 3
+(standard library only), and `signoff`, the project's sign-off command, which runs the kit's
+KLayout DRC deck and Magic and netgen for extraction and LVS. signoff judges every bench against
+the locked limits; the last line of `signoff run` gives the verdict, and only SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending.
 
 | Command | What it does |
 |---|---|
-| `make channel` | builds the logic and runs the whole channel at typical, printing the phase error among its figures |
-| `make test` | builds everything from source, runs the logic's co-simulation test and the extraction's tests, then `signoff run` on every configuration in signoff/ |
+| `make gds` | draws the comparator and the DAC unit array into build/gds/ and their pictures into doc/ |
+| `make channel` | builds the logic and the layouts and runs the whole channel at typical, printing the phase error among its figures |
+| `make crossings` | runs each block's shortest bench once at every crossing of the ranges, outside CI (about 15 minutes on 8 cores) |
+| `make reltol-check` | runs the channel at typical with reltol halved, once, outside CI |
+| `make test` | builds everything from source, runs the logic's co-simulation test and the extraction's tests, prints signoff/pending, then `signoff run` on every configuration in signoff/, side by side |
 
 `.ci/run` installs what is missing and calls `make test`. `make channel` ends with make's note
 that signoff sim exited with 1, because the model's rows on the channel bench are still open.
 
-`make reltol-check` runs the channel at typical with reltol halved to 5e-6. It gave a phase error
-of 0.0087 degree against 0.0116 at 1e-5, so the simulator's tolerance is worth a few thousandths
-of a degree.
+`make reltol-check` runs the channel at typical with reltol halved to 5e-6. On the first channel (two
+halves of 15 cycles a reading) it gave a phase error of 0.0087 degree against 0.0116 at 1e-5, so the
+simulator's tolerance is worth a few thousandths of a degree; it was not rerun on this tree.
+
+| Configuration | Kind | What it judges |
+|---|---|---|
+| signoff/miclockin.toml | models | every row of the specification on the whole channel, with the drawn leaves extracted |
+| signoff/comparator.toml | analog | the comparator's DRC, LVS and offset on its extracted layout |
+| signoff/dac.toml | analog | the DAC unit array's DRC, LVS and the search's residual on its extracted layout, and the planted layout fault |
 
 | Bench | What it runs | CPU time, one thread |
 |---|---|---|
-| channel | search, then reference and sensing readings of 30 degrees | 7.5 to 8.7 min a corner with all eight cores busy in `signoff run` |
-| search | search on the whole front end, 20 mismatch samples at each temperature | 42 to 48 s a sample with all cores busy |
-| comparator | offset by bisection over fresh strobes, 30 mismatch samples at each temperature | 10 s a sample idle, 16 s with all cores busy |
+| channel | search, then reference and sensing readings of 30 degrees | about 8 min a corner alone and 12 with every core busy; 17 min for the case with two searches |
+| search | search on the whole front end, 20 mismatch samples at each temperature | about 45 s a sample with all cores busy |
+| comparator | offset by bisection over fresh strobes, 30 mismatch samples at each temperature | 10 to 16 s a sample |
 | tia | closed-loop bandwidth and loop gain by double injection | seconds |
-| noise | .noise of the channel with the mixers held on, with each block's share | seconds |
+| noise | .noise of the channel with the mixers held on, with each block's share and the precision estimate | seconds |
 | buffer | loop gain of one follower | seconds |
+
+## Layout
+
+Each drawn block is one KLayout script in layout/, which places the kit's PCells one at a time and
+draws its own wires. The GDS is built, never committed.
+
+| Block | Arrangement | Size |
+|---|---|---|
+| comparator | input pair as a cross-quad of 1 um fingers with dummies at the row ends; latch, reset switches and output buffers mirrored about the axis; kit standard cells for the clock buffer, isolation buffers and SR latch | 17.1 by 24.6 um |
+| dac_array | 32 unit positions and the reference diode's 30 fingers on the two colours of an 8 by 8 checkerboard, point-symmetric about its centre, inside a ring of dummies; every unit and finger is two W 0.4u L 8u devices in series | 99.6 by 32.8 um |
+
+![comparator layout](doc/comparator_layout.png)
+
+![DAC unit array layout](doc/dac_array_layout.png)
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| design/ | one SPICE subcircuit a block: bias, tia, dac, comparator, mixer, buffer, and the top, channel |
+| design/ | one SPICE subcircuit a block: bias, tia, dac (drivers and switches) with its drawn leaf dac_array, comparator, mixer, buffer, and the top, channel |
+| layout/ | the KLayout scripts of the drawn blocks, each of which also writes its picture in doc/ |
 | rtl/ | sar_search.sv and its d_cosim wrapper sar_cosim.sv |
-| benches/ | the ngspice decks that signoff runs |
+| benches/ | the ngspice decks that signoff runs, and the search stimulus that the channel and search decks share |
 | extract/ | phase extraction and the noise summary, which the benches' post scripts call |
-| signoff/ | the locked limits, the configuration and the pending list |
-| tests/ | the extraction's tests, the logic's co-simulation deck, test inputs in tests/cases/ and the planted fault in tests/faults/ |
-| doc/ | the design review and a note on each design failure met so far |
+| signoff/ | the locked limits, the configurations and the pending list |
+| tests/ | the extraction's tests, the logic's co-simulation deck, test inputs in tests/cases/ and the planted faults in tests/faults/ |
+| doc/ | the design review, the crossings table, the layout pictures and a note on each design failure met so far |
