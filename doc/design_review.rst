@@ -192,9 +192,9 @@ corner at a time, outside CI.
      - The corners ran without mismatch, and 0.3% of gain mismatch between the I and Q paths
        would move the 30 degree reading by about 0.08 degree.
      - moderate
-     - Held: ten fixed-seed samples of the whole channel at typical, with the DAC array
-       extracted, give -0.024 to +0.023 degree, and -0.045 to +0.043 at mean plus and minus
-       three sigma.
+     - Held: ten fixed-seed samples of the whole channel at typical, with the comparator and
+       the DAC array extracted, give -0.024 to +0.023 degree, and -0.045 to +0.043 at mean
+       plus and minus three sigma (the clean-clone CI run of commit 53359b2).
      - own row phase_mismatch, 10 fixed-seed samples at typical, mean plus and minus three
        sigma within 0.5 degree
    * - 11

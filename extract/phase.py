@@ -240,8 +240,7 @@ def compute(time, outi, outq, fexc, qshift, windows, applied=None):
         figures["phase_err_deg"] = figures["phase_deg"] - applied
     figures["amplitude_mv"] = 1e3 * ref["amplitude"]
 
-    # Half the level change from the reference to the sensing reading, which were two half-readings
-    # apart when each reading was one normal and one inverted half.
+    # Half the level change from the reference reading to the sensing reading
     figures["level_drift_i_mv"] = 1e3 * (sens["level_i"] - ref["level_i"]) / 2.0
     figures["level_drift_q_mv"] = 1e3 * (sens["level_q"] - ref["level_q"]) / 2.0
     return figures

@@ -212,6 +212,18 @@ class KnownPhase(unittest.TestCase):
                 figures = self.figures(**options)
                 self.assertGreater(abs(figures["phase_err_deg"]), 100 * TOLERANCE_DEG)
 
+    def test_q_windows_must_follow_the_delayed_clock(self):
+        # Read at I's windows, Q settles differently after each inversion and the
+        # error grows past half a degree.
+        with tempfile.TemporaryDirectory() as directory:
+            data, segments = synthetic_run(directory)
+            with open(segments) as handle:
+                text = handle.read()
+            with open(segments, "w") as handle:
+                handle.write(text.replace("qshift 0.25\n", ""))
+            figures = phase.extract(data, segments, applied=30.0)
+        self.assertGreater(abs(figures["phase_err_deg"]), 50 * TOLERANCE_DEG)
+
     def test_command_prints_every_figure(self):
         with tempfile.TemporaryDirectory() as directory:
             data, segments = synthetic_run(directory)

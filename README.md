@@ -36,18 +36,21 @@ with both inverted, and the difference of the two kinds removes every static err
 
 The comparator and the DAC unit array are drawn; wherever a bench uses them, signoff simulates
 their extracted layout (capacitance only). Every other block is the schematic with estimated wire
-loads. The run column names the bench of `signoff/miclockin.toml` and the corner.
+loads. The run column names the bench of `signoff/miclockin.toml` and the corner. Every figure is
+from one run of `.ci/run` on a clean clone of this tree (commit 53359b2), which took 32 minutes on
+8 cores and ended SIGNOFF OPEN for signoff/miclockin.toml, with the open rows on the pending list,
+and SIGNOFF PASS for signoff/comparator.toml and signoff/dac.toml.
 
 | Row | Limit | Figure | View | Run |
 |---|---|---|---|---|
-| Phase error at typical (phase_typical) | within 0.3 deg | 0.0030 deg | schematic, extracted comparator and DAC array | channel, tt |
-| Phase error at every corner (phase_corners) | within 0.5 deg | 0.0146 deg worst (slow); 0.0030 at tt, 0.0003 at fast | schematic, extracted comparator and DAC array | channel, tt, slow and fast |
-| Residual DC current after the search (residual_dc, residual_dc_extracted) | within 1.0 uA at mean plus and minus 3 sigma | PH_RESIDUAL | schematic, extracted comparator and DAC array | search, slow, -20 and 85 C, 20 mismatch samples each, in signoff/miclockin.toml and signoff/dac.toml |
+| Phase error at typical (phase_typical) | within 0.3 deg | 0.0029 deg | schematic, extracted comparator and DAC array | channel, tt |
+| Phase error at every corner (phase_corners) | within 0.5 deg | 0.0146 deg worst (slow); 0.0029 at tt, 0.0003 at fast | schematic, extracted comparator and DAC array | channel, tt, slow and fast |
+| Residual DC current after the search (residual_dc, residual_dc_extracted) | within 1.0 uA at mean plus and minus 3 sigma | -0.68 to +0.70 uA (signoff/miclockin.toml); -0.71 to +0.69 uA (signoff/dac.toml) | schematic, extracted comparator and DAC array | search, slow, -20 and 85 C, 20 mismatch samples each, in signoff/miclockin.toml and signoff/dac.toml |
 | Comparator offset (comparator_offset, comparator_offset_extracted) | within 30 mV at mean plus and minus 3 sigma | -9.2 to +13.1 mV | extracted comparator | comparator, slow, -20 and 85 C, 30 mismatch samples each, signoff/comparator.toml |
-| TIA bandwidth (tia_bandwidth) | at least 1 MHz | 1.448 MHz worst (slow); 1.443 at slow and 85 C | schematic, extracted DAC array | tia, every corner |
-| TIA phase margin (tia_stability) | at least 45 deg | 59.1 deg worst (fast) | schematic, extracted DAC array | tia, every corner |
+| TIA bandwidth (tia_bandwidth) | at least 1 MHz | 1.450 MHz worst (slow); 1.443 at slow and 85 C | schematic, extracted comparator and DAC array | tia, every corner |
+| TIA phase margin (tia_stability) | at least 45 deg | 58.9 deg worst (fast) | schematic, extracted comparator and DAC array | tia, every corner |
 | Follower phase margin (buffer_stability) | at least 45 deg | 78.1 deg worst (slow) | schematic | buffer, every corner |
-| Input noise at 100 kHz (input_noise) | at most 1.5 pA/rtHz | 1.233 pA/rtHz | schematic, extracted DAC array | noise, tt, 85 C, .noise estimate |
+| Input noise at 100 kHz (input_noise) | at most 1.5 pA/rtHz | 1.233 pA/rtHz | schematic, extracted comparator and DAC array | noise, tt, 85 C, .noise estimate |
 | Power (power) | at most 600 uW | 191.6 uW | schematic, extracted comparator and DAC array | channel, tt, from the transient |
 | Model against transistors (model_agreement) | within 0.15 deg | not built | model | the model is not built yet |
 | Phase nonlinearity, stretch (model_nonlinearity) | at most 0.3 deg | not built | model | the model is not built yet |
@@ -59,12 +62,12 @@ The project's own rows, for cases met at review and at the crossings of the rang
 | Row | Limit | Figure | Run |
 |---|---|---|---|
 | tia_bandwidth_slow_hot | at least 1.0 MHz | 1.443 MHz | tia, slow, 85 C |
-| search_ripple | at most 2.5 mV | 1.80 mV at tt, 1.44 at slow, 2.27 at fast | search, every corner, nominal |
+| search_ripple | at most 2.5 mV | 1.80 mV at tt, 1.43 at slow, 2.27 at fast | search, every corner, nominal |
 | phase_supply_ripple | within 0.1 deg | -0.0020 deg | channel, tt, 1 mV peak on VDD at 150 kHz, 45 degrees from the excitation |
 | phase_own_paths | within 0.5 deg | -0.0007 deg | channel, tt, each reading with its own search (reference 2.5 uA and 250 nA peak, sensing 5 uA and 400 nA) |
 | phase_mismatch | within 0.5 deg at mean plus and minus 3 sigma | -0.045 to +0.043 deg | channel, tt, 10 mismatch samples |
 
-PH_SOURCE The channel bench also records a VMID offset of -0.19 mV from mid-supply at typical,
+The channel bench also records a VMID offset of -0.19 mV from mid-supply at typical,
 and the final code and DAC current of the sensing reading. The DAC's LSB follows the units' output
 conductance over the corners (0.479 uA at slow, 0.523 at fast), and 5 uA sits within 0.04 uA of a
 rounding threshold at both ends. At slow the nominal search ends at code 10 with 0.21 uA left and
@@ -72,7 +75,8 @@ the mismatch samples split between codes 10 and 11, which sets the spread of res
 5 uA lies 0.036 uA, about 4 mV at the comparator, above the threshold of code 10, and the filter's
 settling tail and ripple together turn that decision, so the search ends at code 9 with 0.30 uA left.
 
-The crossings of the ranges, each block's shortest bench once, are tabulated in doc/crossings.md.
+The crossings of the ranges, each block's shortest bench once, are tabulated in Crossings of the ranges
+(doc/), with what they found.
 
 ## Ports
 
@@ -160,7 +164,7 @@ simulator's tolerance is worth a few thousandths of a degree; it was not rerun o
 
 | Bench | What it runs | CPU time, one thread |
 |---|---|---|
-| channel | search, then reference and sensing readings of 30 degrees | about 8 min a corner alone and 12 with every core busy; 17 min for the case with two searches |
+| channel | search, then reference and sensing readings of 30 degrees | 8 to 15 min a corner, the more with every core busy; the case with two searches takes 1.4 times as long |
 | search | search on the whole front end, 20 mismatch samples at each temperature | about 45 s a sample with all cores busy |
 | comparator | offset by bisection over fresh strobes, 30 mismatch samples at each temperature | 10 to 16 s a sample |
 | tia | closed-loop bandwidth and loop gain by double injection | seconds |
