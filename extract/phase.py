@@ -84,6 +84,15 @@ def read_outputs(path):
     return time, outi, outq
 
 
+def single_value(tokens, where, unit, current):
+    """The number of a 'NAME VALUE' line that may come once."""
+    if len(tokens) != 2:
+        raise PhaseError(f"{where}: expected '{tokens[0]} {unit}'")
+    if current is not None:
+        raise PhaseError(f"{where}: {tokens[0]} given twice")
+    return parse_number(tokens[1], where)
+
+
 def read_segments(path):
     """Return fexc, the Q windows' shift and the averaging windows from the bench's segment file.
 
@@ -101,20 +110,12 @@ def read_segments(path):
         where = f"{path}:{number}"
 
         if tokens[0] == "fexc":
-            if len(tokens) != 2:
-                raise PhaseError(f"{where}: expected 'fexc HZ'")
-            if fexc is not None:
-                raise PhaseError(f"{where}: fexc given twice")
-            fexc = parse_number(tokens[1], where)
+            fexc = single_value(tokens, where, "HZ", fexc)
             if fexc <= 0:
                 raise PhaseError(f"{where}: fexc must be positive")
 
         elif tokens[0] == "qshift":
-            if len(tokens) != 2:
-                raise PhaseError(f"{where}: expected 'qshift CYCLES'")
-            if qshift is not None:
-                raise PhaseError(f"{where}: qshift given twice")
-            qshift = parse_number(tokens[1], where)
+            qshift = single_value(tokens, where, "CYCLES", qshift)
             if not 0 <= qshift < 1:
                 raise PhaseError(f"{where}: qshift must lie in [0, 1) cycles")
 
