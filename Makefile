@@ -10,7 +10,7 @@ RTL := rtl/sar_search.sv rtl/sar_cosim.sv
 
 LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/*.py))
 
-.PHONY: all gds logic channel reltol-check crossings signoff test test-logic test-extract clean
+.PHONY: all gds logic channel reltol-check crossings flow model-fault signoff test test-logic test-extract clean
 
 all: logic gds
 
@@ -50,10 +50,38 @@ test-extract:
 	PYTHONDONTWRITEBYTECODE=1 $(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 
 # Main job: the whole channel at the typical corner, printing the phase
-# signoff sim exits with 1 while the model's rows on this bench are open; the
+# signoff sim exits with 1 when a row on this bench is missed; the
 # verdict is signoff run's, so the main job ignores that status.
 channel: logic gds
 	-$(SIGNOFF) sim signoff/miclockin.toml channel --corner tt --samples 0
+
+# Search logic through the stock OpenROAD flow
+flow:
+	bash flow/run.sh
+
+# The model's figures with and without the planted mixer fault, at typical, outside CI
+# Each tree is a copy of this one, so the fault's patch never touches the sources here.
+FAULT_DIR := build/model-fault
+MODEL_FAULT := tests/faults/mixer_rm_tenfold.patch
+
+model-fault: logic gds
+	rm -rf $(FAULT_DIR); mkdir -p $(FAULT_DIR)
+	for tree in clean patched; do \
+	  mkdir -p $(FAULT_DIR)/$$tree && \
+	  tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C $(FAULT_DIR)/$$tree && \
+	  mkdir -p $(FAULT_DIR)/$$tree/build && cp -r build/gds build/logic $(FAULT_DIR)/$$tree/build/ && \
+	  sed -e 's|^command = "python3 benches/channel.py"|command = "python3 benches/channel.py --model-only"|' \
+	    -e '/^\[\[fault\]\]/,$$d' signoff/miclockin.toml > $(FAULT_DIR)/$$tree/build/model.toml || exit 1; \
+	done
+	cd $(FAULT_DIR)/patched && patch -p1 < $(MODEL_FAULT)
+	for tree in clean patched; do \
+	  ( cd $(FAULT_DIR)/$$tree && $(SIGNOFF) sim build/model.toml channel --corner tt --samples 0 \
+	      --out build/out > ../$$tree.log 2>&1 ) & \
+	done; wait
+	@for tree in clean patched; do \
+	  grep -E '^channel tt: model' $(FAULT_DIR)/$$tree.log | sed "s/^/$$tree: /" || \
+	    { echo "model-fault: no model figures in $(FAULT_DIR)/$$tree.log"; exit 1; }; \
+	done
 
 # The channel at typical with reltol halved, once, outside CI
 RELTOL_DIR := build/reltol
@@ -112,3 +140,6 @@ test: test-logic test-extract signoff
 
 clean:
 	rm -rf build
+
+# Datasheet plots, outside CI
+include doc/plots/plots.mk

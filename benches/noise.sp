@@ -12,9 +12,12 @@ XPB1B nref nref nrefm vddb sg13_lv_pmos w=16u l=8u ng=4
 XPB2T ibiasm nref vddb vddb sg13_lv_pmos w=16u l=8u ng=4
 XPB2B ibias nref ibiasm vddb sg13_lv_pmos w=16u l=8u ng=4
 
-* photodiode: 10 pF, noiseless source matching full code
+* DAC code, full for the noise row, and the photodiode's DC that matches it
+.param code=15
+
+* photodiode: 10 pF, noiseless source at the code's balance
 CPD iin 0 10p
-IPD iin 0 dc 7.5u ac 1
+IPD iin 0 dc {code*0.5u} ac 1
 
 * clocks held: both mixers on, comparator idle
 VCLKH clkh 0 {vdd}
@@ -23,10 +26,13 @@ RCLKQ clkh clkq 100
 VCLKL clkl 0 0
 RCLKS clkl clks 100
 
-* code 15 through tie cells
-XTIE dhi vdd 0 sg13g2_tiehi
+* code bits
+BD0 d0 0 v = {vdd*(code - 2*floor(code/2))}
+BD1 d1 0 v = {vdd*(floor(code/2) - 2*floor(code/4))}
+BD2 d2 0 v = {vdd*(floor(code/4) - 2*floor(code/8))}
+BD3 d3 0 v = {vdd*(floor(code/8) - 2*floor(code/16))}
 
-XDUT vdd 0 iin ibias clki clkq clks dhi dhi dhi dhi cmp outi outq channel
+XDUT vdd 0 iin ibias clki clkq clks d0 d1 d2 d3 cmp outi outq channel
 CLI outi 0 10p
 CLQ outq 0 10p
 

@@ -57,6 +57,10 @@ let zt3 = zt0/sqrt(2)
 meas ac f3db when zt=zt3 fall=1
 let bandwidth_mhz = f3db/1e6
 let zt_kohm = zt0/1e3
+set numdgt=15
+set wr_singlescale
+set wr_vecnames
+wrdata tia_ac.txt zt
 echo "transimpedance_kohm = $&zt_kohm"
 echo "bandwidth_mhz = $&bandwidth_mhz"
 

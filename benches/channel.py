@@ -1,0 +1,277 @@
+#!/usr/bin/env python3
+"""miclockin channel bench: the channel on transistors, then the real-number model from block runs at the same corner."""
+
+import argparse
+import math
+import os
+import re
+import statistics
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "extract"))
+import phase  # noqa: E402
+
+# Conditions of the channel deck that the model bench also takes by default
+AT_PARAMETERS = ("ripple", "ripple_phase", "paths", "ipd", "amp", "ipd_ref", "amp_ref", "phase")
+
+# Model runs
+APPLIED = 30.0
+SWEEP = [10.0 * step for step in range(10)]
+PRECISION_AMPLITUDE = 100e-9
+PRECISION_SEEDS = 24
+NOISE_STEP = 20e-9
+NOISE_RECORD = 10e-3
+NOISE_WRITTEN = 0.8e-3
+
+# Model parameters and the block run that gives each
+FROM_FRONTEND = ["rf", "vmid", "tia_fn", "tia_zeta", "filter_rc"] + [f"tout_code{code}" for code in range(16)]
+FROM_MIXER = ["mixer_tau_i", "mixer_tau_q", "mixer_offset"]
+FROM_FOLLOWER = ["follower_gain", "follower_offset"]
+
+ERROR_LINE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
+                        r"Timestep too small|no such command|^Undefined parameter|Unable to open input file|"
+                        r"^Too (few|many) parameters for subcircuit|Cannot open shared library|"
+                        r"Message: .*(failed to|cannot open|mismatched)", re.M)
+FAILED_MEASURE = re.compile(r"^\s*\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!|^\s*error: measure\s+(\S+)", re.I | re.M)
+VALUE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"${name} is not set; the sign-off tool runs this bench")
+    return value
+
+
+def own_cells(netlist):
+    return {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", Path(netlist).read_text())}
+
+
+def deck_body(deck, cells):
+    """The deck without its title and .end, with $ROOT filled in and the sign-off tool's cells left to its netlist."""
+    lines = (ROOT / deck).read_text().splitlines()
+    return lines[0], list(expanded(lines[1:], cells))
+
+
+def expanded(lines, cells):
+    # Files of the project's own are read in here, because ngspice leaves $ROOT in an included file as it is.
+    for line in lines:
+        included = re.match(r"\s*\.include\s+\$ROOT/(\S+)\s*$", line, re.I)
+        if included:
+            cell = re.fullmatch(r"design/(\w+)\.spice", included[1])
+            if not (cell and cell[1].lower() in cells):
+                yield from expanded((ROOT / included[1]).read_text().splitlines(), cells)
+            continue
+        if re.match(r"\s*\.end\s*$", line, re.I):
+            continue
+        yield line.replace("$ROOT", str(ROOT))
+
+
+def simulate(deck, folder, header, netlist, cells, allowed_failures=(), settings=()):
+    """Run one deck in its own folder and return the 'name = value' figures of its log."""
+    folder.mkdir(parents=True, exist_ok=True)
+    title, body = deck_body(deck, cells)
+    # The header comes last, because the last .param wins and it holds the corner's conditions.
+    text = [title, f'.include "{netlist}"', *body, f'.include "{header}"', *settings,
+            ".param " + " ".join(f"bench_spare{n}=0" for n in range(20)), ".end"]
+    (folder / "run.sp").write_text("\n".join(text) + "\n")
+    with open(folder / "run.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / "run.log").read_text(errors="replace")
+    if done.returncode != 0:
+        raise BenchError(f"{deck}: ngspice exited with {done.returncode}, see {folder}/run.log")
+    if found := ERROR_LINE.search(text):
+        raise BenchError(f"{deck}: ngspice reported '{found.group(0).strip()}', see {folder}/run.log")
+    failed = [match[0] or match[1] for match in FAILED_MEASURE.findall(text)]
+    if missing := [name for name in failed if name.lower() not in allowed_failures]:
+        raise BenchError(f"{deck}: the measure {missing[0]} failed, see {folder}/run.log")
+    values = {}
+    for line in text.splitlines():
+        if match := VALUE_LINE.match(line):
+            values[match[1].lower()] = match[2]
+    return values
+
+
+def number(values, name, deck):
+    if name not in values:
+        raise BenchError(f"{deck} printed no {name}")
+    try:
+        value = float(values[name])
+    except ValueError:
+        raise BenchError(f"{deck} printed {name} = {values[name]}, not a number") from None
+    if not math.isfinite(value):
+        raise BenchError(f"{deck} printed {name} = {values[name]}")
+    return value
+
+
+# Transistors
+
+def channel(run, header, netlist, cells):
+    folder = run / "channel"
+    values = simulate("benches/channel.sp", folder, header, netlist, cells)
+    figures = {name: number(values, name, "channel.sp")
+               for name in ("power_uw", "vmid_offset_mv", "final_code", "residual_ua", "idac_ua")}
+    try:
+        figures |= phase.extract(folder / "outputs.txt", folder / "segments.txt", APPLIED)
+    except phase.PhaseError as error:
+        raise BenchError(f"channel.sp: phase extraction: {error}") from None
+    return figures
+
+
+# Block runs for the model
+
+def parameters(run, header, netlist, cells):
+    found = {}
+    frontend = simulate("benches/model_frontend.sp", run / "model_frontend", header, netlist, cells)
+    found |= {name: number(frontend, name, "model_frontend.sp") for name in FROM_FRONTEND}
+    comparator = simulate("benches/comparator.sp", run / "model_comparator", header, netlist, cells)
+    found["cmp_offset"] = 1e-3 * number(comparator, "offset_mv", "comparator.sp")
+    mixer = simulate("benches/mixer.sp", run / "model_mixer", header, netlist, cells)
+    found |= {name: number(mixer, name, "mixer.sp") for name in FROM_MIXER}
+    follower = simulate("benches/model_follower.sp", run / "model_follower", header, netlist, cells)
+    found |= {name: number(follower, name, "model_follower.sp") for name in FROM_FOLLOWER}
+    return found
+
+
+def noise_spectrum(run, header, netlist, cells):
+    # The noise bench's DAC at the code of the model's reading, 5 uA, where the noise row has full code
+    folder = run / "model_noise"
+    simulate("benches/noise.sp", folder, header, netlist, cells, settings=[".param code=10"])
+    rows = [line.split() for line in (folder / "spectrum.txt").read_text().splitlines() if line.strip()]
+    try:
+        spectrum = [(float(row[0]), float(row[1])) for row in rows[1:]]
+    except (IndexError, ValueError):
+        raise BenchError(f"{folder}/spectrum.txt is not two columns of numbers") from None
+    if len(spectrum) < 10 or any(b[0] <= a[0] for a, b in zip(spectrum, spectrum[1:])):
+        raise BenchError(f"{folder}/spectrum.txt has too few or unordered frequencies")
+    return spectrum
+
+
+# Model
+
+def compile_model(folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    sources = [ROOT / "model/miclockin.sv", ROOT / "rtl/sar_search.sv", ROOT / "benches/channel_model.sv"]
+    done = subprocess.run(["iverilog", "-g2012", "-o", str(folder / "model.vvp"), *map(str, sources)],
+                          capture_output=True, text=True)
+    if done.returncode != 0:
+        raise BenchError(f"iverilog could not compile the model: {done.stderr.strip()[:300]}")
+    return folder / "model.vvp"
+
+
+def model_reading(model, folder, params, applied, amplitude=None, noise=None):
+    folder.mkdir(parents=True, exist_ok=True)
+    arguments = ["vvp", "-n", str(model), f"+params={params}", f"+phase={applied}"]
+    if amplitude is not None:
+        arguments.append(f"+amp={amplitude}")
+    if noise is not None:
+        arguments.append(f"+noise={noise}")
+    done = subprocess.run(arguments, cwd=folder, capture_output=True, text=True)
+    (folder / "model.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or "FATAL" in done.stdout + done.stderr or "final_code" not in done.stdout:
+        raise BenchError(f"the model stopped: {(done.stdout + done.stderr).strip()[-300:]}")
+    try:
+        return phase.extract(folder / "outputs.txt", folder / "segments.txt", applied)
+    except phase.PhaseError as error:
+        raise BenchError(f"model phase extraction: {error}") from None
+
+
+def noise_record(spectrum, seed, path):
+    """A seeded noise current with the one-sided density of the spectrum (A/rtHz) between its end frequencies."""
+    import numpy
+
+    count = round(NOISE_RECORD / NOISE_STEP)
+    frequency = numpy.fft.rfftfreq(count, NOISE_STEP)
+    spacing = frequency[1]
+    known_f = numpy.log([f for f, _ in spectrum])
+    known_d = numpy.log([d for _, d in spectrum])
+    inside = (frequency >= spectrum[0][0]) & (frequency <= spectrum[-1][0])
+    density = numpy.zeros_like(frequency)
+    density[inside] = numpy.exp(numpy.interp(numpy.log(frequency[inside]), known_f, known_d))
+    # A bin of random complex amplitude (count/2) sqrt(S df) (a + jb) gives the variance S df after irfft.
+    generator = numpy.random.default_rng(seed)
+    bins = (generator.standard_normal(len(frequency)) + 1j * generator.standard_normal(len(frequency)))
+    bins *= count / 2 * density * math.sqrt(spacing)
+    record = numpy.fft.irfft(bins, count)[: round(NOISE_WRITTEN / NOISE_STEP)]
+    with open(path, "w") as handle:
+        handle.write(f"step {NOISE_STEP:.9e}\n")
+        handle.write("\n".join(f"{value:.9e}" for value in record) + "\n")
+    return float(numpy.sqrt(numpy.sum(density[inside] ** 2) * spacing))
+
+
+def model_figures(run, header, netlist, cells, transistor_error):
+    folder = run / "model"
+    found = parameters(run, header, netlist, cells)
+    params = folder / "parameters.txt"
+    folder.mkdir(parents=True, exist_ok=True)
+    params.write_text("# block figures of this corner, from benches/channel.py\n"
+                      + "".join(f"{name} {value:.12e}\n" for name, value in found.items()))
+    model = compile_model(folder)
+    figures = {}
+
+    # agreement at the transistors' 30 degrees
+    reading = model_reading(model, folder / "applied30", params, APPLIED)
+    figures["model_phase_err_deg"] = reading["phase_err_deg"]
+    if transistor_error is not None:
+        figures["model_agreement_deg"] = abs(reading["phase_err_deg"] - transistor_error)
+
+    # phase error over 0 to 90 degrees
+    errors = [model_reading(model, folder / f"applied{int(applied)}", params, applied)["phase_err_deg"]
+              for applied in SWEEP]
+    figures["model_nonlinearity_deg"] = max(map(abs, errors))
+    (folder / "sweep.txt").write_text("applied_deg phase_err_deg\n"
+                                      + "".join(f"{a:g} {e:.6f}\n" for a, e in zip(SWEEP, errors)))
+
+    # sigma at 100 nA peak with the noise of this corner's .noise run
+    spectrum = noise_spectrum(run, header, netlist, cells)
+    results = []
+    for seed in range(1, PRECISION_SEEDS + 1):
+        record = folder / f"noise{seed}.txt"
+        rms = noise_record(spectrum, seed, record)
+        results.append(model_reading(model, folder / f"noise{seed}", params, APPLIED,
+                                     PRECISION_AMPLITUDE, record)["phase_err_deg"])
+        record.unlink()
+    figures["model_precision_deg"] = statistics.stdev(results)
+    (folder / "precision.txt").write_text("seed phase_err_deg\n"
+                                          + "".join(f"{n} {e:.6f}\n" for n, e in enumerate(results, 1)))
+    figures["model_noise_rms_na"] = 1e9 * rms
+    return figures
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--model-only", action="store_true", help="block runs and model, no transistor channel")
+    arguments = parser.parse_args()
+    try:
+        header = environment("SIGNOFF_HEADER")
+        netlist = environment("SIGNOFF_NETLIST")
+        run = Path(environment("SIGNOFF_DIR"))
+        cells = own_cells(netlist)
+        changed = [name for name in AT_PARAMETERS if os.environ.get(f"SIGNOFF_{name.upper()}")]
+        figures = {}
+        transistor_error = None
+        if not arguments.model_only:
+            figures |= channel(run, header, netlist, cells)
+            transistor_error = figures["phase_err_deg"]
+        # The model reads the base conditions only, so a mismatch sample or a changed condition skips it.
+        if os.environ.get("SIGNOFF_SEED") or changed:
+            print(f"channel: model not run at this point ({', '.join(changed) or 'mismatch sample'})", file=sys.stderr)
+        else:
+            figures |= model_figures(run, header, netlist, cells, transistor_error)
+    except BenchError as error:
+        print(f"channel: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

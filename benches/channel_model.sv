@@ -1,0 +1,202 @@
+// miclockin model bench: the channel bench's search and two readings, on the real-number model
+
+`timescale 1ns/1ps
+
+module channel_model;
+
+  // Timing, all from the one excitation frequency, as in the channel bench
+  real fexc = 150e3;
+  real tper, tclocks, tread, treading, tsens, tstop, tswitch;
+  localparam real TEDGE = 5.0;  // ns
+  localparam real TSTROBE = 30e3;  // ns
+  localparam real TSTROBES = 50e3;  // ns
+  localparam real STEP = 5.0;  // ns
+
+  // Photodiode
+  real phase = 30.0;
+  real ipd_dc = 5e-6;
+  real amp = 0.4e-6;
+  real ipd;
+
+  // Noise added to the photodiode current, one sample every noise_step from time zero
+  real noise[$];
+  real noise_step;
+  string noise_path;
+
+  // Channel
+  logic clki, clkq, clks, rst_n;
+  real outi, outq;
+  logic [3:0] code;
+  logic cmp, done;
+
+  miclockin dut (
+      .ipd  (ipd),
+      .clki (clki),
+      .clkq (clkq),
+      .clks (clks),
+      .rst_n(rst_n),
+      .outi (outi),
+      .outq (outq),
+      .code (code),
+      .cmp  (cmp),
+      .done (done)
+  );
+
+  // Segment pattern N I I N I N N I, four cycles each
+  int pattern[8] = '{0, 1, 1, 0, 1, 0, 0, 1};
+  localparam int SEGMENT = 4;
+
+  function automatic bit inverted(input real t);
+    real start;
+    int segment;
+    if (t < tclocks + tswitch) return 1'b0;
+    for (int reading = 0; reading < 2; reading++) begin
+      start = reading == 0 ? tread : tsens;
+      if (t >= start + tswitch && t < start + treading + tswitch) begin
+        segment = $floor((t - start - tswitch) / (SEGMENT * tper));
+        return pattern[segment];
+      end
+    end
+    return 1'b1;
+  endfunction
+
+  // Clock level: a square wave from tclocks, high in the first half of each period, XOR its inversion
+  function automatic bit clock(input real t, input real delay);
+    real cycles;
+    bit square;
+    if (t < tclocks + delay) return 1'b0;
+    cycles = (t - tclocks - delay) / tper;
+    square = (cycles - $floor(cycles)) < 0.5;
+    return square ^ inverted(t - delay);
+  endfunction
+
+  // Next time at or after which a clock delayed by delay can change: a half period of the square
+  // wave or an inversion
+  function automatic real next_edge(input real t, input real delay);
+    real edge_time, half, start, candidate;
+    half = tper / 2;
+    if (t < tclocks + delay) edge_time = tclocks + delay;
+    else edge_time = tclocks + delay + half * ($floor((t - tclocks - delay) / half + 1e-9) + 1);
+    candidate = tclocks + tswitch + delay;
+    if (candidate > t && candidate < edge_time) edge_time = candidate;
+    for (int reading = 0; reading < 2; reading++)
+      for (int segment = 0; segment <= 8; segment++) begin
+        start = reading == 0 ? tread : tsens;
+        candidate = start + segment * SEGMENT * tper + tswitch + delay;
+        if (candidate > t && candidate < edge_time) edge_time = candidate;
+      end
+    return edge_time;
+  endfunction
+
+  function automatic real noise_at(input real t);
+    real position;
+    int index;
+    if (noise.size() == 0) return 0.0;
+    position = t / noise_step;
+    index = $floor(position);
+    if (index + 1 >= noise.size()) $fatal(1, "channel_model: the noise record ends at %g ns", t);
+    return noise[index] + (position - index) * (noise[index+1] - noise[index]);
+  endfunction
+
+  // Stimulus
+  real now, selected, lag, first, last;
+  int handle, count;
+  string window;
+  initial begin
+    void'($value$plusargs("fexc=%f", fexc));
+    void'($value$plusargs("phase=%f", phase));
+    void'($value$plusargs("ipd=%f", ipd_dc));
+    void'($value$plusargs("amp=%f", amp));
+    tper = 1e9 / fexc;
+    tclocks = 36 * tper;
+    tread = 46 * tper;
+    treading = 32 * tper;
+    tswitch = tper / 8;
+    tsens = tread + 36 * tper;
+    tstop = tsens + treading + tper;
+
+    if ($value$plusargs("noise=%s", noise_path)) read_noise(noise_path);
+
+    // reading windows, as the channel bench writes them
+    handle = $fopen("segments.txt", "w");
+    $fdisplay(handle, "fexc %.15e", fexc);
+    $fdisplay(handle, "qshift 0.25");
+    for (int reading = 0; reading < 2; reading++)
+      for (int segment = 0; segment < 8; segment++) begin
+        first = (reading == 0 ? tread : tsens) / tper + segment * SEGMENT + 1;
+        last = (reading == 0 ? tread : tsens) / tper + segment * SEGMENT + SEGMENT;
+        window = reading == 0 ? "ref" : "sens";
+        if (pattern[segment]) window = {window, "_inverted"};
+        else window = {window, "_normal"};
+        $fdisplay(handle, "cycles %s %0d %0d", window, $rtoi(first + 0.5), $rtoi(last + 0.5));
+      end
+    $fclose(handle);
+
+    handle = $fopen("outputs.txt", "w");
+    $fdisplay(handle, "time v(outi) v(outq)");
+    rst_n = 1'b0;
+    clks = 1'b0;
+    clki = 1'b0;
+    clkq = 1'b0;
+    ipd = 0.0;
+    count = 0;
+    while ($realtime < tstop + STEP) begin
+      now = $realtime;
+      rst_n = now >= 20e3;
+      clks = now >= TSTROBE && now < TSTROBE + 4 * TSTROBES + 1e3 &&
+             (now - TSTROBE) - TSTROBES * $floor((now - TSTROBE) / TSTROBES) < 1e3;
+      selected = now >= tread + treading + tper + tswitch;
+      lag = selected ? phase * 3.14159265358979 / 180.0 : 0.0;
+      ipd = ipd_dc + amp * $sin(2.0 * 3.14159265358979 * fexc * now * 1e-9 - lag) + noise_at(now);
+      #(STEP);
+    end
+    #(STEP);
+    $fclose(handle);
+    $display("final_code = %0d", code);
+    $display("search_done = %0d", done);
+    $finish;
+  end
+
+  // Demodulation clocks, set exactly at their edges
+  real edge_i, edge_q;
+  initial begin
+    #(1);
+    forever begin
+      edge_i = next_edge($realtime + 2e-3, 0.0);
+      #(edge_i - $realtime);
+      clki = clock($realtime + 1e-3, 0.0);
+    end
+  end
+
+  initial begin
+    #(1);
+    forever begin
+      edge_q = next_edge($realtime + 2e-3, tper / 4);
+      #(edge_q - $realtime);
+      clkq = clock($realtime + 1e-3, tper / 4);
+    end
+  end
+
+  // Outputs, half a step after each update of the model
+  initial begin
+    #(1 + STEP / 2);
+    forever begin
+      if (dut.then >= tread - tper) $fdisplay(handle, "%.15e %.15e %.15e", dut.then * 1e-9, outi, outq);
+      #(STEP);
+    end
+  end
+
+  task automatic read_noise(input string file);
+    int file_handle, found;
+    real value;
+    file_handle = $fopen(file, "r");
+    if (file_handle == 0) $fatal(1, "channel_model: can't open noise record %s", file);
+    found = $fscanf(file_handle, "step %f\n", noise_step);
+    if (found != 1 || noise_step <= 0.0) $fatal(1, "channel_model: %s has no 'step SECONDS' line", file);
+    noise_step = noise_step * 1e9;
+    while ($fscanf(file_handle, "%f\n", value) == 1) noise.push_back(value);
+    if (!$feof(file_handle)) $fatal(1, "channel_model: %s has a line that is not a number", file);
+    $fclose(file_handle);
+  endtask
+
+endmodule

@@ -1,0 +1,36 @@
+miclockin model follower: gain and offset of an output follower about VMID, with its 10 pF load
+
+* supplies and bias
+VDD vdd 0 {vdd}
+VDDB vddb 0 {vdd}
+IREF nref 0 10u
+XPB1T nrefm nref vddb vddb sg13_lv_pmos w=16u l=8u ng=4
+XPB1B nref nref nrefm vddb sg13_lv_pmos w=16u l=8u ng=4
+XPB2T ibiasm nref vddb vddb sg13_lv_pmos w=16u l=8u ng=4
+XPB2B ibias nref ibiasm vddb sg13_lv_pmos w=16u l=8u ng=4
+XBIAS vdd 0 ibias idref vg vmid vref bias
+
+* follower from a source at VMID plus a step either side
+.param step=0
+BIN fin 0 v = v(vmid) + {step}
+XBUF vdd 0 fin out out ibias buffer
+CL out 0 10p
+
+.control
+set num_threads=1
+op
+let vmid = v(vmid)
+let follower_offset = v(out) - v(vmid)
+echo "follower_offset = $&follower_offset"
+alterparam step = -0.05
+reset
+op
+let low = v(out)
+set low = "$&low"
+alterparam step = 0.05
+reset
+op
+let follower_gain = (v(out) - $low)/0.1
+echo "follower_gain = $&follower_gain"
+.endc
+.end

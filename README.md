@@ -105,8 +105,10 @@ clock is low. A reading is eight segments of four excitation cycles in the order
 where N has the clocks as they are and I has both inverted, an eighth of a period after the segment
 starts. The phase extraction averages each output over the last three whole cycles of every
 segment, and Q's windows a quarter period after I's. The mean of the N windows minus that of the I
-windows is (4/pi) A cos(phi - theta) on I and the matching sine on Q, and the phase is atan2 of
-the Q and I differences. The reported figure is the sensing reading minus the reference reading,
+windows is proportional to A cos(phi - theta) on I and to the matching sine on Q, and the phase
+is atan2 of the Q and I differences. (The factor is not the 4/pi of an ideal square-wave mixer,
+because a hold-type mixer tracks for half a period and holds, and settles for only one cycle; the
+model's tests derive it from the mixer's RC.) The reported figure is the sensing reading minus the reference reading,
 so the TIA's and filters' own lags drop out.
 
 A few things make this work with only one cycle of settling in each segment:
@@ -134,23 +136,27 @@ and costs 0.005 degree at typical.
 ## Using it
 
 The project needs these tools on the machine: ngspice 45 with the XSPICE d_cosim model and OSDI,
-Verilator 5, the IHP SG13G2 PDK under `$PDK_ROOT`, the KLayout Python module (the Makefile runs the
-layout scripts with `$PYTHON_EXE`, by default /opt/eda/bin/python3), GNU make, g++ and Python 3
-(standard library only), and `signoff`, the project's sign-off command, which runs the kit's
-KLayout DRC deck and Magic and netgen for extraction and LVS. signoff judges every bench against
+Verilator 5, Icarus Verilog 13 (the model and the logic bench), OpenROAD-flow-scripts with its
+ihp-sg13g2 platform under `$FLOW_HOME` (by default /opt/orfs/flow), the IHP SG13G2 PDK under
+`$PDK_ROOT`, the KLayout Python module (the Makefile runs the layout scripts with `$PYTHON_EXE`, by
+default /opt/eda/bin/python3), GNU make, g++, Python 3 with NumPy (the model's noise records), and
+`signoff`, the project's sign-off command, which runs the kit's KLayout DRC deck and Magic and
+netgen for extraction and LVS. signoff judges every bench against
 the locked limits; the last line of `signoff run` gives the verdict, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending.
 
 | Command | What it does |
 |---|---|
 | `make gds` | draws the comparator and the DAC unit array into build/gds/ and their pictures into doc/ |
-| `make channel` | builds the logic and the layouts and runs the whole channel at typical, printing the phase error among its figures |
+| `make channel` | builds the logic and the layouts and runs the whole channel and the model at typical, printing the phase error and the model's figures among others |
+| `make flow` | takes sar_search through the stock OpenROAD flow into build/flow/ and prints its violations and slacks |
+| `make model-fault` | runs the model at typical on two copies of the tree, one with the planted mixer fault, outside CI |
+| `make datasheet-plots` | runs the benches behind the datasheet's transistor curves and draws them, outside CI (about an hour on two cores) |
 | `make crossings` | runs each block's shortest bench once at every crossing of the ranges, outside CI (about 15 minutes on 8 cores) |
 | `make reltol-check` | runs the channel at typical with reltol halved, once, outside CI |
 | `make test` | builds everything from source, runs the logic's co-simulation test and the extraction's tests, prints signoff/pending, then `signoff run` on every configuration in signoff/, side by side |
 
-`.ci/run` installs what is missing and calls `make test`. `make channel` ends with make's note
-that signoff sim exited with 1, because the model's rows on the channel bench are still open.
+`.ci/run` installs what is missing and calls `make test`.
 
 `make reltol-check` runs the channel at typical with reltol halved to 5e-6. On the first channel (two
 halves of 15 cycles a reading) it gave a phase error of 0.0087 degree against 0.0116 at 1e-5, so the
@@ -164,7 +170,10 @@ simulator's tolerance is worth a few thousandths of a degree; it was not rerun o
 
 | Bench | What it runs | CPU time, one thread |
 |---|---|---|
-| channel | search, then reference and sensing readings of 30 degrees | 8 to 15 min a corner, the more with every core busy; the case with two searches takes 1.4 times as long |
+| channel | a command (benches/channel.py): the transistor channel's search and readings of 30 degrees, then the model's block benches, its reading at 30 degrees, its sweep from 0 to 90 degrees and 24 noisy readings at 100 nA | 8 to 15 min a corner for the transistors, the more with every core busy, and about 3.5 min for the model; the case with two searches takes 1.4 times as long and, like the mismatch samples, runs no model |
+| mixer | each mixer's time constant from a step with its clock high, and its offset when clocked | about 15 s |
+| logic | a command (benches/logic.sh): the self-checking search bench on the model and the reset test, in Icarus | about 40 s |
+| flow | a command (flow/run.sh): sar_search through the stock OpenROAD flow with slow and fast corners | about 1 min |
 | search | search on the whole front end, 20 mismatch samples at each temperature | about 45 s a sample with all cores busy |
 | comparator | offset by bisection over fresh strobes, 30 mismatch samples at each temperature | 10 to 16 s a sample |
 | tia | closed-loop bandwidth and loop gain by double injection | seconds |
@@ -192,8 +201,10 @@ draws its own wires. The GDS is built, never committed.
 | design/ | one SPICE subcircuit a block: bias, tia, dac (drivers and switches) with its drawn leaf dac_array, comparator, mixer, buffer, and the top, channel |
 | layout/ | the KLayout scripts of the drawn blocks, each of which also writes its picture in doc/ |
 | rtl/ | sar_search.sv and its d_cosim wrapper sar_cosim.sv |
-| benches/ | the ngspice decks that signoff runs, and the search stimulus that the channel and search decks share |
+| model/ | the channel's real-number model, miclockin.sv, and the plan's design values that the logic bench runs on |
+| flow/ | the OpenROAD flow's design configuration, constraints and driver script |
+| benches/ | the ngspice decks that signoff runs, the search stimulus that the channel and search decks share, the channel's command with the model's block benches, and the model's and logic's testbenches |
 | extract/ | phase extraction and the noise summary, which the benches' post scripts call |
 | signoff/ | the locked limits, the configurations and the pending list |
-| tests/ | the extraction's tests, the logic's co-simulation deck, test inputs in tests/cases/ and the planted faults in tests/faults/ |
-| doc/ | the design review, the crossings table, the layout pictures and a note on each design failure met so far |
+| tests/ | the extraction's and the model's tests, the logic's co-simulation deck, test inputs in tests/cases/ and the planted faults in tests/faults/ |
+| doc/ | the datasheet with its curves and their scripts (doc/plots/), the design review, the crossings table, the layout pictures and a note on each design failure met so far |

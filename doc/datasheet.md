@@ -1,0 +1,229 @@
+# miclockin datasheet
+
+miclockin is the receive channel of a lock-in phase-fluorometric dissolved-oxygen interface in IHP
+SG13G2, built on the kit's 1.2 V sg13_lv devices. The photodiode's current enters a
+transimpedance amplifier (TIA) whose DC part is cancelled at the input by a 4-bit current DAC
+(0.5 uA LSB, 0 to 7.5 uA). A four-step search sets the DAC code with one comparator. Two
+hold-type mixers demodulate the TIA output with square I and Q clocks, and two followers drive the
+I and Q outputs. The microcontroller takes atan2(Q, I) of a sensing reading minus that of a
+0-degree reference reading, and the difference holds within 0.5 degree at 150 kHz over process,
+1.08 to 1.32 V and -20 to 85 C.
+
+The block sits beside the probe's LED driver and the microcontroller. The integrator supplies the
+bias current, the I, Q and search clocks and the search logic's reset, and reads OUTI and OUTQ
+with an ADC.
+
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V | one analog supply; 192 uW at 1.2 V while measuring |
+| IIN | input | held at VREF, about VDD/2 + 25 mV | photodiode cathode, the TIA's summing node; up to 10 pF of photodiode, 0 to 7.5 uA DC |
+| IBIAS | input | sinks 10 uA into an NMOS diode | bias current; every current in the block is a copy of it |
+| CLKI, CLKQ | input | CMOS, 0 to VDD | square demodulation clocks at the excitation frequency |
+| CLKS | input | CMOS, 0 to VDD | search strobe |
+| D0 to D3 | input | CMOS, 0 to VDD | DAC code from sar_search |
+| CMP | output | CMOS, 0 to VDD | comparator decision, held by an SR latch between strobes |
+| OUTI, OUTQ | output | about 0.3 to 0.9 V | demodulated I and Q, for loads up to 10 pF |
+
+The search logic sar_search (rtl/sar_search.sv) is delivered as synthesisable SystemVerilog. It
+sits between CMP and D0 to D3:
+
+| Port of sar_search | Direction | Function |
+|---|---|---|
+| clk | input | CLKS; the logic acts on its falling edge |
+| rst_n | input | asserted low, clears the code and done |
+| cmp | input | CMP |
+| code[3:0] | output | D3 to D0, through kit buffers |
+| done | output | high once the fifth falling edge has decided bit 0 |
+
+## A reading
+
+A measurement is a search followed by a reference reading and a sensing reading. The table gives
+the times of the characterisation benches at 150 kHz (T is the excitation period, 6.67 us). Other
+excitation frequencies scale the clock part with T, while the search keeps its own timing.
+
+| Step | Time at 150 kHz | What happens |
+|---|---|---|
+| reset | until 20 us | rst_n low; the code is 0 |
+| search | strobes at 30, 80, 130, 180 and 230 us, 1 us high | each falling edge sets the next trial bit; while CLKS is high the comparator judges the filtered TIA output against VMID; the code is final at 231 us |
+| clocks start | 36 T (240 us) | CLKI and CLKQ start with both inverted, ten cycles before the first reading |
+| reference reading | 46 T to 78 T | eight segments of four cycles, normal (N) or with both clocks inverted (I), in the order N I I N I N N I |
+| gap | 78 T to 82 T | four inverted cycles; the LED driver moves from the reference path to the sensing path one cycle into the gap |
+| sensing reading | 82 T to 114 T | the same eight segments |
+
+Each inversion comes an eighth of a period after its segment starts. CLKQ must be CLKI delayed by
+exactly a quarter period, inversions included, so that the Q filter settles after each inversion
+exactly as the I filter does. The ADC averages each output over the last three whole cycles of
+each segment, Q's windows a quarter period after I's. The mean of the N windows minus the mean of
+the I windows gives dI and dQ of one reading, and its phase is atan2(dQ, dI). The reported phase is
+the sensing reading's minus the reference reading's, so the TIA's and filters' own lags and every
+static offset drop out. At 400 nA peak the difference dI, dQ has an amplitude of about 50 mV.
+
+If the two light paths differ in DC level, the sensing reading gets a search of its own: reset
+20 us before a second set of five strobes that ends 14 cycles before the sensing reading, with
+the clocks running through it (the phase_own_paths row).
+
+## Bias, clocks and supply
+
+- **IBIAS** is 10 uA sunk by the block's NMOS diode (the source sees about 0.45 V). It must be quiet at
+  low frequencies, because the DAC's current is a copy of it and a relative noise of IBIAS reaches
+  the input at up to 7.5 uA. The characterisation uses a PMOS mirror of W 16 um and L 16 um a side
+  (two 8 um devices in series), whose share of the input noise at 100 kHz is 0.11 pA/rtHz. A source
+  with more 1/f noise than that raises the precision figure below in proportion to its share
+  between a few hundred hertz and 20 kHz.
+- **CLKI and CLKQ** are square waves at the excitation frequency with 50% duty, edges of 5 ns or
+  less from a source of 100 Ohm or less. They must come from the same frequency source as the LED
+  excitation: a frequency error of f_err moves the phase by 360 x 36 x f_err / f_exc degrees
+  between the two readings (0.65 degree at 50 ppm).
+- **CLKS** gives five 1 us pulses 50 us apart for each search and stays low while reading. The
+  comparator's input filter needs the 49 us between a trial and its strobe.
+- **VDD** may carry ripple at the excitation frequency from the LED driver, which neither the clock
+  inversion nor the reading difference removes. VMID and VREF are decoupled to VSS behind two poles
+  near 30 kHz. 1 mV peak at 150 kHz, 45 degrees from the excitation, moves the phase by the figure of
+  the phase_supply_ripple row below.
+
+## Performance
+
+ROWS
+
+The table is written by doc/datasheet_table.py from the values that `signoff run` left in
+build/signoff/ for each configuration. RUN. A figure "3sigma of N samples" is the mean minus and
+plus three sigma of N fixed-seed mismatch samples, and "schematic, extracted comparator and DAC
+array" means that every block is the schematic with estimated wire loads except the two drawn
+blocks, which are their extracted layouts (capacitance only). Model rows take the model's
+parameters from block runs of that corner.
+
+The stretch rows, model_nonlinearity and model_precision, are printed and gate nothing. Rows
+that are not met or not yet built stand in signoff/pending, which reads at this run:
+
+PENDING
+
+## Curves
+
+TIA closed-loop transimpedance with the 10 pF photodiode, the DAC and the real loads:
+
+![TIA transimpedance](tia_transimpedance.png)
+
+Phase error of the model against the applied phase, with its parameters from each corner's block runs:
+
+![Model phase error](model_phase.png)
+
+Input-referred current noise with the mixers held on and the DAC at full code (.noise estimate):
+
+![Input noise](input_noise.png)
+
+DC current left at the input after the search, against the photodiode's DC:
+
+![Residual after the search](search_residual.png)
+
+Comparator offset over 30 mismatch samples on the extracted layout:
+
+![Comparator offset](comparator_offset.png)
+
+The drawn comparator and DAC unit array:
+
+![Comparator layout](comparator_layout.png)
+
+![DAC unit array layout](dac_array_layout.png)
+
+Each picture's footer names its run. The TIA, noise, search and comparator curves come from
+`make datasheet-plots` on the tree of this release less its model and datasheet files (commit
+ea4546e with the benches of this tree); the model curve from the signoff run named above, through
+doc/plots/model_phase.py; the layouts from the layout scripts.
+
+## The model
+
+model/miclockin.sv is a timed real-number model of the channel with sar_search inside it. It
+follows these equations, each parameter from a block run of the same corner:
+
+| Part | Equation | Parameters and their run |
+|---|---|---|
+| TIA | TOUT'' = wn^2 (tout_code[code] + rf ipd - TOUT) - 2 zeta wn TOUT' | tout_code0 to 15, rf, tia_fn, tia_zeta: benches/model_frontend.sp |
+| comparator | two RC sections of filter_rc from TOUT; CMP = (V - vmid - cmp_offset > 0) at each rising CLKS | filter_rc, vmid: model_frontend.sp; cmp_offset: benches/comparator.sp |
+| mixers | while the clock is high, V -> TOUT with mixer_tau; held while low | mixer_tau_i, mixer_tau_q, mixer_offset: benches/mixer.sp |
+| followers | OUT = vmid + follower_offset + follower_gain (V + mixer_offset - vmid) | benches/model_follower.sp |
+
+The channel bench (benches/channel.py) runs these block benches and the transistor channel at each
+corner, writes the parameter file, runs the model's reading bench (benches/channel_model.sv) in
+Icarus, and prints the model's phase error at 30 degrees against the transistors'
+(model_agreement_deg), its largest error from 0 to 90 degrees (model_nonlinearity_deg), and the
+sigma of 24 readings at 100 nA peak with seeded noise drawn from that corner's .noise spectrum from
+100 Hz to 1 MHz, with the DAC at the reading's code (model_precision_deg).
+
+## From the 0.18 um technique to 1.2 V
+
+The technique comes from Lock-In Based Phase Fluorometric Dissolved Oxygen Sensor Interface With
+4 kHz - 150 kHz Tunable Excitation Frequency and Frequency Error Calibration (IEEE Access, 2021),
+built in a 0.18 um process at 5 V. Its TIA output swings 0.5 to 4.5 V. Here the sg13_lv devices
+allow about 0.4 V either side of mid-supply at 1.08 V, and that shaped every block.
+
+- **TIA.** A two-stage Miller amplifier with an NMOS input pair, because PMOS inputs run out of
+  room at a common mode of 0.54 V at 1.08 V. Rf is 100 kOhm, so 400 nA peak gives 40 mV and the
+  residual DC after the search at most about 25 mV. Without cancellation 7.5 uA would need 0.75 V.
+- **DAC and search.** The source trips two window comparators at 0.7 and 4.3 V and steps its DAC
+  until the output is inside. At 1.2 V there is no room for a window, so one comparator judges the
+  filtered TIA output against VMID in a four-step successive-approximation search, and VREF sits
+  half an LSB above VMID so that the search rounds. The residual is then within 0.25 uA nominally
+  (0.8 uA in the source), and the code is found in five strobes. The DAC is 32 PMOS units of
+  0.25 uA, each two 8 um devices in series because the models stop at 10 um, drawn in common
+  centroid.
+- **Gain stage.** The source's capacitive-feedback band-pass PGA is left out. At this swing a gain
+  after the TIA would clip on the residual DC, and the followers only buffer.
+- **Mixers.** Hold-type transmission-gate mixers into R_m C_m filters (50 kOhm, 40 pF) draw no
+  current from VREF. R_m's noise reaches the input as sqrt(4kT R_m)/Rf, which sets R_m.
+- **Chopped readings.** With 40 mV of signal, a 0.1 degree phase is 0.09 mV on Q, far below the
+  millivolts of offset in the TIA's residual, the mixers' charge injection and the followers. Each
+  reading alternates normal and inverted segments (N I I N I N N I), and the difference removes
+  every static error and a straight drift, and chops the 1/f noise of the bias chain at about
+  19 kHz.
+- **Frequency error.** The source calibrates a frequency error between excitation and
+  demodulation. Here the clocks are required to come from the excitation's own source.
+
+## Supply ripple, crossings and design failures
+
+With 1 mV peak of supply ripple at 150 kHz, 45 degrees from the excitation, the phase moves by the
+phase_supply_ripple figure in the table above (at typical).
+
+Each block's shortest bench was run once at the crossings of the ranges (typical at 1.08 V, slow
+and fast process at both temperatures and supplies, passives against transistors). The whole
+table and its command are in Crossings of the ranges (doc/crossings.md). Its extremes, from `make
+crossings` on commit 890570f:
+
+| Figure | Worst crossing | Value |
+|---|---|---|
+| TIA bandwidth | ss, wcs passives, 1.08 V, 85 C | 1.443 MHz |
+| TIA phase margin | ff, bcs passives, 1.08 V, 85 C | 58.8 deg |
+| input noise at 100 kHz | ff, bcs passives, 1.32 V, 85 C | 1.275 pA/rtHz |
+| ripple at the strobe | ff, bcs passives, 1.32 V, -20 C, and ss with bcs | 2.30 mV |
+| phase error, nominal | ss, wcs passives, 1.08 V, 85 C | 0.0168 deg |
+| power | ff, 1.32 V | 217.5 uW |
+
+The design failures met, each with its note in doc/notes/:
+
+| Failure | Cause and fix | Note |
+|---|---|---|
+| follower loop gain too low | longer pair and mirror, 20 uA tail | buffer-loop-gain |
+| channel bench over its time budget | units of a bit share one switch pair, reference as one device | channel-bench-time |
+| settling tail after the clocks start | clocks start ten cycles before the first reading | clock-start-settling |
+| search runs stopping at a strobe with rhigh | comparator filter resistor in rppd | comparator-filter-rhigh |
+| comparator offset followed the SR latch | two kit buffers between each StrongARM output and the latch | comparator-latch-load |
+| shorted dummies carry the tail's junction area in the extracted netlist | offset unmoved, so the extracted idle current and decision time keep it | comparator-layout-dummy-junction |
+| decision followed the SR latch through wiring | latch moved to the lower row, outputs down both sides | comparator-layout-latch-kick |
+| 4.65 mV offset from the first layout's wiring | cross-quad pair, clock kept away from the outputs, matched buses | comparator-layout-wiring-offset |
+| comparator testbench stopping on a small timestep | steps held to 1 ns | comparator-timestep |
+| extraction refused a repeated time | more digits, a repeated time accepted | extraction-repeated-time |
+| phase error 0.13 to 0.17 degree at 1.08 V | follower mirror of W/L 16 at L 4 um | follower-headroom-low-supply |
+| noise at 100 kHz over the limit | longer DAC units, one reference device, gate-line capacitor | noise-at-100khz |
+| low-frequency DAC noise in the precision | segmented reading that chops at 19 kHz | low-frequency-noise |
+| 5 mV of excitation ripple on the comparator | two filter sections of 1 MOhm and 4.5 pF | search-ripple |
+| search stopping at strobe edges | breakpoint comb through each edge | strobe-timestep |
+| supply ripple through VREF | VMID and VREF decoupled to VSS behind two poles | supply-ripple-vref |
+| TIA bandwidth 0.72 MHz at slow and hot | TIA mirror at W/L 16, Cf 1.18 pF | tia-bandwidth-slow-hot |
+| model bench stuck at one clock edge | next edge looked for 2 ps on | model-clock-edge-rounding |
+| search logic not loaded in the channel command | included files read into the deck, library errors stop the bench | channel-command-includes |
+| mixer bench clocked at twice the frequency | pulse clocks | mixer-bench-clock |
+| logic bench one code off near thresholds | strobes 100 us apart in the logic bench | logic-strobe-settling |
+| flow stopped at the power grid | fixed die and core | flow-pdn-core-size |
+| flow state files under an empty HOME | the flow gets its own HOME | flow-empty-home |
+| ngspice control-script vectors, vlnggen names, window digits | bench fixes | logic-ngspice-control-lists, logic-vlnggen-library-name, logic-window-digits |
