@@ -23,6 +23,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("png")
     parser.add_argument("out", help="signoff's out folder holding spec/channel/CORNER/model")
+    parser.add_argument("--run", help="the run's name for the footer, where the out folder is not this tree's")
     args = parser.parse_args()
 
     fig, ax = figure("Model phase error against applied phase, 100 kOhm channel at 150 kHz")
@@ -36,7 +37,7 @@ def main():
     ax.set_xlim(0, 90)
     ax.legend(loc="best", fontsize=7.5, title=f"worst {1e3 * worst:.2f} mdeg; stretch row {LIMIT} deg",
               title_fontsize=7.5)
-    save(fig, args.png, COMMAND)
+    save(fig, args.png, COMMAND, args.run)
 
 
 if __name__ == "__main__":

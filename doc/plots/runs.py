@@ -100,9 +100,9 @@ def figure(title):
     return fig, ax
 
 
-def save(fig, path, command):
-    """Writes the PNG with the run named in a footer, and checks its size."""
-    fig.text(0.01, 0.012, f"{command}; {commit()}", fontsize=6.5, color="0.35")
+def save(fig, path, command, run=None):
+    """Writes the PNG with the run named in a footer (by default this tree's commit), and checks its size."""
+    fig.text(0.01, 0.012, f"{command}; {run or commit()}", fontsize=6.5, color="0.35")
     fig.tight_layout(rect=(0, 0.035, 1, 1))
     path = Path(path)
     fig.savefig(path, dpi=100)

@@ -37,9 +37,9 @@ with both inverted, and the difference of the two kinds removes every static err
 The comparator and the DAC unit array are drawn; wherever a bench uses them, signoff simulates
 their extracted layout (capacitance only). Every other block is the schematic with estimated wire
 loads. The run column names the bench of `signoff/miclockin.toml` and the corner. Every figure is
-from one run of `.ci/run` on a clean clone of this tree (commit 53359b2), which took 32 minutes on
-8 cores and ended SIGNOFF OPEN for signoff/miclockin.toml, with the open rows on the pending list,
-and SIGNOFF PASS for signoff/comparator.toml and signoff/dac.toml.
+from one run of `.ci/run` on a clean clone of commit 29ec877, which took 40 minutes on 8 cores and
+ended SIGNOFF PASS for signoff/miclockin.toml, signoff/comparator.toml and signoff/dac.toml. The
+datasheet (doc/datasheet.md) gives every figure at every corner.
 
 | Row | Limit | Figure | View | Run |
 |---|---|---|---|---|
@@ -52,10 +52,11 @@ and SIGNOFF PASS for signoff/comparator.toml and signoff/dac.toml.
 | Follower phase margin (buffer_stability) | at least 45 deg | 78.1 deg worst (slow) | schematic | buffer, every corner |
 | Input noise at 100 kHz (input_noise) | at most 1.5 pA/rtHz | 1.233 pA/rtHz | schematic, extracted comparator and DAC array | noise, tt, 85 C, .noise estimate |
 | Power (power) | at most 600 uW | 191.6 uW | schematic, extracted comparator and DAC array | channel, tt, from the transient |
-| Model against transistors (model_agreement) | within 0.15 deg | not built | model | the model is not built yet |
-| Phase nonlinearity, stretch (model_nonlinearity) | at most 0.3 deg | not built | model | the model is not built yet |
-| Phase precision at 100 nA, stretch (model_precision) | at most 0.2 deg sigma | not built; 0.198 deg estimated | estimate from .noise | precision_estimate_deg of the noise bench, tt, 85 C |
-| Logic bench, reset test and flow | 0 failures, 0 unknowns, 0 violations, slack of 0 or more | not built | | pending |
+| Model against transistors (model_agreement) | within 0.15 deg | 0.0112 deg worst (slow); 0.0021 at tt, 0.0001 at fast | model, parameters from block runs of each corner | channel, tt, slow and fast |
+| Phase nonlinearity over 0 to 90 deg, stretch (model_nonlinearity) | at most 0.3 deg | 0.0073 deg worst (slow) | model | channel, tt, slow and fast |
+| Phase precision at 100 nA peak, stretch (model_precision) | at most 0.2 deg sigma | 0.177 deg at tt, 0.155 at slow, 0.2045 at fast (unmet, on the pending list) | model, noise from each corner's .noise | channel, tt, slow and fast, 24 seeded readings |
+| Logic bench (logic_bench) and reset test (logic_reset) | 0 failures, 0 unknowns | 0 failures in 316 cases, 0 unknowns | RTL in Icarus, on the model | logic |
+| Flow (flow_violations, flow_setup_slack, flow_hold_slack) | 0 violations, slack of 0 or more | 0 violations, setup slack 5.09 ns at slow, hold slack 0.19 ns at fast, 20 ns clock | routed layout of the stock OpenROAD flow | flow |
 
 The project's own rows, for cases met at review and at the crossings of the ranges:
 
@@ -66,6 +67,7 @@ The project's own rows, for cases met at review and at the crossings of the rang
 | phase_supply_ripple | within 0.1 deg | -0.0020 deg | channel, tt, 1 mV peak on VDD at 150 kHz, 45 degrees from the excitation |
 | phase_own_paths | within 0.5 deg | -0.0007 deg | channel, tt, each reading with its own search (reference 2.5 uA and 250 nA peak, sensing 5 uA and 400 nA) |
 | phase_mismatch | within 0.5 deg at mean plus and minus 3 sigma | -0.045 to +0.043 deg | channel, tt, 10 mismatch samples |
+| mixer_settling | at most 3 us | 2.04 us at tt, 2.48 at slow, 1.67 at fast | mixer, every corner |
 
 The channel bench also records a VMID offset of -0.19 mV from mid-supply at typical,
 and the final code and DAC current of the sensing reading. The DAC's LSB follows the units' output
@@ -77,6 +79,57 @@ settling tail and ripple together turn that decision, so the search ends at code
 
 The crossings of the ranges, each block's shortest bench once, are tabulated in Crossings of the ranges
 (doc/), with what they found.
+
+## Model, logic and flow
+
+model/miclockin.sv is a timed real-number SystemVerilog model of the channel with sar_search
+inside it. The channel bench (benches/channel.py) simulates the transistor channel at each corner,
+then the model's block benches through the same corner's models and netlist: benches/model_frontend.sp
+(TIA output at each code, transimpedance, closed-loop poles, VMID and the comparator filter),
+benches/comparator.sp (offset), benches/mixer.sp (each mixer's time constant and offset) and
+benches/model_follower.sp (follower gain and offset). It writes their figures to the model's
+parameter file, runs the model's reading (benches/channel_model.sv, the channel bench's timing) in
+Icarus, and prints the model's phase error against the transistors' (model_agreement_deg), its
+largest error over 0 to 90 degrees (model_nonlinearity_deg), and the sigma of 24 readings at
+100 nA peak with seeded noise drawn from that corner's .noise spectrum from 100 Hz to 1 MHz, with
+the DAC at the reading's code 10 (model_precision_deg). The model runs at the three corners, not at
+the mismatch samples or the changed conditions of the project's own rows.
+
+The logic bench (benches/logic.sh) runs two testbenches in Icarus on the model with the plan's
+design values (model/nominal.txt): a full search at 301 photodiode levels from 0 to 7.5 uA in
+0.025 uA steps, each against the code that rounds, twelve resets in the middle of a search and
+three codes held after done (benches/logic_model.sv), and 120 searches after a reset from unknown
+inputs with a seeded random comparator, counting unknown outputs (benches/logic_reset.sv). Its
+strobes are 100 us apart, because at the channel's 50 us the comparator filter's 11.8 us pole
+still moves decisions within 0.06 uA of a threshold (see the note on the logic bench's strobe
+settling). flow/run.sh takes sar_search through the stock OpenROAD flow with the slow and fast
+Liberty, a 20 ns clock and a 5% derate, and reads route violations, setup slack at slow and hold
+slack at fast from the flow's reports.
+
+## Planted faults
+
+Each is a patch in tests/faults/ that signoff applies to a copy of the tree. Its first lines say
+that it is a deliberate test bug.
+
+| Fault | Caught by |
+|---|---|
+| TIA feedback capacitor at a tenth of its value (tia_cf_tenth) | tia_stability |
+| mixer filter resistor R_m ten times too long (mixer_rm_tenfold) | mixer_settling |
+| a DAC unit's drain on another bit's line in the layout script (dac_array_swapped_drain) | LVS of signoff/dac.toml |
+| a trial bit kept when the comparator drops it (sar_search_trial_kept) | logic_bench |
+
+The mixer fault also moves the model's figures. `make model-fault` runs the model at typical on a
+copy of the tree with and without the patch. On commit 29ec877 it gave:
+
+| Figure | Without the fault | With it |
+|---|---|---|
+| model phase error at 30 degrees | 0.0008 deg | 1.98 deg |
+| model_nonlinearity_deg | 0.0017 deg | 2.75 deg |
+| model_precision_deg | 0.177 deg | 0.795 deg |
+| noise in the readings, rms | 1.74 nA | 13.0 nA |
+
+With R_m at 500 kOhm each mixer settles with 20 us instead of 2 us, so a segment's discarded first
+cycle no longer settles it, and R_m's own noise grows by the square root of ten.
 
 ## Ports
 
@@ -131,7 +184,7 @@ and L 16u a side, two devices in series), and the noise bench counts its noise w
 
 The supply may carry ripple at the excitation frequency from the LED driver. VMID and VREF are
 decoupled to VSS behind two poles near 30 kHz, so 1 mV peak on VDD leaves 0.03 mV at the TIA output
-and costs 0.005 degree at typical.
+and costs 0.005 degree at typical (a phase error of -0.0020 degree with it, against 0.0029 without).
 
 ## Using it
 
@@ -154,7 +207,7 @@ signed off. SIGNOFF OPEN means that everything that failed is on the pending lis
 | `make datasheet-plots` | runs the benches behind the datasheet's transistor curves and draws them, outside CI (about an hour on two cores) |
 | `make crossings` | runs each block's shortest bench once at every crossing of the ranges, outside CI (about 15 minutes on 8 cores) |
 | `make reltol-check` | runs the channel at typical with reltol halved, once, outside CI |
-| `make test` | builds everything from source, runs the logic's co-simulation test and the extraction's tests, prints signoff/pending, then `signoff run` on every configuration in signoff/, side by side |
+| `make test` | builds everything from source, runs the logic's co-simulation test and the extraction's and model's tests, prints signoff/pending, then `signoff run` on every configuration in signoff/, side by side |
 
 `.ci/run` installs what is missing and calls `make test`.
 

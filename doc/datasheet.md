@@ -24,7 +24,7 @@ with an ADC.
 | CLKS | input | CMOS, 0 to VDD | search strobe |
 | D0 to D3 | input | CMOS, 0 to VDD | DAC code from sar_search |
 | CMP | output | CMOS, 0 to VDD | comparator decision, held by an SR latch between strobes |
-| OUTI, OUTQ | output | about 0.3 to 0.9 V | demodulated I and Q, for loads up to 10 pF |
+| OUTI, OUTQ | output | near VDD/2, within about 0.1 V of it | demodulated I and Q, for loads up to 10 pF |
 
 The search logic sar_search (rtl/sar_search.sv) is delivered as synthesisable SystemVerilog. It
 sits between CMP and D0 to D3:
@@ -66,7 +66,7 @@ the clocks running through it (the phase_own_paths row).
 
 ## Bias, clocks and supply
 
-- **IBIAS** is 10 uA sunk by the block's NMOS diode (the source sees about 0.45 V). It must be quiet at
+- **IBIAS** is 10 uA sunk by the block's NMOS diode (W 16 um, L 8 um). It must be quiet at
   low frequencies, because the DAC's current is a copy of it and a relative noise of IBIAS reaches
   the input at up to 7.5 uA. The characterisation uses a PMOS mirror of W 16 um and L 16 um a side
   (two 8 um devices in series), whose share of the input noise at 100 kHz is 0.11 pA/rtHz. A source
@@ -80,15 +80,43 @@ the clocks running through it (the phase_own_paths row).
   comparator's input filter needs the 49 us between a trial and its strobe.
 - **VDD** may carry ripple at the excitation frequency from the LED driver, which neither the clock
   inversion nor the reading difference removes. VMID and VREF are decoupled to VSS behind two poles
-  near 30 kHz. 1 mV peak at 150 kHz, 45 degrees from the excitation, moves the phase by the figure of
-  the phase_supply_ripple row below.
+  near 30 kHz. 1 mV peak at 150 kHz, 45 degrees from the excitation, leaves 0.03 mV at the TIA
+  output and moves the phase by 0.005 degree at typical.
 
 ## Performance
 
-ROWS
+| Configuration | Row | Limit | Figure | View | Bench |
+|---|---|---|---|---|---|
+| miclockin | phase_typical | -0.3 to 0.3 deg | 0.002926 (tt) | schematic, extracted comparator and DAC array | channel |
+| miclockin | phase_corners | -0.5 to 0.5 deg | 0.002926 (tt); 0.01463 (slow); 0.000286 (fast) | schematic, extracted comparator and DAC array | channel |
+| miclockin | residual_dc | -1 to 1 uA | -0.6766 (slow temp=-20, 3sigma of 20 samples); 0.6647 (slow temp=-20, 3sigma of 20 samples); -0.6824 (slow temp=85, 3sigma of 20 samples); 0.7029 (slow temp=85, 3sigma of 20 samples) | schematic, extracted comparator and DAC array | search |
+| miclockin | comparator_offset | -30 to 30 mV | -8.472 (slow temp=-20, 3sigma of 30 samples); 11.94 (slow temp=-20, 3sigma of 30 samples); -9.234 (slow temp=85, 3sigma of 30 samples); 13.1 (slow temp=85, 3sigma of 30 samples) | extracted comparator | comparator |
+| miclockin | tia_bandwidth | at least 1 MHz | 1.799 (tt); 1.45 (slow); 2.179 (fast) | schematic, extracted comparator and DAC array | tia |
+| miclockin | tia_stability | at least 45 deg | 65.51 (tt); 71.31 (slow); 58.92 (fast) | schematic, extracted comparator and DAC array | tia |
+| miclockin | buffer_stability | at least 45 deg | 78.54 (tt); 78.09 (slow); 79.24 (fast) | schematic | buffer |
+| miclockin | input_noise | at most 1.5 pA/rtHz | 1.233 (tt temp=85) | schematic, extracted comparator and DAC array; .noise estimate | noise |
+| miclockin | power | at most 600 uW | 191.6 (tt) | schematic, extracted comparator and DAC array | channel |
+| miclockin | model_agreement | at most 0.15 deg | 0.0021 (tt); 0.01119 (slow); 0.000139 (fast) | model against the channel bench's transistors | channel |
+| miclockin | model_nonlinearity, stretch | at most 0.3 deg | 0.001705 (tt); 0.007268 (slow); 0.000288 (fast) | model | channel |
+| miclockin | model_precision, stretch | at most 0.2 deg | 0.1774 (tt); 0.1554 (slow); 0.2045 (fast) | model | channel |
+| miclockin | logic_bench | at most 0 count | 0 (tt) | RTL in Icarus, on the model | logic |
+| miclockin | logic_reset | at most 0 count | 0 (tt) | RTL in Icarus, on the model | logic |
+| miclockin | flow_violations | at most 0 count | 0 (tt) | routed layout from the stock flow | flow |
+| miclockin | flow_setup_slack | at least 0 ns | 5.089 (tt) | routed layout from the stock flow | flow |
+| miclockin | flow_hold_slack | at least 0 ns | 0.1905 (tt) | routed layout from the stock flow | flow |
+| miclockin | tia_bandwidth_slow_hot | at least 1 MHz | 1.443 (slow temp=85) | schematic, extracted comparator and DAC array | tia |
+| miclockin | search_ripple | at most 2.5 mV | 1.799 (tt); 1.433 (slow); 2.272 (fast) | schematic, extracted comparator and DAC array | search |
+| miclockin | phase_supply_ripple | -0.1 to 0.1 deg | -0.002006 (tt ripple=0.001) | schematic, extracted comparator and DAC array | channel |
+| miclockin | phase_own_paths | -0.5 to 0.5 deg | -0.000676 (tt amp_ref=2.5e-07 ipd_ref=2.5e-06 paths=1) | schematic, extracted comparator and DAC array | channel |
+| miclockin | mixer_settling | at most 3 us | 2.04 (tt); 2.477 (slow); 1.67 (fast) | schematic | mixer |
+| miclockin | phase_mismatch | -0.5 to 0.5 deg | -0.04534 (tt, 3sigma of 10 samples); 0.04313 (tt, 3sigma of 10 samples) | schematic, extracted comparator and DAC array | channel |
+| comparator | comparator_offset_extracted | -30 to 30 mV | -8.472 (slow temp=-20, 3sigma of 30 samples); 11.94 (slow temp=-20, 3sigma of 30 samples); -9.234 (slow temp=85, 3sigma of 30 samples); 13.1 (slow temp=85, 3sigma of 30 samples) | extracted comparator | comparator |
+| dac | residual_dc_extracted | -1 to 1 uA | -0.6795 (slow temp=-20, 3sigma of 20 samples); 0.6675 (slow temp=-20, 3sigma of 20 samples); -0.7119 (slow temp=85, 3sigma of 20 samples); 0.6852 (slow temp=85, 3sigma of 20 samples) | schematic, extracted DAC array | search |
 
 The table is written by doc/datasheet_table.py from the values that `signoff run` left in
-build/signoff/ for each configuration. RUN. A figure "3sigma of N samples" is the mean minus and
+build/signoff/ for each configuration. The run is `.ci/run` on a clean clone of commit 29ec877, which
+took 40 minutes on 8 cores and ended SIGNOFF PASS for signoff/miclockin.toml, signoff/comparator.toml
+and signoff/dac.toml, with the four planted faults caught. A figure "3sigma of N samples" is the mean minus and
 plus three sigma of N fixed-seed mismatch samples, and "schematic, extracted comparator and DAC
 array" means that every block is the schematic with estimated wire loads except the two drawn
 blocks, which are their extracted layouts (capacitance only). Model rows take the model's
@@ -97,7 +125,13 @@ parameters from block runs of that corner.
 The stretch rows, model_nonlinearity and model_precision, are printed and gate nothing. Rows
 that are not met or not yet built stand in signoff/pending, which reads at this run:
 
-PENDING
+| Key | Reason |
+|---|---|
+| model_precision | stretch row, unmet at fast only: sigma 0.2045 deg against 0.2 from 24 seeded readings at 100 nA peak (0.177 at tt, 0.155 at slow), a sigma known to about 15%. The DAC's 1/f noise between a few hundred hertz and 20 kHz dominates (see the note on low-frequency noise). |
+
+Every binding row is met. At fast, 85 C and 1.32 V a user who needs 0.2 degree at 100 nA peak
+can average two readings, which divides the sigma by the square root of two where their noise is
+independent.
 
 ## Curves
 
@@ -128,9 +162,11 @@ The drawn comparator and DAC unit array:
 ![DAC unit array layout](dac_array_layout.png)
 
 Each picture's footer names its run. The TIA, noise, search and comparator curves come from
-`make datasheet-plots` on the tree of this release less its model and datasheet files (commit
-ea4546e with the benches of this tree); the model curve from the signoff run named above, through
-doc/plots/model_phase.py; the layouts from the layout scripts.
+`make datasheet-plots` on commit ea4546e with the tia bench's wrdata lines of commit 29ec877
+(footer "tree dirty"); their benches and design are otherwise those of 29ec877, whose noise bench
+drives its code through sources in place of tie cells and gives the same 1.2334 pA/rtHz. The model
+curve is doc/plots/model_phase.py on the sweep files of the CI run named above, and the layouts
+come from the layout scripts.
 
 ## The model
 
@@ -159,8 +195,9 @@ built in a 0.18 um process at 5 V. Its TIA output swings 0.5 to 4.5 V. Here the 
 allow about 0.4 V either side of mid-supply at 1.08 V, and that shaped every block.
 
 - **TIA.** A two-stage Miller amplifier with an NMOS input pair, because PMOS inputs run out of
-  room at a common mode of 0.54 V at 1.08 V. Rf is 100 kOhm, so 400 nA peak gives 40 mV and the
-  residual DC after the search at most about 25 mV. Without cancellation 7.5 uA would need 0.75 V.
+  room at a common mode of 0.54 V at 1.08 V. Rf is 100 kOhm, so 400 nA peak gives 40 mV, and the
+  residual DC after the search gives 25 mV nominally and 70 mV at three sigma. Without cancellation
+  7.5 uA would need 0.75 V.
 - **DAC and search.** The source trips two window comparators at 0.7 and 4.3 V and steps its DAC
   until the output is inside. At 1.2 V there is no room for a window, so one comparator judges the
   filtered TIA output against VMID in a four-step successive-approximation search, and VREF sits
@@ -182,8 +219,9 @@ allow about 0.4 V either side of mid-supply at 1.08 V, and that shaped every blo
 
 ## Supply ripple, crossings and design failures
 
-With 1 mV peak of supply ripple at 150 kHz, 45 degrees from the excitation, the phase moves by the
-phase_supply_ripple figure in the table above (at typical).
+With 1 mV peak of supply ripple at 150 kHz, 45 degrees from the excitation, the phase error at
+typical is -0.0020 degree against 0.0029 without ripple (phase_supply_ripple in the table above),
+a move of 0.005 degree.
 
 Each block's shortest bench was run once at the crossings of the ranges (typical at 1.08 V, slow
 and fast process at both temperatures and supplies, passives against transistors). The whole

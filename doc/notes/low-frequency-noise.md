@@ -31,3 +31,10 @@ its share of the estimate from 0.06 to 0.03 degree.
 alone at the 1.2 pA/rtHz of 100 kHz would give 0.12, so little is left to win in the reading. The
 estimate takes the mixer as an ideal multiplier by its clock, which passes the third and fifth
 harmonics at full weight, so it errs high. The specification's row is judged on the model.
+
+**On the model.** The channel bench now draws seeded noise records from each corner's .noise
+spectrum, 100 Hz to 1 MHz, with the DAC at the reading's code 10, and runs 24 readings of the model
+at 100 nA peak. The CI run of commit 29ec877 gave a sigma of 0.177 degree at typical, 0.155 at slow
+and 0.2045 at fast (85 C, 1.32 V), so the stretch row stays unmet at fast only. With the noise of
+full code, as the noise row takes it, typical gave 0.223 degree in an earlier run of the same
+bench, so the DAC's current sets most of it.
