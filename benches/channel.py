@@ -31,10 +31,9 @@ FROM_FRONTEND = ["rf", "vmid", "tia_fn", "tia_zeta", "filter_rc"] + [f"tout_code
 FROM_MIXER = ["mixer_tau_i", "mixer_tau_q", "mixer_offset"]
 FROM_FOLLOWER = ["follower_gain", "follower_offset"]
 
-ERROR_LINE = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
-                        r"Timestep too small|no such command|^Undefined parameter|Unable to open input file|"
-                        r"^Too (few|many) parameters for subcircuit|Cannot open shared library|"
-                        r"Message: .*(failed to|cannot open|mismatched)", re.M)
+# Log lines after which a run's figures are worthless: errors, a stopped transient, a library d_cosim could not load
+STOPPED = re.compile(r"^\s*(error\b|error:|fatal\b)|timestep too small|aborted|cannot open shared library|"
+                     r"failed to load|unable to open|undefined parameter", re.I | re.M)
 FAILED_MEASURE = re.compile(r"^\s*\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!|^\s*error: measure\s+(\S+)", re.I | re.M)
 VALUE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
@@ -74,7 +73,7 @@ def expanded(lines, cells):
         yield line.replace("$ROOT", str(ROOT))
 
 
-def simulate(deck, folder, header, netlist, cells, allowed_failures=(), settings=()):
+def simulate(deck, folder, header, netlist, cells, settings=()):
     """Run one deck in its own folder and return the 'name = value' figures of its log."""
     folder.mkdir(parents=True, exist_ok=True)
     title, body = deck_body(deck, cells)
@@ -87,11 +86,10 @@ def simulate(deck, folder, header, netlist, cells, allowed_failures=(), settings
     text = (folder / "run.log").read_text(errors="replace")
     if done.returncode != 0:
         raise BenchError(f"{deck}: ngspice exited with {done.returncode}, see {folder}/run.log")
-    if found := ERROR_LINE.search(text):
+    if found := STOPPED.search(text):
         raise BenchError(f"{deck}: ngspice reported '{found.group(0).strip()}', see {folder}/run.log")
-    failed = [match[0] or match[1] for match in FAILED_MEASURE.findall(text)]
-    if missing := [name for name in failed if name.lower() not in allowed_failures]:
-        raise BenchError(f"{deck}: the measure {missing[0]} failed, see {folder}/run.log")
+    if failed := FAILED_MEASURE.findall(text):
+        raise BenchError(f"{deck}: the measure {failed[0][0] or failed[0][1]} failed, see {folder}/run.log")
     values = {}
     for line in text.splitlines():
         if match := VALUE_LINE.match(line):
