@@ -10,7 +10,7 @@ RTL := rtl/sar_search.sv rtl/sar_cosim.sv
 
 LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/*.py))
 
-.PHONY: all gds logic channel reltol-check crossings flow model-fault signoff test test-logic test-extract clean
+.PHONY: all gds logic channel reltol-check crossings flow model-fault precision signoff test test-logic test-extract clean
 
 all: logic gds
 
@@ -82,6 +82,23 @@ model-fault: logic gds
 	  grep -E '^channel tt: model' $(FAULT_DIR)/$$tree.log | sed "s/^/$$tree: /" || \
 	    { echo "model-fault: no model figures in $(FAULT_DIR)/$$tree.log"; exit 1; }; \
 	done
+
+# The model's precision from 96 noisy readings a corner instead of CI's 24, outside CI
+# Its sigma is then known to about 7% instead of 15%. The model runs alone (--model-only).
+PRECISION_DIR := build/precision
+PRECISION_SEEDS := 96
+
+precision: logic gds
+	rm -rf $(PRECISION_DIR); mkdir -p $(PRECISION_DIR)
+	sed -e 's|^command = "python3 benches/channel.py"|command = "python3 benches/channel.py --model-only --seeds $(PRECISION_SEEDS)"|' \
+	  -e '/^\[\[fault\]\]/,$$d' signoff/miclockin.toml > $(PRECISION_DIR)/precision.toml
+	grep -q -- '--seeds $(PRECISION_SEEDS)"' $(PRECISION_DIR)/precision.toml
+	-$(SIGNOFF) sim $(PRECISION_DIR)/precision.toml channel --corner tt,slow,fast --samples 0 \
+	  --out $(PRECISION_DIR)/out > $(PRECISION_DIR)/sim.log 2>&1
+	@grep -E '^channel (tt|slow|fast): .*model_precision_deg' $(PRECISION_DIR)/sim.log | \
+	  sed -E 's/^channel ([a-z]+): .*(model_precision_deg=[^,]*).*/\1 \2 from $(PRECISION_SEEDS) readings/'
+	@test "$$(grep -cE '^channel (tt|slow|fast): .*model_precision_deg' $(PRECISION_DIR)/sim.log)" = 3 || \
+	  { echo "precision: not every corner printed model_precision_deg; see $(PRECISION_DIR)/sim.log"; exit 1; }
 
 # The channel at typical with reltol halved, once, outside CI
 RELTOL_DIR := build/reltol

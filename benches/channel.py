@@ -21,6 +21,7 @@ AT_PARAMETERS = ("ripple", "ripple_phase", "paths", "ipd", "amp", "ipd_ref", "am
 APPLIED = 30.0
 SWEEP = [10.0 * step for step in range(10)]
 PRECISION_AMPLITUDE = 100e-9
+# 24 readings fit CI and know the sigma to about 15%; make precision runs more outside CI
 PRECISION_SEEDS = 24
 NOISE_STEP = 20e-9
 NOISE_RECORD = 10e-3
@@ -204,7 +205,7 @@ def noise_record(spectrum, seed, path):
     return float(numpy.sqrt(numpy.sum(density[inside] ** 2) * spacing))
 
 
-def model_figures(run, header, netlist, cells, transistor_error):
+def model_figures(run, header, netlist, cells, transistor_error, seeds=PRECISION_SEEDS):
     folder = run / "model"
     found = parameters(run, header, netlist, cells)
     params = folder / "parameters.txt"
@@ -230,7 +231,7 @@ def model_figures(run, header, netlist, cells, transistor_error):
     # sigma at 100 nA peak with the noise of this corner's .noise run
     spectrum = noise_spectrum(run, header, netlist, cells)
     results = []
-    for seed in range(1, PRECISION_SEEDS + 1):
+    for seed in range(1, seeds + 1):
         record = folder / f"noise{seed}.txt"
         rms = noise_record(spectrum, seed, record)
         results.append(model_reading(model, folder / f"noise{seed}", params, APPLIED,
@@ -246,7 +247,11 @@ def model_figures(run, header, netlist, cells, transistor_error):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--model-only", action="store_true", help="block runs and model, no transistor channel")
+    parser.add_argument("--seeds", type=int, default=PRECISION_SEEDS,
+                        help=f"noisy model readings for model_precision_deg (default {PRECISION_SEEDS})")
     arguments = parser.parse_args()
+    if arguments.seeds < 2:
+        parser.error("--seeds needs two readings or more for a sigma")
     try:
         header = environment("SIGNOFF_HEADER")
         netlist = environment("SIGNOFF_NETLIST")
@@ -262,7 +267,7 @@ def main():
         if os.environ.get("SIGNOFF_SEED") or changed:
             print(f"channel: model not run at this point ({', '.join(changed) or 'mismatch sample'})", file=sys.stderr)
         else:
-            figures |= model_figures(run, header, netlist, cells, transistor_error)
+            figures |= model_figures(run, header, netlist, cells, transistor_error, arguments.seeds)
     except BenchError as error:
         print(f"channel: {error}", file=sys.stderr)
         return 1

@@ -125,6 +125,9 @@ CLQ outq 0 10p
 .control
 set num_threads=1
 save v(outi) v(outq) v(xdut.vmid) v(d0) v(d1) v(d2) v(d3) v(vdd) i(vdd) i(vddi) @n.xdut.xtia.xrf.nr1[ibody]
+* The co-simulated logic makes ngspice cut trtol from 7 to 1 for the whole circuit; xtrtol keeps the
+* default, which saves a third of the time points and moves the phase error by 0.002 degree or less.
+set xtrtol=7
 tran 5n $&tstop 0 50n uic
 
 * figures only from a transient that reached its end

@@ -101,8 +101,12 @@ Cases from the second reading
        0.196 degree at typical, 85 C. The DAC array kept its sizes (see the note on
        low-frequency noise).
      - noise bench prints precision_estimate_deg from its spectrum (100 Hz to 1 MHz, weighted by
-       the reading's own clock and window pattern); the specification's row is judged on the
-       model, which is not built yet
+       the reading's own clock and window pattern); the specification's row model_precision is
+       judged on the model with noise drawn from each corner's spectrum: 0.177 degree at
+       typical, 0.155 at slow and 0.2045 at fast from CI's 24 readings in the clean-clone CI run
+       of commit 29ec877; ``make precision``, 96 readings a corner outside CI, gives 0.154, 0.137
+       and 0.176 (see the note on low-frequency noise); CI's figure at fast stays on the pending
+       list
 
 Findings of the review of the first channel
 -------------------------------------------

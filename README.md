@@ -54,7 +54,7 @@ datasheet (doc/datasheet.md) gives every figure at every corner.
 | Power (power) | at most 600 uW | 191.6 uW | schematic, extracted comparator and DAC array | channel, tt, from the transient |
 | Model against transistors (model_agreement) | within 0.15 deg | 0.0112 deg worst (slow); 0.0021 at tt, 0.0001 at fast | model, parameters from block runs of each corner | channel, tt, slow and fast |
 | Phase nonlinearity over 0 to 90 deg, stretch (model_nonlinearity) | at most 0.3 deg | 0.0073 deg worst (slow) | model | channel, tt, slow and fast |
-| Phase precision at 100 nA peak, stretch (model_precision) | at most 0.2 deg sigma | 0.177 deg at tt, 0.155 at slow, 0.2045 at fast (unmet, on the pending list) | model, noise from each corner's .noise | channel, tt, slow and fast, 24 seeded readings |
+| Phase precision at 100 nA peak, stretch (model_precision) | at most 0.2 deg sigma | 0.177 deg at tt, 0.155 at slow, 0.2045 at fast (unmet, on the pending list); 0.154, 0.137 and 0.176 from 96 readings (`make precision`, outside CI) | model, noise from each corner's .noise | channel, tt, slow and fast, 24 seeded readings |
 | Logic bench (logic_bench) and reset test (logic_reset) | 0 failures, 0 unknowns | 0 failures in 316 cases, 0 unknowns | RTL in Icarus, on the model | logic |
 | Flow (flow_violations, flow_setup_slack, flow_hold_slack) | 0 violations, slack of 0 or more | 0 violations, setup slack 5.09 ns at slow, hold slack 0.19 ns at fast, 20 ns clock | routed layout of the stock OpenROAD flow | flow |
 
@@ -94,6 +94,12 @@ largest error over 0 to 90 degrees (model_nonlinearity_deg), and the sigma of 24
 100 nA peak with seeded noise drawn from that corner's .noise spectrum from 100 Hz to 1 MHz, with
 the DAC at the reading's code 10 (model_precision_deg). The model runs at the three corners, not at
 the mismatch samples or the changed conditions of the project's own rows.
+
+A sigma from 24 readings is known to about 15% only, and CI's seeds 1 to 24 draw high: they give
+0.2045 degree at fast, on the pending list. `make precision` runs the model alone with 96 readings
+a corner, a sigma known to about 7%. Run outside CI on 2026-12-22 with the model and benches of
+commit 67e193f, it gave 0.154 degree at typical, 0.137 at slow and 0.176 at fast, each within the
+0.2 degree stretch row (see the note on low-frequency noise).
 
 The logic bench (benches/logic.sh) runs two testbenches in Icarus on the model with the plan's
 design values (model/nominal.txt): a full search at 301 photodiode levels from 0 to 7.5 uA in
@@ -207,6 +213,7 @@ signed off. SIGNOFF OPEN means that everything that failed is on the pending lis
 | `make datasheet-plots` | runs the benches behind the datasheet's transistor curves and draws them, outside CI (about an hour on two cores) |
 | `make crossings` | runs each block's shortest bench once at every crossing of the ranges, outside CI (about 15 minutes on 8 cores) |
 | `make reltol-check` | runs the channel at typical with reltol halved, once, outside CI |
+| `make precision` | runs the model alone at typical, slow and fast with 96 noisy readings a corner instead of CI's 24, outside CI (about 20 minutes on three cores) |
 | `make test` | builds everything from source, runs the logic's co-simulation test and the extraction's and model's tests, prints signoff/pending, then `signoff run` on every configuration in signoff/, side by side |
 
 `.ci/run` installs what is missing and calls `make test`.

@@ -35,6 +35,18 @@ harmonics at full weight, so it errs high. The specification's row is judged on 
 **On the model.** The channel bench now draws seeded noise records from each corner's .noise
 spectrum, 100 Hz to 1 MHz, with the DAC at the reading's code 10, and runs 24 readings of the model
 at 100 nA peak. The CI run of commit 29ec877 gave a sigma of 0.177 degree at typical, 0.155 at slow
-and 0.2045 at fast (85 C, 1.32 V), so the stretch row stays unmet at fast only. With the noise of
+and 0.2045 at fast (85 C, 1.32 V), so the stretch row read unmet at fast only. With the noise of
 full code, as the noise row takes it, typical gave 0.223 degree in an earlier run of the same
 bench, so the DAC's current sets most of it.
+
+A sigma from 24 readings is itself known to about 15%, too coarse to decide a 2% miss. `make
+precision` runs the model alone with 96 readings a corner (seeds 1 to 96), which knows the sigma to
+about 7%. Its run outside CI on 2026-12-22, with the model and benches of commit 67e193f, gave 0.154
+degree at typical, 0.137 at slow and 0.176 at fast: the row is met at every corner, and seeds 1 to
+24 drew high at all three (their sigma at fast is 0.2045 of the same run, seeds 25 to 48 give
+0.133). The noise bench's estimate, from a scratch run of its deck at fast with the DAC at code 10
+outside CI, gives 0.165 degree there, within that 7% of the model. Its split of the variance at
+fast: the DAC array (units and reference) 40%, the gate-line resistor 10%, the followers 10%, Rf 8%,
+the reference sink and bias diode 12% together, the bench's IBIAS mirror 7%, the TIA 4%, R_m 4%,
+the rest below 2% each. CI keeps 24 readings,
+because 96 take about 18 minutes a corner on one thread.
