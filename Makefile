@@ -132,11 +132,9 @@ crossings: logic gds
 	$(PYTHON) doc/crossings_table.py $(CROSS_DIR) > $(CROSS_DIR)/table.md; status=$$?; cat $(CROSS_DIR)/table.md; exit $$status
 
 # Every configuration in signoff/, whole
-# The configurations run side by side. The channel's, whose long runs set the wall time, keeps the
-# normal priority and the others run at the lowest, so that they take the cores it leaves idle
-# instead of slowing its runs. A run that leaves no status counts as failed.
+# The configurations run side by side, so that the short ones fill the cores while the
+# channel's long runs finish. A run that leaves no status counts as failed.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-LEADING_CONFIG := signoff/miclockin.toml
 SIGNOFF_LOGS := build/signoff-logs
 
 signoff: logic gds
@@ -145,8 +143,7 @@ signoff: logic gds
 	@rm -rf $(SIGNOFF_LOGS); mkdir -p $(SIGNOFF_LOGS)
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  priority=$$(test $$config = $(LEADING_CONFIG) || echo "nice -n 19"); \
-	  ( $$priority $(SIGNOFF) run $$config > $(SIGNOFF_LOGS)/$$name.log 2>&1; \
+	  ( $(SIGNOFF) run $$config > $(SIGNOFF_LOGS)/$$name.log 2>&1; \
 	    echo $$? > $(SIGNOFF_LOGS)/$$name.status ) & \
 	done; wait
 	@status=0; for config in $(CONFIGS); do \
