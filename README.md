@@ -37,14 +37,17 @@ with both inverted, and the difference of the two kinds removes every static err
 The comparator and the DAC unit array are drawn; wherever a bench uses them, signoff simulates
 their extracted layout (capacitance only). Every other block is the schematic with estimated wire
 loads. The run column names the bench of `signoff/miclockin.toml` and the corner. Every figure is
-from one run of `.ci/run` on a clean clone of commit 29ec877, which took 40 minutes on 8 cores and
+from one run of `.ci/run` on a clean clone of commit 81c7be3, which took 61 minutes on 8 cores and
 ended SIGNOFF PASS for signoff/miclockin.toml, signoff/comparator.toml and signoff/dac.toml. The
 datasheet (doc/datasheet.md) gives every figure at every corner.
+A run of commit 9951e67, which ran the two small configurations at the lowest priority, ended
+with six of the DAC configuration's search runs past signoff's 30-minute time-out, and was reverted
+(see the note on niced configurations).
 
 | Row | Limit | Figure | View | Run |
 |---|---|---|---|---|
-| Phase error at typical (phase_typical) | within 0.3 deg | 0.0029 deg | schematic, extracted comparator and DAC array | channel, tt |
-| Phase error at every corner (phase_corners) | within 0.5 deg | 0.0146 deg worst (slow); 0.0029 at tt, 0.0003 at fast | schematic, extracted comparator and DAC array | channel, tt, slow and fast |
+| Phase error at typical (phase_typical) | within 0.3 deg | 0.0045 deg | schematic, extracted comparator and DAC array | channel, tt |
+| Phase error at every corner (phase_corners) | within 0.5 deg | 0.0153 deg worst (slow); 0.0045 at tt, -0.00003 at fast | schematic, extracted comparator and DAC array | channel, tt, slow and fast |
 | Residual DC current after the search (residual_dc, residual_dc_extracted) | within 1.0 uA at mean plus and minus 3 sigma | -0.68 to +0.70 uA (signoff/miclockin.toml); -0.71 to +0.69 uA (signoff/dac.toml) | schematic, extracted comparator and DAC array | search, slow, -20 and 85 C, 20 mismatch samples each, in signoff/miclockin.toml and signoff/dac.toml |
 | Comparator offset (comparator_offset, comparator_offset_extracted) | within 30 mV at mean plus and minus 3 sigma | -9.2 to +13.1 mV | extracted comparator | comparator, slow, -20 and 85 C, 30 mismatch samples each, signoff/comparator.toml |
 | TIA bandwidth (tia_bandwidth) | at least 1 MHz | 1.450 MHz worst (slow); 1.443 at slow and 85 C | schematic, extracted comparator and DAC array | tia, every corner |
@@ -52,7 +55,7 @@ datasheet (doc/datasheet.md) gives every figure at every corner.
 | Follower phase margin (buffer_stability) | at least 45 deg | 78.1 deg worst (slow) | schematic | buffer, every corner |
 | Input noise at 100 kHz (input_noise) | at most 1.5 pA/rtHz | 1.233 pA/rtHz | schematic, extracted comparator and DAC array | noise, tt, 85 C, .noise estimate |
 | Power (power) | at most 600 uW | 191.6 uW | schematic, extracted comparator and DAC array | channel, tt, from the transient |
-| Model against transistors (model_agreement) | within 0.15 deg | 0.0112 deg worst (slow); 0.0021 at tt, 0.0001 at fast | model, parameters from block runs of each corner | channel, tt, slow and fast |
+| Model against transistors (model_agreement) | within 0.15 deg | 0.0119 deg worst (slow); 0.0037 at tt, 0.0002 at fast | model, parameters from block runs of each corner | channel, tt, slow and fast |
 | Phase nonlinearity over 0 to 90 deg, stretch (model_nonlinearity) | at most 0.3 deg | 0.0073 deg worst (slow) | model | channel, tt, slow and fast |
 | Phase precision at 100 nA peak, stretch (model_precision) | at most 0.2 deg sigma | 0.177 deg at tt, 0.155 at slow, 0.2045 at fast (unmet, on the pending list); 0.154, 0.137 and 0.176 from 96 readings (`make precision`, outside CI) | model, noise from each corner's .noise | channel, tt, slow and fast, 24 seeded readings |
 | Logic bench (logic_bench) and reset test (logic_reset) | 0 failures, 0 unknowns | 0 failures in 316 cases, 0 unknowns | RTL in Icarus, on the model | logic |
@@ -64,9 +67,9 @@ The project's own rows, for cases met at review and at the crossings of the rang
 |---|---|---|---|
 | tia_bandwidth_slow_hot | at least 1.0 MHz | 1.443 MHz | tia, slow, 85 C |
 | search_ripple | at most 2.5 mV | 1.80 mV at tt, 1.43 at slow, 2.27 at fast | search, every corner, nominal |
-| phase_supply_ripple | within 0.1 deg | -0.0020 deg | channel, tt, 1 mV peak on VDD at 150 kHz, 45 degrees from the excitation |
-| phase_own_paths | within 0.5 deg | -0.0007 deg | channel, tt, each reading with its own search (reference 2.5 uA and 250 nA peak, sensing 5 uA and 400 nA) |
-| phase_mismatch | within 0.5 deg at mean plus and minus 3 sigma | -0.045 to +0.043 deg | channel, tt, 10 mismatch samples |
+| phase_supply_ripple | within 0.1 deg | -0.0004 deg | channel, tt, 1 mV peak on VDD at 150 kHz, 45 degrees from the excitation |
+| phase_own_paths | within 0.5 deg | 0.0019 deg | channel, tt, each reading with its own search (reference 2.5 uA and 250 nA peak, sensing 5 uA and 400 nA) |
+| phase_mismatch | within 0.5 deg at mean plus and minus 3 sigma | -0.043 to +0.045 deg | channel, tt, 10 mismatch samples |
 | mixer_settling | at most 3 us | 2.04 us at tt, 2.48 at slow, 1.67 at fast | mixer, every corner |
 
 The channel bench also records a VMID offset of -0.19 mV from mid-supply at typical,
@@ -190,7 +193,8 @@ and L 16u a side, two devices in series), and the noise bench counts its noise w
 
 The supply may carry ripple at the excitation frequency from the LED driver. VMID and VREF are
 decoupled to VSS behind two poles near 30 kHz, so 1 mV peak on VDD leaves 0.03 mV at the TIA output
-and costs 0.005 degree at typical (a phase error of -0.0020 degree with it, against 0.0029 without).
+and costs 0.005 degree at typical (a phase error of -0.0004 degree with it, against 0.0045 without,
+in the CI run of commit 81c7be3).
 
 ## Using it
 
@@ -230,11 +234,11 @@ simulator's tolerance is worth a few thousandths of a degree; it was not rerun o
 
 | Bench | What it runs | CPU time, one thread |
 |---|---|---|
-| channel | a command (benches/channel.py): the transistor channel's search and readings of 30 degrees, then the model's block benches, its reading at 30 degrees, its sweep from 0 to 90 degrees and 24 noisy readings at 100 nA | 8 to 15 min a corner for the transistors, the more with every core busy, and about 3.5 min for the model; the case with two searches takes 1.4 times as long and, like the mismatch samples, runs no model |
+| channel | a command (benches/channel.py): the transistor channel's search and readings of 30 degrees, then the model's block benches, its reading at 30 degrees, its sweep from 0 to 90 degrees and 24 noisy readings at 100 nA | about 12 min a corner for the transistors with a few runs at once, up to 26 min with every core shared by the three configurations, and about 6 min for the model; the case with two searches takes 1.6 times as long and, like the mismatch samples, runs no model (CI run of commit 81c7be3) |
 | mixer | each mixer's time constant from a step with its clock high, and its offset when clocked | about 15 s |
 | logic | a command (benches/logic.sh): the self-checking search bench on the model and the reset test, in Icarus | about 40 s |
 | flow | a command (flow/run.sh): sar_search through the stock OpenROAD flow with slow and fast corners | about 1 min |
-| search | search on the whole front end, 20 mismatch samples at each temperature | about 45 s a sample with all cores busy |
+| search | search on the whole front end, 20 mismatch samples at each temperature | about 1.5 min a sample with a few runs at once (96 s at typical outside CI), more with every core busy |
 | comparator | offset by bisection over fresh strobes, 30 mismatch samples at each temperature | 10 to 16 s a sample |
 | tia | closed-loop bandwidth and loop gain by double injection | seconds |
 | noise | .noise of the channel with the mixers held on, with each block's share and the precision estimate | seconds |
