@@ -3,11 +3,8 @@ miclockin buffer: loop gain of one output follower with its filter source and 10
 * supplies and bias
 VDD vdd 0 {vdd}
 VDDB vddb 0 {vdd}
-IREF nref 0 10u
-XPB1T nrefm nref vddb vddb sg13_lv_pmos w=16u l=8u ng=4
-XPB1B nref nref nrefm vddb sg13_lv_pmos w=16u l=8u ng=4
-XPB2T ibiasm nref vddb vddb sg13_lv_pmos w=16u l=8u ng=4
-XPB2B ibias nref ibiasm vddb sg13_lv_pmos w=16u l=8u ng=4
+.include $ROOT/benches/bias_mirror.inc
+XMIRROR ibias vddb vddb bias_mirror
 XBIAS vdd 0 ibias idref vg vmid vref bias
 
 * filter source: the mixer, held on

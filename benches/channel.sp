@@ -35,6 +35,9 @@ miclockin channel: search, then a reference and a sensing reading of 30 degrees,
 .param amp_ref={amp}
 .param ripple=0
 .param ripple_phase=45
+.param ibias=10u
+.param ibias_ripple=0
+.param ibias_ripple_phase=45
 .csparam fexc={fexc}
 .csparam tread={tread}
 .csparam tsens={tsens}
@@ -49,13 +52,9 @@ VRIPPLE vdd vddr sin 0 {ripple} {fexc} 0 0 {ripple_phase}
 VDDB vddb 0 pwl 0 0 5u {vdd}
 VDDI vddi 0 pwl 0 0 5u {vdd}
 
-* bias current from a long PMOS mirror, quiet at low frequencies
-* Each side is two 8u devices in series, because the models stop at L of 10u.
-IREF nref 0 10u
-XPB1T nrefm nref vddb vddb sg13_lv_pmos w=16u l=8u ng=4
-XPB1B nref nref nrefm vddb sg13_lv_pmos w=16u l=8u ng=4
-XPB2T ibiasm nref vddi vddi sg13_lv_pmos w=16u l=8u ng=4
-XPB2B ibias nref ibiasm vddi sg13_lv_pmos w=16u l=8u ng=4
+* bias current into IBIAS, nominal 10 uA, with optional ripple at the excitation frequency
+.include $ROOT/benches/bias_mirror.inc
+XMIRROR ibias vddb vddi bias_mirror current={ibias} ripple={ibias_ripple} ripple_phase={ibias_ripple_phase} freq={fexc}
 
 * photodiode: 10 pF, DC and peak current of the reference path, then of the sensing path
 * The AC part is in phase with CLKI's fundamental in the reference reading. One cycle into the

@@ -16,6 +16,9 @@ miclockin search: the four-step search of the DAC code on the whole front end, a
 .param tstrobes=50u
 .param tfinal={tstrobe + 4*tstrobes + 1u}
 .param ipd=5u
+.param ibias=10u
+.param ibias_ripple=0
+.param ibias_ripple_phase=45
 .param tavg={tfinal + 6*tper}
 .param tstop={tavg + 3*tper}
 .csparam tavg={tavg}
@@ -31,13 +34,9 @@ miclockin search: the four-step search of the DAC code on the whole front end, a
 VDD vdd 0 pwl 0 0 5u {vdd}
 VDDB vddb 0 pwl 0 0 5u {vdd}
 
-* bias current from a long PMOS mirror, quiet at low frequencies
-* Each side is two 8u devices in series, because the models stop at L of 10u.
-IREF nref 0 10u
-XPB1T nrefm nref vddb vddb sg13_lv_pmos w=16u l=8u ng=4
-XPB1B nref nref nrefm vddb sg13_lv_pmos w=16u l=8u ng=4
-XPB2T ibiasm nref vddb vddb sg13_lv_pmos w=16u l=8u ng=4
-XPB2B ibias nref ibiasm vddb sg13_lv_pmos w=16u l=8u ng=4
+* bias current into IBIAS, nominal 10 uA, with optional ripple at the excitation frequency
+.include $ROOT/benches/bias_mirror.inc
+XMIRROR ibias vddb vddb bias_mirror current={ibias} ripple={ibias_ripple} ripple_phase={ibias_ripple_phase} freq={fexc}
 
 * photodiode: 5 uA DC, 400 nA peak, 10 pF
 BPD iin 0 i = ipd + 0.4u*sin(2*pi*fexc*time)
