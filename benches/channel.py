@@ -14,10 +14,11 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "extract"))
 import phase  # noqa: E402
 
-# Conditions of the channel deck that the model bench also takes by default
-AT_PARAMETERS = ("ripple", "ripple_phase", "paths", "ipd", "amp", "ipd_ref", "amp_ref", "phase")
+# Corner conditions, which the model's block runs take too; any other deck parameter set by a row
+# moves the channel away from the model's conditions
+CORNER_PARAMETERS = ("vdd", "temp")
 
-# Model runs
+# Model runs, at the channel deck's default conditions
 APPLIED = 30.0
 SWEEP = [10.0 * step for step in range(10)]
 PRECISION_AMPLITUDE = 100e-9
@@ -116,12 +117,21 @@ def channel(run, header, netlist, cells):
     folder = run / "channel"
     values = simulate("benches/channel.sp", folder, header, netlist, cells)
     figures = {name: number(values, name, "channel.sp")
-               for name in ("power_uw", "vmid_offset_mv", "final_code", "residual_ua", "idac_ua")}
+               for name in ("points_per_cycle", "power_uw", "vmid_offset_mv", "final_code", "residual_ua", "idac_ua")}
+    # The deck states each sensing reading's applied phase in segments.txt.
     try:
-        figures |= phase.extract(folder / "outputs.txt", folder / "segments.txt", APPLIED)
+        figures |= phase.extract(folder / "outputs.txt", folder / "segments.txt")
     except phase.PhaseError as error:
         raise BenchError(f"channel.sp: phase extraction: {error}") from None
+    if "phase_err_deg" not in figures:
+        raise BenchError("channel.sp stated no applied phase for its first sensing reading")
     return figures
+
+
+def deck_parameters():
+    """Names of the channel deck's own parameters."""
+    text = (ROOT / "benches/channel.sp").read_text()
+    return {name.lower() for name in re.findall(r"(?im)^\.param\s+(\w+)\s*=", text)}
 
 
 # Block runs for the model
@@ -257,7 +267,8 @@ def main():
         netlist = environment("SIGNOFF_NETLIST")
         run = Path(environment("SIGNOFF_DIR"))
         cells = own_cells(netlist)
-        changed = [name for name in AT_PARAMETERS if os.environ.get(f"SIGNOFF_{name.upper()}")]
+        changed = sorted(name for name in deck_parameters() - set(CORNER_PARAMETERS)
+                         if os.environ.get(f"SIGNOFF_{name.upper()}"))
         figures = {}
         transistor_error = None
         if not arguments.model_only:

@@ -1,4 +1,4 @@
-miclockin channel: search, then a reference and a sensing reading of 30 degrees, each of eight normal and inverted segments
+miclockin channel: search, then a reference reading and sensing readings of 30, 60 and 90 degrees, each of eight normal and inverted segments
 
 .include $ROOT/design/channel.spice
 .include $ROOT/design/bias.spice
@@ -27,8 +27,14 @@ miclockin channel: search, then a reference and a sensing reading of 30 degrees,
 .param paths=0
 .param tsearch2={tread + 40*tper}
 .param tsens={tread + (paths ? 84 : 36)*tper}
-.param tstop={tsens + treading + tper}
+* Further sensing readings follow the first every 36 cycles, each at its own applied phase.
+.param sensing=3
+.param tsens2={tsens + 36*tper}
+.param tsens3={tsens2 + 36*tper}
+.param tstop={tsens + (sensing - 1)*36*tper + treading + tper}
 .param phase=30
+.param phase2=60
+.param phase3=90
 .param ipd=5u
 .param amp=0.4u
 .param ipd_ref={ipd}
@@ -44,6 +50,10 @@ miclockin channel: search, then a reference and a sensing reading of 30 degrees,
 .csparam tstop={tstop}
 .csparam ipd={ipd}
 .csparam ipd_ref={ipd_ref}
+.csparam sensing={sensing}
+.csparam phase={phase}
+.csparam phase2={phase2}
+.csparam phase3={phase3}
 
 * supplies, ramped at power-up, with optional ripple on VDD at the excitation frequency
 * The transient starts from every node at zero (uic), which is the power-up itself.
@@ -58,9 +68,13 @@ XMIRROR ibias vddb vddi bias_mirror current={ibias} ripple={ibias_ripple} ripple
 
 * photodiode: 10 pF, DC and peak current of the reference path, then of the sensing path
 * The AC part is in phase with CLKI's fundamental in the reference reading. One cycle into the
-* gap after it the source moves to the sensing path, which lags by the applied phase.
+* gap after it the source moves to the sensing path, which lags by the applied phase, and one
+* cycle into each later gap the lag moves on to the next reading's phase.
 VSEL sel 0 pwl 0 0 {tread + treading + tper + tswitch} 0 {tread + treading + tper + tswitch + 1u} 1
-BPD iin 0 i = {ipd_ref} + ({ipd} - {ipd_ref})*v(sel) + ({amp_ref} + ({amp} - {amp_ref})*v(sel))*sin(2*pi*{fexc}*time - v(sel)*{phase}*pi/180)
+VSEL2 sel2 0 pwl 0 0 {tsens + treading + tper + tswitch} 0 {tsens + treading + tper + tswitch + 1u} 1
+VSEL3 sel3 0 pwl 0 0 {tsens2 + treading + tper + tswitch} 0 {tsens2 + treading + tper + tswitch + 1u} 1
+BLAG lag 0 v = v(sel)*{phase} + v(sel2)*({phase2} - {phase}) + v(sel3)*({phase3} - {phase2})
+BPD iin 0 i = {ipd_ref} + ({ipd} - {ipd_ref})*v(sel) + ({amp_ref} + ({amp} - {amp_ref})*v(sel))*sin(2*pi*{fexc}*time - v(lag)*pi/180)
 CPD iin 0 10p
 
 * demodulation clocks: square waves at fexc from the end of the search on
@@ -82,6 +96,18 @@ VINVI invi 0 pwl 0 0
 + {tsens + 16*tper + tswitch} 0 {tsens + 16*tper + tswitch + tedge} 1
 + {tsens + 20*tper + tswitch} 1 {tsens + 20*tper + tswitch + tedge} 0
 + {tsens + 28*tper + tswitch} 0 {tsens + 28*tper + tswitch + tedge} 1
++ {tsens2 + 0*tper + tswitch} 1 {tsens2 + 0*tper + tswitch + tedge} 0
++ {tsens2 + 4*tper + tswitch} 0 {tsens2 + 4*tper + tswitch + tedge} 1
++ {tsens2 + 12*tper + tswitch} 1 {tsens2 + 12*tper + tswitch + tedge} 0
++ {tsens2 + 16*tper + tswitch} 0 {tsens2 + 16*tper + tswitch + tedge} 1
++ {tsens2 + 20*tper + tswitch} 1 {tsens2 + 20*tper + tswitch + tedge} 0
++ {tsens2 + 28*tper + tswitch} 0 {tsens2 + 28*tper + tswitch + tedge} 1
++ {tsens3 + 0*tper + tswitch} 1 {tsens3 + 0*tper + tswitch + tedge} 0
++ {tsens3 + 4*tper + tswitch} 0 {tsens3 + 4*tper + tswitch + tedge} 1
++ {tsens3 + 12*tper + tswitch} 1 {tsens3 + 12*tper + tswitch + tedge} 0
++ {tsens3 + 16*tper + tswitch} 0 {tsens3 + 16*tper + tswitch + tedge} 1
++ {tsens3 + 20*tper + tswitch} 1 {tsens3 + 20*tper + tswitch + tedge} 0
++ {tsens3 + 28*tper + tswitch} 0 {tsens3 + 28*tper + tswitch + tedge} 1
 VINVQ invq 0 pwl 0 0
 + {tclocks + tswitch} 0 {tclocks + tswitch + tedge} 1
 + {tread + tswitch} 1 {tread + tswitch + tedge} 0
@@ -95,7 +121,19 @@ VINVQ invq 0 pwl 0 0
 + {tsens + 12*tper + tswitch} 1 {tsens + 12*tper + tswitch + tedge} 0
 + {tsens + 16*tper + tswitch} 0 {tsens + 16*tper + tswitch + tedge} 1
 + {tsens + 20*tper + tswitch} 1 {tsens + 20*tper + tswitch + tedge} 0
-+ {tsens + 28*tper + tswitch} 0 {tsens + 28*tper + tswitch + tedge} 1 td={tper/4}
++ {tsens + 28*tper + tswitch} 0 {tsens + 28*tper + tswitch + tedge} 1
++ {tsens2 + 0*tper + tswitch} 1 {tsens2 + 0*tper + tswitch + tedge} 0
++ {tsens2 + 4*tper + tswitch} 0 {tsens2 + 4*tper + tswitch + tedge} 1
++ {tsens2 + 12*tper + tswitch} 1 {tsens2 + 12*tper + tswitch + tedge} 0
++ {tsens2 + 16*tper + tswitch} 0 {tsens2 + 16*tper + tswitch + tedge} 1
++ {tsens2 + 20*tper + tswitch} 1 {tsens2 + 20*tper + tswitch + tedge} 0
++ {tsens2 + 28*tper + tswitch} 0 {tsens2 + 28*tper + tswitch + tedge} 1
++ {tsens3 + 0*tper + tswitch} 1 {tsens3 + 0*tper + tswitch + tedge} 0
++ {tsens3 + 4*tper + tswitch} 0 {tsens3 + 4*tper + tswitch + tedge} 1
++ {tsens3 + 12*tper + tswitch} 1 {tsens3 + 12*tper + tswitch + tedge} 0
++ {tsens3 + 16*tper + tswitch} 0 {tsens3 + 16*tper + tswitch + tedge} 1
++ {tsens3 + 20*tper + tswitch} 1 {tsens3 + 20*tper + tswitch + tedge} 0
++ {tsens3 + 28*tper + tswitch} 0 {tsens3 + 28*tper + tswitch + tedge} 1 td={tper/4}
 BCI ci 0 v = v(vdd)*(v(pi) + v(invi) - 2*v(pi)*v(invi))
 BCQ cq 0 v = v(vdd)*(v(pq) + v(invq) - 2*v(pq)*v(invq))
 RCI ci clki 100
@@ -129,6 +167,10 @@ save v(outi) v(outq) v(xdut.vmid) v(d0) v(d1) v(d2) v(d3) v(vdd) i(vdd) i(vddi) 
 set xtrtol=7
 tran 5n $&tstop 0 50n uic
 
+* transient cost that does not depend on the machine
+let points_per_cycle = length(time)/(tstop*fexc)
+echo "points_per_cycle = $&points_per_cycle"
+
 * figures only from a transient that reached its end
 let tend = time[length(time) - 1]
 if tend lt tstop - 1n
@@ -146,8 +188,22 @@ else
   let segment = 4
   echo "fexc $&fexc" > segments.txt
   echo "qshift 0.25" >> segments.txt
-  foreach reading 0 1
-    let start = tread*fexc + $reading*(tsens - tread)*fexc
+  echo "applied sens $&phase" >> segments.txt
+  if sensing gt 1
+    echo "applied sens2 $&phase2" >> segments.txt
+  end
+  if sensing gt 2
+    echo "applied sens3 $&phase3" >> segments.txt
+  end
+  let last_reading = sensing
+  foreach reading 0 1 2 3
+    if $reading gt last_reading
+      break
+    end
+    let start = tread*fexc
+    if $reading gt 0
+      let start = tsens*fexc + ($reading - 1)*36
+    end
     let count = 0
     while count lt length(pattern)
       let first = start + count*segment + 1
@@ -155,17 +211,33 @@ else
       let state = pattern[count]
       if $reading eq 0
         if state eq 0
-          echo cycles ref_normal $&first $&last >> segments.txt
+          set label = ref_normal
         else
-          echo cycles ref_inverted $&first $&last >> segments.txt
-        end
-      else
-        if state eq 0
-          echo cycles sens_normal $&first $&last >> segments.txt
-        else
-          echo cycles sens_inverted $&first $&last >> segments.txt
+          set label = ref_inverted
         end
       end
+      if $reading eq 1
+        if state eq 0
+          set label = sens_normal
+        else
+          set label = sens_inverted
+        end
+      end
+      if $reading eq 2
+        if state eq 0
+          set label = sens2_normal
+        else
+          set label = sens2_inverted
+        end
+      end
+      if $reading eq 3
+        if state eq 0
+          set label = sens3_normal
+        else
+          set label = sens3_inverted
+        end
+      end
+      echo cycles $label $&first $&last >> segments.txt
       let count = count + 1
     end
   end

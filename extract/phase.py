@@ -7,7 +7,13 @@ import math
 import re
 import sys
 
-WINDOWS = ("ref_normal", "ref_inverted", "sens_normal", "sens_inverted")
+READINGS = ("ref", "sens", "sens2", "sens3")
+REQUIRED = ("ref", "sens")
+HALVES = ("normal", "inverted")
+WINDOWS = tuple(f"{reading}_{half}" for reading in READINGS for half in HALVES)
+
+# Figure names of the sensing readings
+FIGURE_OF = {"sens": "phase", "sens2": "phase2", "sens3": "phase3"}
 COLUMNS = {"time": ("time",), "outi": ("v(outi)", "outi"), "outq": ("v(outq)", "outq")}
 
 # Whole cycles to within this fraction of a cycle
@@ -94,15 +100,18 @@ def single_value(tokens, where, unit, current):
 
 
 def read_segments(path):
-    """Return fexc, the Q windows' shift and the averaging windows from the bench's segment file.
+    """Return fexc, the Q windows' shift, the averaging windows and the applied phases from the bench's segment file.
 
-    Each of the four halves (ref_normal, ref_inverted, sens_normal, sens_inverted) may have many
-    windows. The Q windows are the I windows moved by qshift cycles, because the bench delays
-    CLKQ, inversions included, by a quarter period behind CLKI.
+    Each half (ref_normal, ref_inverted, sens_normal, ...) may have many windows. The reference
+    and the first sensing reading must be there; sens2 and sens3 are further sensing readings. The
+    Q windows are the I windows moved by qshift cycles, because CLKQ follows CLKI, inversions
+    included, by a quarter period. An 'applied READING DEGREES' line gives a sensing reading's
+    applied phase.
     """
     fexc = None
     qshift = None
     lines = []
+    applied = {}
     for number, line in enumerate(read_lines(path), 1):
         tokens = line.split()
         if not tokens:
@@ -118,6 +127,15 @@ def read_segments(path):
             qshift = single_value(tokens, where, "CYCLES", qshift)
             if not 0 <= qshift < 1:
                 raise PhaseError(f"{where}: qshift must lie in [0, 1) cycles")
+
+        elif tokens[0] == "applied":
+            if len(tokens) != 3:
+                raise PhaseError(f"{where}: expected 'applied READING DEGREES'")
+            if tokens[1] not in FIGURE_OF:
+                raise PhaseError(f"{where}: unknown sensing reading {tokens[1]!r}")
+            if tokens[1] in applied:
+                raise PhaseError(f"{where}: applied phase of {tokens[1]} given twice")
+            applied[tokens[1]] = parse_number(tokens[2], where)
 
         elif tokens[0] in ("window", "cycles"):
             kind = tokens[0]
@@ -137,13 +155,19 @@ def read_segments(path):
 
     if fexc is None:
         raise PhaseError(f"{path}: no fexc line")
-    missing = [name for name in WINDOWS if name not in {line[1] for line in lines}]
+    present = {line[1] for line in lines}
+    wanted = [f"{reading}_{half}" for reading in READINGS for half in HALVES
+              if reading in REQUIRED or any(f"{reading}_{other}" in present for other in HALVES)]
+    missing = [name for name in wanted if name not in present]
     if missing:
         raise PhaseError(f"{path}: no window {', '.join(missing)}")
+    unread = [reading for reading in applied if f"{reading}_normal" not in present]
+    if unread:
+        raise PhaseError(f"{path}: applied phase for {', '.join(unread)}, which has no windows")
 
     # A cycles line counts whole excitation periods from time zero, which a
     # deck can print exactly where its echo keeps only six digits of a time.
-    windows = {name: [] for name in WINDOWS}
+    windows = {name: [] for name in wanted}
     placed = []
     for where, name, start, stop, kind in lines:
         if kind == "cycles":
@@ -160,7 +184,7 @@ def read_segments(path):
                 raise PhaseError(f"{where}: window {name} overlaps a window of {other}")
         placed.append((name, start, stop))
         windows[name].append((start, stop))
-    return fexc, (qshift or 0.0) / fexc, windows
+    return fexc, (qshift or 0.0) / fexc, windows, applied
 
 
 def interpolate(time, values, at):
@@ -192,10 +216,15 @@ def wrap(degrees):
 
 
 def compute(time, outi, outq, fexc, qshift, windows, applied=None):
-    """Return the figures as an ordered dict of name to value."""
+    """Return the figures as an ordered dict of name to value.
+
+    applied maps a sensing reading (sens, sens2, sens3) to its applied phase in degrees; a
+    reading with one gets an error figure.
+    """
+    applied = applied or {}
 
     # Window checks
-    for name in WINDOWS:
+    for name in windows:
         for start, stop in windows[name]:
             if start < time[0] or stop + qshift > time[-1]:
                 raise PhaseError(
@@ -207,7 +236,7 @@ def compute(time, outi, outq, fexc, qshift, windows, applied=None):
 
     # Means of each half over all its windows, weighted by their lengths
     means = {}
-    for name in WINDOWS:
+    for name in windows:
         length = math.fsum(stop - start for start, stop in windows[name])
         mean_i = math.fsum(window_mean(time, outi, start, stop) * (stop - start)
                            for start, stop in windows[name]) / length
@@ -217,7 +246,7 @@ def compute(time, outi, outq, fexc, qshift, windows, applied=None):
 
     # Normal minus inverted
     readings = {}
-    for reading in ("ref", "sens"):
+    for reading in [reading for reading in READINGS if f"{reading}_normal" in windows]:
         normal = means[reading + "_normal"]
         inverted = means[reading + "_inverted"]
         delta_i = normal[0] - inverted[0]
@@ -235,10 +264,12 @@ def compute(time, outi, outq, fexc, qshift, windows, applied=None):
     figures = {
         "phase_ref_deg": ref["phase"],
         "phase_sens_deg": sens["phase"],
-        "phase_deg": wrap(sens["phase"] - ref["phase"]),
     }
-    if applied is not None:
-        figures["phase_err_deg"] = figures["phase_deg"] - applied
+    for reading, name in FIGURE_OF.items():
+        if reading in readings:
+            figures[f"{name}_deg"] = wrap(readings[reading]["phase"] - ref["phase"])
+            if reading in applied:
+                figures[f"{name}_err_deg"] = wrap(figures[f"{name}_deg"] - applied[reading])
     figures["amplitude_mv"] = 1e3 * ref["amplitude"]
 
     # Half the level change from the reference reading to the sensing reading
@@ -248,9 +279,12 @@ def compute(time, outi, outq, fexc, qshift, windows, applied=None):
 
 
 def extract(data_path, segments_path, applied=None):
+    """Figures of a run; applied, when given, is the first sensing reading's phase and overrides the file's."""
     time, outi, outq = read_outputs(data_path)
-    fexc, qshift, windows = read_segments(segments_path)
-    return compute(time, outi, outq, fexc, qshift, windows, applied)
+    fexc, qshift, windows, phases = read_segments(segments_path)
+    if applied is not None:
+        phases["sens"] = applied
+    return compute(time, outi, outq, fexc, qshift, windows, phases)
 
 
 def format_figures(figures):
@@ -266,7 +300,7 @@ def main(argv=None):
     parser = Parser(prog="phase", description=__doc__)
     parser.add_argument("--data", required=True, help="wrdata file with time, v(outi) and v(outq)")
     parser.add_argument("--segments", required=True, help="fexc and window lines from the bench")
-    parser.add_argument("--applied", help="applied phase in degrees")
+    parser.add_argument("--applied", help="applied phase of the first sensing reading in degrees, over the file's")
     try:
         arguments = parser.parse_args(argv)
         applied = None

@@ -2,8 +2,9 @@
 // The photodiode current less the DAC's current reaches the TIA output through the transimpedance and
 // two closed-loop poles, and sar_search sets the code from the comparator's decisions on the filtered
 // output. Each hold-type mixer follows the TIA output through R_m onto C_m while its clock is high and
-// holds while it is low, and a follower drives each output. Every state is advanced exactly to each
-// clock edge and code step, and at least every STEP_NS in between.
+// holds while it is low, and a follower drives each output. Every state is advanced to each clock edge
+// and code step, and at least every STEP_NS in between: the TIA by RK4, the comparator's two RC
+// sections and the mixers exactly for their input held at the TIA's mean over the step.
 
 `timescale 1ns/1ps
 
@@ -138,11 +139,28 @@ module miclockin #(
     return wn * wn * (target - y) - 2.0 * tia_zeta * wn * rate;
   endfunction
 
-  // Advance every state from the last update to now, by RK4 for the TIA and exactly for the RC sections
+  // Comparator sections: x1' = (a - 2 x1 + x2)/RC, x2' = (x1 - x2)/RC, settling to [a, a]
+  // Over a step with a held the deviation from [a, a] moves by exp(M dt/RC), M = [-2 1; 1 -1],
+  // whose eigenvalues are (-3 +- sqrt 5)/2; Sylvester's formula gives the exponential.
+  localparam real ROOT5 = 2.23606797749979;
+  localparam real SLOW = (-3.0 + ROOT5) / 2.0;
+  localparam real FAST = (-3.0 - ROOT5) / 2.0;
+
+  task automatic settle_filter(input real a, input real dt);
+    real d1, d2, slow_decay, fast_decay;
+    d1 = filter1 - a;
+    d2 = filter2 - a;
+    slow_decay = $exp(SLOW * dt / filter_rc) / ROOT5;
+    fast_decay = $exp(FAST * dt / filter_rc) / ROOT5;
+    filter1 = a + slow_decay * ((-2.0 - FAST) * d1 + d2) - fast_decay * ((-2.0 - SLOW) * d1 + d2);
+    filter2 = a + slow_decay * (d1 + (-1.0 - FAST) * d2) - fast_decay * (d1 + (-1.0 - SLOW) * d2);
+  endtask
+
+  // Advance every state from the last update to now
   task automatic advance();
     real dt, ipd_now, target0, target1, target_mid;
     real k1y, k1v, k2y, k2v, k3y, k3v, k4y, k4v;
-    real tout_start, a, b, decay;
+    real tout_start, a, decay;
     dt = ($realtime - then) * 1e-9;
     ipd_now = ipd;
     if (!ready) return;
@@ -165,9 +183,7 @@ module miclockin #(
 
       // comparator sections, driven by the mean TIA output over the step
       a = 0.5 * (tout_start + tout);
-      b = filter1;
-      filter1 = filter1 + dt / filter_rc * (a - 2.0 * filter1 + filter2);
-      filter2 = filter2 + dt / filter_rc * (b - filter2);
+      settle_filter(a, dt);
 
       // mixers track while their clock is high
       if (conduct_i) begin

@@ -33,13 +33,15 @@ TOLERANCE_DEG = 0.01
 FIGURE = re.compile(r"^\s*\w+\s*=", re.MULTILINE)
 
 
-def run_windows(segment=SEGMENT, settling=SETTLING):
+def run_windows(segment=SEGMENT, settling=SETTLING, sensing=1):
     """The bench's averaging windows in whole cycles, as (name, first, last)."""
     windows = []
     apart = segment * (len(PATTERN) + 1)
-    for reading, first in (("ref", FIRST_READING), ("sens", FIRST_READING + apart)):
-        for count, state in enumerate(PATTERN):
-            start = first + count * segment
+    names = ["ref", "sens", "sens2", "sens3"][: sensing + 1]
+    for count, reading in enumerate(names):
+        first = FIRST_READING + count * apart
+        for index, state in enumerate(PATTERN):
+            start = first + index * segment
             half = "normal" if state == "N" else "inverted"
             windows.append((f"{reading}_{half}", start + settling, start + segment))
     return windows
@@ -62,6 +64,8 @@ def synthetic_run(
     directory,
     reference_deg=14.0,
     applied_deg=30.0,
+    further_deg=(),
+    applied_lines=None,
     frequency_error=0.0,
     input_slope=0.0,
     q_slope=0.0,
@@ -82,30 +86,35 @@ def synthetic_run(
     inverted an eighth of a period into each inverted segment and back into each
     normal one, and CLKQ is CLKI a quarter period later, inversions included.
     Both readings follow inverted cycles, so that they start alike.
-    The sensing reading lags the reference by applied_deg from a cycle into the gap
-    between the readings on. Longer segments than the bench's serve the tests that
-    compare with the steady state.
+    The first sensing reading lags the reference by applied_deg from a cycle into the gap
+    between the readings on, and each further reading by its phase in further_deg.
+    applied_lines, when given, are the phases that segments.txt states for the
+    sensing readings. Longer segments than the bench's serve the tests that compare
+    with the steady state.
     """
     reading_length = segment * len(PATTERN)
     readings_apart = reading_length + segment
     omega = 2 * math.pi * FEXC * (1 + frequency_error)
     lag = math.atan(omega * TAU)
     sine_gain = 1 / math.hypot(1, omega * TAU)
-    sensing_start = (FIRST_READING + reading_length + 1) * PERIOD + SWITCH
-    stop_time = (FIRST_READING + readings_apart + reading_length + 2) * PERIOD
+    phases = [applied_deg, *further_deg]
+    switches = [(FIRST_READING + count * readings_apart + reading_length + 1) * PERIOD + SWITCH
+                for count in range(len(phases))]
+    stop_time = (FIRST_READING + len(phases) * readings_apart + reading_length + 2) * PERIOD
 
     def signal_phase(t):
-        shift = reference_deg if t < sensing_start else reference_deg + applied_deg
+        passed = sum(t >= switch for switch in switches)
+        shift = reference_deg + (phases[passed - 1] if passed else 0.0)
         return math.radians(shift)
 
     def inverted(t):
         cycle = (t - SWITCH) / PERIOD - FIRST_READING
-        reading = 0 if cycle < readings_apart else 1
+        reading = min(max(math.floor(cycle / readings_apart), 0), len(phases))
         count = math.floor((cycle - reading * readings_apart) / segment)
         if count < 0 or count >= len(PATTERN):
             return True
         state = PATTERN[count] == "I"
-        if reading == 1 and swap_sensing_halves:
+        if reading >= 1 and swap_sensing_halves:
             state = not state
         return state
 
@@ -161,8 +170,10 @@ def synthetic_run(
     segments_path = os.path.join(directory, "segments.txt")
     with open(segments_path, "w") as handle:
         handle.write(f"fexc {FEXC:.0f}\nqshift 0.25\n")
-        for name, first, last in run_windows(segment, settling):
+        for name, first, last in run_windows(segment, settling, len(phases)):
             handle.write(f"cycles {name} {first} {last}\n")
+        for name, value in zip(("sens", "sens2", "sens3"), applied_lines or ()):
+            handle.write(f"applied {name} {value:g}\n")
     return data_path, segments_path
 
 
@@ -234,6 +245,50 @@ class KnownPhase(unittest.TestCase):
                                  "amplitude_mv", "level_drift_i_mv", "level_drift_q_mv"])
         error = float(result.stdout.splitlines()[3].split(" = ")[1])
         self.assertLess(abs(error), TOLERANCE_DEG)
+
+
+class FurtherReadings(unittest.TestCase):
+    """Sensing readings at 30, 60 and 90 degrees in one run, as the channel bench makes them."""
+
+    def figures(self, applied_lines=(30.0, 60.0, 90.0), **options):
+        with tempfile.TemporaryDirectory() as directory:
+            data, segments = synthetic_run(directory, further_deg=(60.0, 90.0),
+                                           applied_lines=applied_lines, **options)
+            return phase.extract(data, segments)
+
+    def test_every_reading_comes_back(self):
+        for reference in (14.0, -100.0):
+            with self.subTest(reference_deg=reference):
+                figures = self.figures(reference_deg=reference)
+                for name, expected in (("phase", 30.0), ("phase2", 60.0), ("phase3", 90.0)):
+                    self.assertAlmostEqual(figures[f"{name}_deg"], expected, delta=TOLERANCE_DEG)
+                    self.assertLess(abs(figures[f"{name}_err_deg"]), TOLERANCE_DEG)
+
+    def test_errors_follow_the_stated_phases(self):
+        # Phases stated out of order move each error by exactly the difference.
+        figures = self.figures(applied_lines=(30.0, 90.0, 60.0))
+        self.assertAlmostEqual(figures["phase2_err_deg"], -30.0, delta=TOLERANCE_DEG)
+        self.assertAlmostEqual(figures["phase3_err_deg"], 30.0, delta=TOLERANCE_DEG)
+        self.assertLess(abs(figures["phase_err_deg"]), TOLERANCE_DEG)
+
+    def test_swapped_halves_show_in_every_reading(self):
+        figures = self.figures(swap_sensing_halves=True)
+        for name in ("phase", "phase2", "phase3"):
+            self.assertGreater(abs(figures[f"{name}_err_deg"]), 100 * TOLERANCE_DEG)
+
+    def test_no_stated_phase_gives_no_error(self):
+        figures = self.figures(applied_lines=())
+        self.assertIn("phase3_deg", figures)
+        self.assertNotIn("phase3_err_deg", figures)
+        self.assertNotIn("phase_err_deg", figures)
+
+    def test_argument_overrides_the_first_reading_only(self):
+        with tempfile.TemporaryDirectory() as directory:
+            data, segments = synthetic_run(directory, further_deg=(60.0, 90.0),
+                                           applied_lines=(20.0, 60.0, 90.0))
+            figures = phase.extract(data, segments, applied=30.0)
+        self.assertLess(abs(figures["phase_err_deg"]), TOLERANCE_DEG)
+        self.assertLess(abs(figures["phase3_err_deg"]), TOLERANCE_DEG)
 
 
 class FrequencyOffset(unittest.TestCase):
@@ -363,6 +418,11 @@ class BadInput(unittest.TestCase):
         ("outputs_ok.txt", "segments_overlap.txt", "overlaps a window of ref_normal"),
         ("outputs_ok.txt", "segments_qshift_outside.txt", "qshift must lie"),
         ("outputs_ok.txt", "segments_repeated_qshift.txt", "qshift given twice"),
+        ("outputs_ok.txt", "segments_applied_unknown.txt", "unknown sensing reading 'sens4'"),
+        ("outputs_ok.txt", "segments_applied_twice.txt", "applied phase of sens given twice"),
+        ("outputs_ok.txt", "segments_applied_garbled.txt", "expected 'applied READING DEGREES'"),
+        ("outputs_ok.txt", "segments_applied_unread.txt", "applied phase for sens2, which has no windows"),
+        ("outputs_ok.txt", "segments_further_half.txt", "no window sens2_inverted"),
     ]
 
     def check_refused(self, result, fragment):
