@@ -6,7 +6,8 @@ SIGNOFF ?= signoff
 PYTHON_EXE ?= /opt/eda/bin/python3
 
 LOGIC_DIR := build/logic
-RTL := rtl/sar_search.sv rtl/sar_cosim.sv
+SEARCH_RTL := rtl/sar_search.sv rtl/sar_cosim.sv
+CHANNEL_RTL := rtl/sar_search.sv rtl/quadrature.sv rtl/channel_logic.sv rtl/channel_cosim.sv
 
 LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/*.py))
 
@@ -24,26 +25,38 @@ build/gds/%.gds: layout/%.py
 
 # Logic for d_cosim
 # vlnggen names its output after the last source ending in .v and falls back
-# to a bare ".so" for .sv sources, so the library is renamed after the build.
-# ngspice exits with 0 even when vlnggen gives up, hence the file check.
-logic: $(LOGIC_DIR)/sar_cosim.so
+# to a bare ".so" for .sv sources, so each library is built in its own folder
+# and renamed after the build. ngspice exits with 0 even when vlnggen gives up,
+# hence the file check.
+logic: $(LOGIC_DIR)/sar_cosim.so $(LOGIC_DIR)/channel_cosim.so
 
-$(LOGIC_DIR)/sar_cosim.so: $(RTL)
-	rm -rf $(LOGIC_DIR)/_obj_dir $(LOGIC_DIR)/.so $@
-	mkdir -p $(LOGIC_DIR)
-	cd $(LOGIC_DIR) && $(NGSPICE) vlnggen -- --top-module sar_cosim -Wall \
-	  $(abspath $(RTL)) > vlnggen.log 2>&1
-	@test -f $(LOGIC_DIR)/.so || { cat $(LOGIC_DIR)/vlnggen.log; \
-	  echo "logic: vlnggen made no library"; exit 1; }
-	mv $(LOGIC_DIR)/.so $@
+$(LOGIC_DIR)/sar_cosim.so: $(SEARCH_RTL)
+$(LOGIC_DIR)/channel_cosim.so: $(CHANNEL_RTL)
 
-# Co-simulation of the search
-test-logic: $(LOGIC_DIR)/sar_cosim.so
-	$(NGSPICE) -b tests/sar_cosim.sp > $(LOGIC_DIR)/sar_cosim.log 2>&1; \
-	  status=$$?; grep -E '^(edge|target|FAIL|sar_cosim)' $(LOGIC_DIR)/sar_cosim.log; \
-	  if [ $$status -ne 0 ]; then echo "test-logic: ngspice exited with $$status"; exit 1; fi; \
-	  grep -q '^sar_cosim: cases 9 failures 0$$' $(LOGIC_DIR)/sar_cosim.log || \
-	  { echo "test-logic: no passing summary in $(LOGIC_DIR)/sar_cosim.log"; exit 1; }
+$(LOGIC_DIR)/%.so:
+	rm -rf $(LOGIC_DIR)/$* $@
+	mkdir -p $(LOGIC_DIR)/$*
+	cd $(LOGIC_DIR)/$* && $(NGSPICE) vlnggen -- --top-module $* -Wall \
+	  $(abspath $^) > vlnggen.log 2>&1
+	@test -f $(LOGIC_DIR)/$*/.so || { cat $(LOGIC_DIR)/$*/vlnggen.log; \
+	  echo "logic: vlnggen made no library for $*"; exit 1; }
+	mv $(LOGIC_DIR)/$*/.so $@
+
+# Co-simulation of the search and of the whole logic
+# Each deck prints one summary line, which must show its full count of cases. A control
+# script that meets an error goes on with stale values, so any error line fails the test.
+test-logic: $(LOGIC_DIR)/sar_cosim.so $(LOGIC_DIR)/channel_cosim.so
+	@status=0; \
+	for check in "sar_cosim 9" "channel_cosim 332"; do \
+	  set -- $$check; \
+	  $(NGSPICE) -b tests/$$1.sp > $(LOGIC_DIR)/$$1.log 2>&1; \
+	  exit_status=$$?; grep -E "^(edge|target|FAIL|$$1)" $(LOGIC_DIR)/$$1.log; \
+	  if [ $$exit_status -ne 0 ]; then echo "test-logic: $$1 ngspice exited with $$exit_status"; status=1; \
+	  elif grep -qiE '^error|error:' $(LOGIC_DIR)/$$1.log; then \
+	    echo "test-logic: errors in $(LOGIC_DIR)/$$1.log"; status=1; \
+	  elif ! grep -q "^$$1: cases $$2 failures 0$$" $(LOGIC_DIR)/$$1.log; then \
+	    echo "test-logic: no passing summary in $(LOGIC_DIR)/$$1.log"; status=1; fi; \
+	done; exit $$status
 
 # Phase extraction and noise summary
 test-extract:
