@@ -1,4 +1,4 @@
-// Reset test: sar_search alone and inside the channel model, from unknown inputs, then searches with a seeded random comparator
+// Reset test: sar_search alone and in the channel model, and the clock sequencer, from unknown inputs, with a seeded random comparator and random starts
 
 `timescale 1ns/1ps
 
@@ -11,10 +11,12 @@ module logic_reset #(
   localparam real TPULSE = 1e3;
   localparam real SPACING = 10e3;
   localparam real TSETTLE = 100.0;
+  localparam real TICK = 250.0;
 
   // Inputs, left unknown until reset is asserted
   logic clk, rst_n, cmp;
   logic clki, clkq;
+  logic master, start;
   real ipd = 0.0;
 
   logic [3:0] code, model_code;
@@ -44,18 +46,31 @@ module logic_reset #(
       .done (model_done)
   );
 
+  logic quad_clki, quad_clkq, quad_reading;
+
+  quadrature clocks (
+      .clk    (master),
+      .rst_n  (rst_n),
+      .start  (start),
+      .clki   (quad_clki),
+      .clkq   (quad_clkq),
+      .reading(quad_reading)
+  );
+
   integer seed = SEED;
+  integer start_seed = SEED + 1;
   int unknowns = 0;
   int checks = 0;
 
   // Every output bit that is not 0 or 1 counts
   task automatic check(input string where);
-    logic [9:0] bits = {code, done, model_code, model_done};
+    logic [12:0] bits = {code, done, model_code, model_done, quad_clki, quad_clkq, quad_reading};
     int found = 0;
     foreach (bits[index]) if (bits[index] !== 1'b0 && bits[index] !== 1'b1) found++;
     if (found > 0)
-      $display("UNKNOWN at %.3f us, %s: code %b done %b, model code %b done %b", $realtime / 1e3, where,
-               code, done, model_code, model_done);
+      $display("UNKNOWN at %.3f us, %s: code %b done %b, model code %b done %b, clki %b clkq %b reading %b",
+               $realtime / 1e3, where, code, done, model_code, model_done, quad_clki, quad_clkq,
+               quad_reading);
     unknowns += found;
     checks++;
   endtask
@@ -91,6 +106,20 @@ module logic_reset #(
     check("reset released");
   endtask
 
+  // Master clock and random starts, from the moment the clock is known
+  // start toggles on one tick in twenty, at random, so a start comes about every 40 ticks.
+  bit ticking = 1'b0;
+
+  always begin
+    wait (ticking);
+    #(TICK / 2.0);
+    master = 1'b1;
+    #(TICK / 2.0);
+    master = 1'b0;
+    check("master clock low");
+    if ($unsigned($random(start_seed)) % 20 == 0) start = ~start;
+  end
+
   initial begin
     int strobes;
 
@@ -100,6 +129,8 @@ module logic_reset #(
     cmp = 1'bx;
     clki = 1'bx;
     clkq = 1'bx;
+    master = 1'bx;
+    start = 1'bx;
     #(SPACING);
     rst_n = 1'b0;
     #(TSETTLE);
@@ -107,8 +138,11 @@ module logic_reset #(
     clk = 1'b0;
     clki = 1'b0;
     clkq = 1'b0;
+    master = 1'b0;
     #(TSETTLE);
     check("clock low in reset, comparator unknown");
+    start = 1'b0;
+    ticking = 1'b1;
     reset_pulse();
 
     // Searches, some cut short by reset and some with strobes after done

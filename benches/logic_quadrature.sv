@@ -1,0 +1,336 @@
+// Self-checking bench of the demodulation clock sequencer, every output checked after every tick
+
+`timescale 1ns/1ps
+
+module logic_quadrature #(
+    parameter int EVENTS = 300,
+    parameter int SEED = 11
+);
+
+  // A tick every 40 ns; nothing in the sequencer depends on the period
+  localparam real TICK = 40.0;
+
+  localparam int PREROLL_CYCLES = 10;
+  localparam int READING_CYCLES = 32;
+  localparam int SEGMENT_CYCLES = 4;
+
+  typedef enum {
+    STOPPED,
+    PREROLL,
+    READ,
+    IDLE
+  } mode_t;
+
+  logic clk = 1'b0, rst_n = 1'b1, start = 1'b0;
+  logic clki, clkq, reading;
+
+  quadrature dut (
+      .clk    (clk),
+      .rst_n  (rst_n),
+      .start  (start),
+      .clki   (clki),
+      .clkq   (clkq),
+      .reading(reading)
+  );
+
+  // Segments of a reading, N as they are and I with both clocks inverted
+  // A string variable, since Icarus reads no characters out of a string localparam.
+  string pattern = "NIININNI";
+
+  // Expected sequence, kept as the cycles where the pre-roll and each reading begin
+  // Tick n after the reset's release begins interval n, of cycle n / 4 and phase n % 4.
+  int ticks = 0;
+  logic start_seen = 1'b1;
+  int preroll_cycle = -1;
+  int readings[$];
+  logic last_clki = 1'b0;
+  bit in_reset = 1'b0;
+
+  int failures = 0;
+  int cases = 0;
+  int checks = 0;
+  int accepted = 0;
+  int ignored = 0;
+  string scenario = "";
+
+  function automatic mode_t mode_of(input int interval);
+    int cycle = interval / 4;
+    if (preroll_cycle < 0 || cycle < preroll_cycle) return STOPPED;
+    foreach (readings[index])
+      if (cycle >= readings[index] && cycle < readings[index] + READING_CYCLES) return READ;
+    if (cycle < readings[0]) return PREROLL;
+    return IDLE;
+  endfunction
+
+  // Segment of a reading interval, from the last reading begun at or before it
+  function automatic int segment_of(input int interval);
+    int cycle = interval / 4;
+    int first = readings[0];
+    foreach (readings[index]) if (readings[index] <= cycle) first = readings[index];
+    return (cycle - first) / SEGMENT_CYCLES;
+  endfunction
+
+  // A start seen on tick n takes effect at the first cycle boundary at or after it
+  task automatic plan_start();
+    int boundary;
+    mode_t previous;
+    boundary = (ticks + 3) / 4;
+    previous = mode_of(ticks - 1);
+    if (previous == STOPPED) begin
+      preroll_cycle = boundary;
+      if (readings.size() == 0) readings.push_back(boundary + PREROLL_CYCLES);
+      accepted++;
+    end else if (previous == IDLE) begin
+      if (readings[$] != boundary) readings.push_back(boundary);
+      accepted++;
+    end else begin
+      ignored++;
+    end
+  endtask
+
+  task automatic miss(input string what, input logic seen, input logic wanted);
+    failures++;
+    if (failures <= 40)
+      $display("FAIL %s, tick %0d (cycle %0d, phase %0d): %s is %b, expected %b", scenario, ticks,
+               ticks / 4, ticks % 4, what, seen, wanted);
+  endtask
+
+  // Outputs of the current interval against the expected sequence
+  task automatic check_outputs();
+    int segment;
+    mode_t mode;
+    logic want_clki, want_reading;
+    if (in_reset) begin
+      want_clki = 1'b0;
+      want_reading = 1'b0;
+      if (clkq !== 1'b0) miss("CLKQ in reset", clkq, 1'b0);
+    end else begin
+      mode = mode_of(ticks);
+      if (mode == READ) segment = segment_of(ticks);
+      if (mode == STOPPED) want_clki = 1'b0;
+      else want_clki = (ticks % 4 < 2) ^ !(mode == READ && pattern.substr(segment, segment) == "N");
+      want_reading = mode == READ;
+      if (clkq !== last_clki) miss("CLKQ against CLKI a tick earlier", clkq, last_clki);
+    end
+    if (clki !== want_clki) miss("CLKI", clki, want_clki);
+    if (reading !== want_reading) miss("reading", reading, want_reading);
+    last_clki = clki;
+    checks++;
+  endtask
+
+  // One tick, with start set a quarter tick before it and the outputs checked a quarter tick after
+  task automatic tick();
+    #(TICK / 4.0);
+    clk = 1'b1;
+    if (!in_reset) begin
+      ticks++;
+      if (start && !start_seen) plan_start();
+      start_seen = start;
+    end
+    #(TICK / 4.0);
+    check_outputs();
+    clk = 1'b0;
+    #(TICK / 2.0);
+  endtask
+
+  task automatic run(input int count);
+    repeat (count) tick();
+  endtask
+
+  task automatic run_cycles(input int count);
+    run(4 * count);
+  endtask
+
+  // Run until the next tick is of the given phase, so that a start set now is seen on it
+  task automatic align(input int phase);
+    while ((ticks + 1) % 4 != phase) tick();
+  endtask
+
+  task automatic pulse(input int width);
+    start = 1'b1;
+    run(width);
+    start = 1'b0;
+  endtask
+
+  // Asynchronous reset in the middle of an interval, held for some ticks
+  task automatic reset(input int held);
+    #(TICK / 8.0);
+    rst_n = 1'b0;
+    in_reset = 1'b1;
+    #(TICK / 8.0);
+    check_outputs();
+    run(held);
+    #(TICK / 8.0);
+    rst_n = 1'b1;
+    in_reset = 1'b0;
+    ticks = 0;
+    start_seen = 1'b1;
+    preroll_cycle = -1;
+    readings.delete();
+    last_clki = 1'b0;
+    #(TICK / 8.0);
+    check_outputs();
+  endtask
+
+  task automatic begin_case(input string name);
+    scenario = name;
+    cases++;
+  endtask
+
+  // Cycles until the current reading or pre-roll is over and the clocks idle
+  task automatic run_to_idle();
+    while (mode_of(ticks) == PREROLL || mode_of(ticks) == READ) tick();
+    run_cycles(2);
+  endtask
+
+  task automatic run_into(input mode_t wanted, input int cycles_in);
+    while (mode_of(ticks) != wanted) tick();
+    run_cycles(cycles_in);
+  endtask
+
+  integer seed = SEED;
+
+  initial begin
+    int wait_ticks, width;
+
+    // Stopped after reset, start low
+    begin_case("stopped after reset");
+    reset(3);
+    run_cycles(12);
+
+    // A start held high through reset is not a start until a tick has seen it low
+    begin_case("start held through reset");
+    start = 1'b1;
+    reset(2);
+    run_cycles(8);
+    start = 1'b0;
+    run(3);
+    pulse(2);
+    run_to_idle();
+
+    // Start while stopped, seen on a tick of each phase
+    for (int phase = 0; phase < 4; phase++) begin
+      begin_case($sformatf("start while stopped at phase %0d", phase));
+      reset(2);
+      run_cycles(3);
+      align(phase);
+      pulse(1 + phase);
+      run_to_idle();
+    end
+
+    // Start while idle, seen on a tick of each phase, then once right after a reading ends
+    for (int phase = 0; phase < 4; phase++) begin
+      begin_case($sformatf("start while idle at phase %0d", phase));
+      run_cycles(phase + 1);
+      align(phase);
+      pulse(2);
+      run_to_idle();
+    end
+    begin_case("start on the first tick after a reading");
+    align(0);
+    pulse(1);
+    run_into(READ, 0);
+    while (mode_of(ticks) == READ) tick();
+    start = 1'b1;
+    run(1);
+    start = 1'b0;
+    run_to_idle();
+
+    // Starts ignored during the pre-roll and the reading, the last tick of each included
+    begin_case("start during the pre-roll");
+    reset(2);
+    run_cycles(1);
+    align(0);
+    pulse(1);
+    run_cycles(3);
+    align(2);
+    pulse(2);
+    run_cycles(2);
+    align(0);
+    pulse(1);
+    run_to_idle();
+    begin_case("start on the tick where the reading begins");
+    reset(2);
+    align(0);
+    pulse(1);
+    run_into(PREROLL, PREROLL_CYCLES - 1);
+    align(0);
+    start = 1'b1;
+    run(1);
+    start = 1'b0;
+    run_to_idle();
+    begin_case("start during a reading");
+    align(0);
+    pulse(1);
+    run_into(READ, 9);
+    align(1);
+    pulse(3);
+    run_cycles(6);
+    align(0);
+    pulse(1);
+    run_to_idle();
+    begin_case("start on the tick where the reading ends");
+    align(0);
+    pulse(1);
+    run_into(READ, READING_CYCLES - 1);
+    align(0);
+    start = 1'b1;
+    run(1);
+    start = 1'b0;
+    run_cycles(40);
+
+    // A long start pulse begins one reading only
+    begin_case("start held for 50 cycles");
+    align(1);
+    start = 1'b1;
+    run_cycles(50);
+    start = 1'b0;
+    run_to_idle();
+
+    // Reset in the middle of each mode, and between a start and its boundary
+    begin_case("reset in the pre-roll");
+    reset(2);
+    align(0);
+    pulse(1);
+    run_into(PREROLL, 4);
+    reset(5);
+    run_cycles(12);
+    begin_case("reset in a reading");
+    align(0);
+    pulse(1);
+    run_into(READ, 13);
+    reset(3);
+    run_cycles(12);
+    begin_case("reset while idle");
+    align(0);
+    pulse(1);
+    run_to_idle();
+    run_cycles(3);
+    reset(1);
+    run_cycles(12);
+    begin_case("reset between a start and its boundary");
+    align(1);
+    pulse(1);
+    reset(1);
+    run_cycles(12);
+
+    // Seeded random starts and resets, every start pulse a case
+    reset(2);
+    for (int event_count = 0; event_count < EVENTS; event_count++) begin
+      begin_case($sformatf("random event %0d", event_count));
+      wait_ticks = $unsigned($random(seed)) % 240;
+      width = 1 + $unsigned($random(seed)) % 8;
+      run(wait_ticks);
+      if ($unsigned($random(seed)) % 10 == 0) reset(width);
+      else pulse(width);
+    end
+    run_to_idle();
+
+    $display("quadrature_checks = %0d", checks);
+    $display("quadrature_starts accepted %0d ignored %0d", accepted, ignored);
+    $display("failures = %0d", failures);
+    $display("cases = %0d", cases);
+    $finish;
+  end
+
+endmodule
