@@ -1,12 +1,13 @@
-# sar_search through the stock flow on ihp-sg13g2
+# channel_logic, the search and the clock sequencer, through the stock flow on ihp-sg13g2
 
 PROJECT_DIR := $(abspath $(dir $(DESIGN_CONFIG))/..)
 
-export DESIGN_NAME = sar_search
-export DESIGN_NICKNAME = sar_search
+export DESIGN_NAME = channel_logic
+export DESIGN_NICKNAME = channel_logic
 export PLATFORM = ihp-sg13g2
 
-export VERILOG_FILES = $(PROJECT_DIR)/rtl/sar_search.sv
+export VERILOG_FILES = $(PROJECT_DIR)/rtl/sar_search.sv $(PROJECT_DIR)/rtl/quadrature.sv \
+  $(PROJECT_DIR)/rtl/channel_logic.sv
 export SDC_FILE = $(PROJECT_DIR)/flow/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
@@ -21,6 +22,11 @@ export HOLD_SLACK_MARGIN = 0.05
 export DIE_AREA = 0 0 100 100
 export CORE_AREA = 17.76 18.90 82.08 79.38
 export PLACE_DENSITY = 0.60
+
+# Port buffers on the inputs only
+# CLKI and CLKQ then come straight from their flip-flops, so that their skew is only
+# the flops' and the wires'. Every output drives 10 fF.
+export BUFFER_PORTS_ARGS = -inputs
 
 # Clock tree
 # Liberty allows a fanout of 8, and that binds the tree's leaves too.
@@ -37,3 +43,8 @@ export FASTROUTE_TCL = $(WORK_HOME)/fastroute.tcl
 # The platform's list also has decap cells, which are not clean when they go in
 # after routing, so only plain filler is used.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
+# Skew of the demodulation clocks
+# The final report's session has both corners and the extracted parasitics loaded,
+# so the arrivals at CLKI and CLKQ are read there.
+export POST_FINAL_REPORT_TCL = $(PROJECT_DIR)/flow/skew.tcl

@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
-"""Route and timing figures of sar_search from the flow's own reports."""
+"""Route, timing and clock skew figures of channel_logic from the flow's own reports."""
 
 import json
 import re
 import sys
 from pathlib import Path
 
-STAGE = Path("ihp-sg13g2") / "sar_search" / "base"
+STAGE = Path("ihp-sg13g2") / "channel_logic" / "base"
 
 # The metrics give the worst slack over both corners, and the final report
 # names the corner of each path group's worst path. The worst setup path must
@@ -54,6 +54,40 @@ def worst_path(report, delay):
     return min(paths)
 
 
+def skews(report):
+    """CLKQ arrival minus CLKI arrival at each corner, the larger of the rising and falling edges."""
+    if not report.is_file():
+        raise ReportError(f"missing report {report}")
+    arrivals = {}
+    for line in report.read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if len(words) < 5 or words[0] not in ("path", "arrival"):
+            raise ReportError(f"unread line in {report}: {line!r}")
+        kind, corner, edge, port = words[:4]
+        if kind == "path":
+            # The path is the flip-flop's output and the port, with nothing between them
+            if len(words) != 6 or words[5] != port:
+                raise ReportError(f"the {edge} path to {port} at {corner} is not a flip-flop "
+                                  f"straight into the port: {' '.join(words[4:])}")
+        else:
+            try:
+                arrivals[corner, edge, port] = float(words[4])
+            except ValueError:
+                raise ReportError(f"arrival {words[4]!r} in {report} is not a number") from None
+    lines = []
+    for corner in ("slow", "fast"):
+        differences = []
+        for edge in ("rise", "fall"):
+            if (corner, edge, "clki") not in arrivals or (corner, edge, "clkq") not in arrivals:
+                raise ReportError(f"no {edge} arrival of CLKI and CLKQ at {corner} in {report}")
+            differences.append(arrivals[corner, edge, "clkq"] - arrivals[corner, edge, "clki"])
+        skew = max(differences, key=abs)
+        lines.append(f"clk_skew_{corner}_ps = {1000 * skew:.1f}")
+    return lines
+
+
 def figures(work):
     logs = work / "logs" / STAGE
     reports = work / "reports" / STAGE
@@ -72,6 +106,8 @@ def figures(work):
             raise ReportError(f"worst {name} slack {slack} in the metrics disagrees "
                               f"with {path_slack} in 6_finish.rpt")
         lines.append(f"{name}_slack_ns = {slack:.4f}")
+
+    lines += skews(reports / "6_skew.rpt")
     return lines
 
 

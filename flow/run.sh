@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# sar_search through the stock OpenROAD flow, printing its route and timing figures
+# channel_logic through the stock OpenROAD flow, printing its route, timing and clock skew figures
 
 set -u -o pipefail
 
