@@ -1,0 +1,56 @@
+* miclockin logic for the channel deck: master clock, co-simulated search and clock sequencer, kit buffers and the strobe-edge comb
+
+* skew of CLKQ against CLKI, for skew studies
+.param qskew=0
+
+* master clock at four times the excitation, rising at whole quarter periods from time zero
+* A digital oscillator adds no time points of its own, since the search took as many as with no
+* clock. A pulse source into a bridge adds four breakpoints a tick and took 42% more time points
+* in a short run of the channel.
+VMASTER master_control 0 0
+AMASTER master_control dclk master
+.model master d_osc cntl_array=[0 1] freq_array=[{4*fexc} {4*fexc}] duty_cycle=0.5 init_phase=180
++ rise_delay=1e-12 fall_delay=1e-12
+
+* logic, co-simulated
+* d_cosim takes the first node of each vector as its most significant bit. The sequencer counts
+* cycles from the release of rst, so release it within the first tick after a cycle boundary, and
+* raise start half a tick before the boundary where a pre-roll or a reading is to begin.
+ABIN [start cmp rst clks] [dstart dcmp drst dstrobe] inbridge
+.model inbridge adc_bridge in_low={0.4*vdd} in_high={0.6*vdd}
+ALOGIC [dstart dcmp drst dstrobe dclk] [dreading dclkq dclki ddone dc3 dc2 dc1 dc0] logic
+.model logic d_cosim simulation="$ROOT/build/logic/channel_cosim.so"
+
+* demodulation clock paths, equal but for qskew
+* XSPICE refuses a delay of zero, so both paths carry 1 ps and Q carries qskew on top.
+ADELAYI dclki dclki_path clock_path
+ADELAYQ dclkq dclkq_path skewed_path
+.model clock_path d_buffer rise_delay=1e-12 fall_delay=1e-12
+.model skewed_path d_buffer rise_delay={1e-12 + qskew} fall_delay={1e-12 + qskew}
+
+* bridges and kit buffers into the channel
+ABOUT [dc3 dc2 dc1 dc0 ddone dreading dclki_path dclkq_path] [c3 c2 c1 c0 done reading ci cq] outbridge
+.model outbridge dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n
+XB0 d0 c0 vdd 0 sg13g2_buf_1
+XB1 d1 c1 vdd 0 sg13g2_buf_1
+XB2 d2 c2 vdd 0 sg13g2_buf_1
+XB3 d3 c3 vdd 0 sg13g2_buf_1
+XBI clki ci vdd 0 sg13g2_buf_1
+XBQ clkq cq vdd 0 sg13g2_buf_1
+CCMP cmp 0 5f
+
+* step comb through the ten edges of one search, as in the search stimulus
+* Breakpoints every 0.2 ns for 10 ns hold the step small while the comparator's clock buffer
+* switches. With free steps, about one mismatch sample in forty stopped there on a too small timestep.
+.subckt strobe_comb first=30u period=50u width=1u
+Vr1 r1 0 pulse 0 1m {first + 0*period - 0.5n} 0.2n 0.2n 0.05n 0.5n 21
+Vf1 f1 0 pulse 0 1m {first + 0*period + width - 0.5n} 0.2n 0.2n 0.05n 0.5n 21
+Vr2 r2 0 pulse 0 1m {first + 1*period - 0.5n} 0.2n 0.2n 0.05n 0.5n 21
+Vf2 f2 0 pulse 0 1m {first + 1*period + width - 0.5n} 0.2n 0.2n 0.05n 0.5n 21
+Vr3 r3 0 pulse 0 1m {first + 2*period - 0.5n} 0.2n 0.2n 0.05n 0.5n 21
+Vf3 f3 0 pulse 0 1m {first + 2*period + width - 0.5n} 0.2n 0.2n 0.05n 0.5n 21
+Vr4 r4 0 pulse 0 1m {first + 3*period - 0.5n} 0.2n 0.2n 0.05n 0.5n 21
+Vf4 f4 0 pulse 0 1m {first + 3*period + width - 0.5n} 0.2n 0.2n 0.05n 0.5n 21
+Vr5 r5 0 pulse 0 1m {first + 4*period - 0.5n} 0.2n 0.2n 0.05n 0.5n 21
+Vf5 f5 0 pulse 0 1m {first + 4*period + width - 0.5n} 0.2n 0.2n 0.05n 0.5n 21
+.ends strobe_comb
