@@ -104,16 +104,40 @@ a corner, a sigma known to about 7%. Run outside CI on 2026-12-22 with the model
 commit 67e193f, it gave 0.154 degree at typical, 0.137 at slow and 0.176 at fast, each within the
 0.2 degree stretch row (see the note on low-frequency noise).
 
-The logic bench (benches/logic.sh) runs two testbenches in Icarus on the model with the plan's
-design values (model/nominal.txt): a full search at 301 photodiode levels from 0 to 7.5 uA in
+The logic is rtl/channel_logic.sv, sar_search on the strobe clock CLKS beside quadrature, the clock
+sequencer, on a master clock at four times the excitation. Its ticks count the excitation cycles
+from reset. A start seen on a tick begins, at the next cycle boundary, ten inverted cycles of
+pre-roll and a reading (eight segments N I I N I N N I, with `reading` high), and after the reading
+the clocks run inverted until the next start, which then begins a reading alone. CLKI and CLKQ come
+straight from flip-flops, and CLKQ is the copy of CLKI one tick later. benches/channel_logic.inc
+co-simulates the whole logic in a channel deck, in place of the search's benches/search_logic.inc.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | input | master clock, four ticks an excitation cycle, rising edges only |
+| clks, cmp | input | search strobe and comparator decision |
+| rst_n | input | asynchronous reset of both, released within the first tick after a cycle boundary |
+| start | input | rising between two ticks, begins a pre-roll (clocks stopped) or a reading (clocks idle) |
+| code[3:0], done | output | DAC code and end of the search |
+| clki, clkq | output | demodulation clocks |
+| reading | output | high for the 32 cycles of a reading |
+
+The logic bench (benches/logic.sh) runs three testbenches in Icarus, two on the model with the
+plan's design values (model/nominal.txt): a full search at 301 photodiode levels from 0 to 7.5 uA in
 0.025 uA steps, each against the code that rounds, twelve resets in the middle of a search and
 three codes held after done (benches/logic_model.sv), and 120 searches after a reset from unknown
-inputs with a seeded random comparator, counting unknown outputs (benches/logic_reset.sv). Its
-strobes are 100 us apart, because at the channel's 50 us the comparator filter's 11.8 us pole
-still moves decisions within 0.06 uA of a threshold (see the note on the logic bench's strobe
-settling). flow/run.sh takes sar_search through the stock OpenROAD flow with the slow and fast
-Liberty, a 20 ns clock and a 5% derate, and reads route violations, setup slack at slow and hold
-slack at fast from the flow's reports.
+inputs with a seeded random comparator and the sequencer beside them with random starts, counting
+unknown outputs (benches/logic_reset.sv). Its strobes are 100 us apart, because at the channel's
+50 us the comparator filter's 11.8 us pole still moves decisions within 0.06 uA of a threshold (see
+the note on the logic bench's strobe settling). The third (benches/logic_quadrature.sv) checks every
+output of the sequencer after every tick against the expected sequence, and CLKQ against CLKI a
+tick earlier, in 20 directed cases (starts while stopped and idle at each phase of a cycle, starts
+ignored in the pre-roll and the reading, resets in each mode) and 300 seeded random starts and
+resets. Its cases and failures add to the search's. flow/run.sh takes channel_logic through the
+stock OpenROAD flow with the slow and fast Liberty, both clocks at 20 ns and asynchronous to each
+other, and a 5% derate. It reads route violations, setup slack at slow and hold slack at fast from
+the flow's reports, and the skew of CLKQ against CLKI at slow and fast from the final report's
+timing on the extracted parasitics.
 
 ## Planted faults
 
@@ -212,7 +236,7 @@ signed off. SIGNOFF OPEN means that everything that failed is on the pending lis
 |---|---|
 | `make gds` | draws the comparator and the DAC unit array into build/gds/ and their pictures into doc/ |
 | `make channel` | builds the logic and the layouts and runs the whole channel and the model at typical, printing the phase error and the model's figures among others |
-| `make flow` | takes sar_search through the stock OpenROAD flow into build/flow/ and prints its violations and slacks |
+| `make flow` | takes channel_logic through the stock OpenROAD flow into build/flow/ and prints its violations, slacks and clock skews |
 | `make model-fault` | runs the model at typical on two copies of the tree, one with the planted mixer fault, outside CI |
 | `make datasheet-plots` | runs the benches behind the datasheet's transistor curves and draws them, outside CI (about an hour on two cores) |
 | `make crossings` | runs each block's shortest bench once at every crossing of the ranges, outside CI (about 15 minutes on 8 cores) |
@@ -236,8 +260,8 @@ simulator's tolerance is worth a few thousandths of a degree; it was not rerun o
 |---|---|---|
 | channel | a command (benches/channel.py): the transistor channel's search and readings of 30 degrees, then the model's block benches, its reading at 30 degrees, its sweep from 0 to 90 degrees and 24 noisy readings at 100 nA | about 12 min a corner for the transistors with a few runs at once, up to 26 min with every core shared by the three configurations, and about 6 min for the model; the case with two searches takes 1.6 times as long and, like the mismatch samples, runs no model (CI run of commit 81c7be3) |
 | mixer | each mixer's time constant from a step with its clock high, and its offset when clocked | about 15 s |
-| logic | a command (benches/logic.sh): the self-checking search bench on the model and the reset test, in Icarus | about 40 s |
-| flow | a command (flow/run.sh): sar_search through the stock OpenROAD flow with slow and fast corners | about 1 min |
+| logic | a command (benches/logic.sh): the self-checking search bench on the model, the sequencer's bench and the reset test, in Icarus | about 1 min |
+| flow | a command (flow/run.sh): channel_logic through the stock OpenROAD flow with slow and fast corners | about 1.5 min |
 | search | search on the whole front end, 20 mismatch samples at each temperature | about 1.5 min a sample with a few runs at once (96 s at typical outside CI), more with every core busy |
 | comparator | offset by bisection over fresh strobes, 30 mismatch samples at each temperature | 10 to 16 s a sample |
 | tia | closed-loop bandwidth and loop gain by double injection | seconds |
@@ -264,7 +288,7 @@ draws its own wires. The GDS is built, never committed.
 |---|---|
 | design/ | one SPICE subcircuit a block: bias, tia, dac (drivers and switches) with its drawn leaf dac_array, comparator, mixer, buffer, and the top, channel |
 | layout/ | the KLayout scripts of the drawn blocks, each of which also writes its picture in doc/ |
-| rtl/ | sar_search.sv and its d_cosim wrapper sar_cosim.sv |
+| rtl/ | sar_search.sv, the clock sequencer quadrature.sv, their top channel_logic.sv, and the d_cosim wrappers sar_cosim.sv and channel_cosim.sv |
 | model/ | the channel's real-number model, miclockin.sv, and the plan's design values that the logic bench runs on |
 | flow/ | the OpenROAD flow's design configuration, constraints and driver script |
 | benches/ | the ngspice decks that signoff runs, the search stimulus that the channel and search decks share, the channel's command with the model's block benches, and the model's and logic's testbenches |
