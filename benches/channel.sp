@@ -12,7 +12,8 @@ miclockin channel: search, then a reference reading and sensing readings of 30, 
 * timing, all from the one excitation frequency
 * A reading is eight segments of four cycles, normal (N) or with both clocks inverted (I), in the order
 * N I I N I N N I, so a straight drift cancels. Each segment's first cycle settles, the other three are averaged.
-* CLKQ is CLKI a quarter period later, inversions included, so the I and Q filters settle alike.
+* The logic's clock sequencer makes CLKI and CLKQ from a master clock at four times fexc, with CLKQ a
+* quarter period after CLKI, inversions included, so the I and Q filters settle alike.
 .param fexc=150k
 .param tper={1/fexc}
 .param tedge=5n
@@ -22,7 +23,7 @@ miclockin channel: search, then a reference reading and sensing readings of 30, 
 .param tread={46*tper}
 .param treading={32*tper}
 .param tswitch={tper/8}
-* With paths = 1 the sensing path gets its own search. Its reset, 20 us before tsearch2, must
+* With paths = 1 the sensing path gets its own search. Its reset, three cycles before tsearch2, must
 * follow the reference reading's last Q window, and its final code comes 14 cycles before tsens.
 .param paths=0
 .param tsearch2={tread + 40*tper}
@@ -77,67 +78,17 @@ BLAG lag 0 v = v(sel)*{phase} + v(sel2)*({phase2} - {phase}) + v(sel3)*({phase3}
 BPD iin 0 i = {ipd_ref} + ({ipd} - {ipd_ref})*v(sel) + ({amp_ref} + ({amp} - {amp_ref})*v(sel))*sin(2*pi*{fexc}*time - v(lag)*pi/180)
 CPD iin 0 10p
 
-* demodulation clocks: square waves at fexc from the end of the search on
-* They start ten cycles before the first reading, inverted, so that the gate line has settled from their
-* start when the first window opens and each reading follows inverted cycles.
-VPI pi 0 pulse 0 1 {tclocks} {tedge} {tedge} {tper/2 - tedge} {tper}
-VPQ pq 0 pulse 0 1 {tclocks + tper/4} {tedge} {tedge} {tper/2 - tedge} {tper}
-VINVI invi 0 pwl 0 0
-+ {tclocks + tswitch} 0 {tclocks + tswitch + tedge} 1
-+ {tread + tswitch} 1 {tread + tswitch + tedge} 0
-+ {tread + 4*tper + tswitch} 0 {tread + 4*tper + tswitch + tedge} 1
-+ {tread + 12*tper + tswitch} 1 {tread + 12*tper + tswitch + tedge} 0
-+ {tread + 16*tper + tswitch} 0 {tread + 16*tper + tswitch + tedge} 1
-+ {tread + 20*tper + tswitch} 1 {tread + 20*tper + tswitch + tedge} 0
-+ {tread + 28*tper + tswitch} 0 {tread + 28*tper + tswitch + tedge} 1
-+ {tsens + tswitch} 1 {tsens + tswitch + tedge} 0
-+ {tsens + 4*tper + tswitch} 0 {tsens + 4*tper + tswitch + tedge} 1
-+ {tsens + 12*tper + tswitch} 1 {tsens + 12*tper + tswitch + tedge} 0
-+ {tsens + 16*tper + tswitch} 0 {tsens + 16*tper + tswitch + tedge} 1
-+ {tsens + 20*tper + tswitch} 1 {tsens + 20*tper + tswitch + tedge} 0
-+ {tsens + 28*tper + tswitch} 0 {tsens + 28*tper + tswitch + tedge} 1
-+ {tsens2 + 0*tper + tswitch} 1 {tsens2 + 0*tper + tswitch + tedge} 0
-+ {tsens2 + 4*tper + tswitch} 0 {tsens2 + 4*tper + tswitch + tedge} 1
-+ {tsens2 + 12*tper + tswitch} 1 {tsens2 + 12*tper + tswitch + tedge} 0
-+ {tsens2 + 16*tper + tswitch} 0 {tsens2 + 16*tper + tswitch + tedge} 1
-+ {tsens2 + 20*tper + tswitch} 1 {tsens2 + 20*tper + tswitch + tedge} 0
-+ {tsens2 + 28*tper + tswitch} 0 {tsens2 + 28*tper + tswitch + tedge} 1
-+ {tsens3 + 0*tper + tswitch} 1 {tsens3 + 0*tper + tswitch + tedge} 0
-+ {tsens3 + 4*tper + tswitch} 0 {tsens3 + 4*tper + tswitch + tedge} 1
-+ {tsens3 + 12*tper + tswitch} 1 {tsens3 + 12*tper + tswitch + tedge} 0
-+ {tsens3 + 16*tper + tswitch} 0 {tsens3 + 16*tper + tswitch + tedge} 1
-+ {tsens3 + 20*tper + tswitch} 1 {tsens3 + 20*tper + tswitch + tedge} 0
-+ {tsens3 + 28*tper + tswitch} 0 {tsens3 + 28*tper + tswitch + tedge} 1
-VINVQ invq 0 pwl 0 0
-+ {tclocks + tswitch} 0 {tclocks + tswitch + tedge} 1
-+ {tread + tswitch} 1 {tread + tswitch + tedge} 0
-+ {tread + 4*tper + tswitch} 0 {tread + 4*tper + tswitch + tedge} 1
-+ {tread + 12*tper + tswitch} 1 {tread + 12*tper + tswitch + tedge} 0
-+ {tread + 16*tper + tswitch} 0 {tread + 16*tper + tswitch + tedge} 1
-+ {tread + 20*tper + tswitch} 1 {tread + 20*tper + tswitch + tedge} 0
-+ {tread + 28*tper + tswitch} 0 {tread + 28*tper + tswitch + tedge} 1
-+ {tsens + tswitch} 1 {tsens + tswitch + tedge} 0
-+ {tsens + 4*tper + tswitch} 0 {tsens + 4*tper + tswitch + tedge} 1
-+ {tsens + 12*tper + tswitch} 1 {tsens + 12*tper + tswitch + tedge} 0
-+ {tsens + 16*tper + tswitch} 0 {tsens + 16*tper + tswitch + tedge} 1
-+ {tsens + 20*tper + tswitch} 1 {tsens + 20*tper + tswitch + tedge} 0
-+ {tsens + 28*tper + tswitch} 0 {tsens + 28*tper + tswitch + tedge} 1
-+ {tsens2 + 0*tper + tswitch} 1 {tsens2 + 0*tper + tswitch + tedge} 0
-+ {tsens2 + 4*tper + tswitch} 0 {tsens2 + 4*tper + tswitch + tedge} 1
-+ {tsens2 + 12*tper + tswitch} 1 {tsens2 + 12*tper + tswitch + tedge} 0
-+ {tsens2 + 16*tper + tswitch} 0 {tsens2 + 16*tper + tswitch + tedge} 1
-+ {tsens2 + 20*tper + tswitch} 1 {tsens2 + 20*tper + tswitch + tedge} 0
-+ {tsens2 + 28*tper + tswitch} 0 {tsens2 + 28*tper + tswitch + tedge} 1
-+ {tsens3 + 0*tper + tswitch} 1 {tsens3 + 0*tper + tswitch + tedge} 0
-+ {tsens3 + 4*tper + tswitch} 0 {tsens3 + 4*tper + tswitch + tedge} 1
-+ {tsens3 + 12*tper + tswitch} 1 {tsens3 + 12*tper + tswitch + tedge} 0
-+ {tsens3 + 16*tper + tswitch} 0 {tsens3 + 16*tper + tswitch + tedge} 1
-+ {tsens3 + 20*tper + tswitch} 1 {tsens3 + 20*tper + tswitch + tedge} 0
-+ {tsens3 + 28*tper + tswitch} 0 {tsens3 + 28*tper + tswitch + tedge} 1 td={tper/4}
-BCI ci 0 v = v(vdd)*(v(pi) + v(invi) - 2*v(pi)*v(invi))
-BCQ cq 0 v = v(vdd)*(v(pq) + v(invq) - 2*v(pq)*v(invq))
-RCI ci clki 100
-RCQ cq clkq 100
+* start of the clock sequencer, half a tick before a cycle boundary
+* The first start begins ten inverted cycles of pre-roll at tclocks, so that the gate line has
+* settled from the clocks' start when the first reading opens. A start while the clocks idle
+* begins a reading at the next boundary; after the second search (paths = 1) the clocks have
+* stopped, so the sensing reading's start comes ten cycles early for its own pre-roll.
+.param tstart2={tsens - (paths ? 10 : 0)*tper}
+VSTART start 0 pwl 0 0
++ {tclocks - tper/8} 0 {tclocks - tper/8 + tedge} {vdd} {tclocks + tper/8} {vdd} {tclocks + tper/8 + tedge} 0
++ {tstart2 - tper/8} 0 {tstart2 - tper/8 + tedge} {vdd} {tstart2 + tper/8} {vdd} {tstart2 + tper/8 + tedge} 0
++ {tsens2 - tper/8} 0 {tsens2 - tper/8 + tedge} {vdd} {tsens2 + tper/8} {vdd} {tsens2 + tper/8 + tedge} 0
++ {tsens3 - tper/8} 0 {tsens3 - tper/8 + tedge} {vdd} {tsens3 + tper/8} {vdd} {tsens3 + tper/8 + tedge} 0
 
 * search clock: five 1 us strobes at 20 kHz, and five more before the sensing reading when each path has its own search
 VCS1 cs1 0 pulse 0 {vdd} {tstrobe} {tedge} {tedge} {1u - tedge} {tstrobes} 5
@@ -148,17 +99,18 @@ RCS cs clks 100
 * strobe-edge comb and search logic
 XCOMB1 strobe_comb first={tstrobe} period={tstrobes}
 XCOMB2 strobe_comb first={paths ? tsearch2 : 2*tstop} period={tstrobes}
-.include $ROOT/benches/search_logic.inc
+.include $ROOT/benches/channel_logic.inc
+* The sequencer counts cycles from the release of rst, so each release falls just after a cycle boundary.
 VRST rst 0 pwl 0 0 20u 0 {20u + tedge} {vdd}
-+ {tsearch2 - 20u} {vdd} {tsearch2 - 20u + tedge} {(1 - paths)*vdd}
-+ {tsearch2 - 10u} {(1 - paths)*vdd} {tsearch2 - 10u + tedge} {vdd}
++ {tsearch2 - 3*tper} {vdd} {tsearch2 - 3*tper + tedge} {(1 - paths)*vdd}
++ {tsearch2 - 2*tper} {(1 - paths)*vdd} {tsearch2 - 2*tper + tedge} {vdd}
 
 * channel and its loads
 XDUT vdd 0 iin ibias clki clkq clks d0 d1 d2 d3 cmp outi outq channel
 CLI outi 0 10p
 CLQ outq 0 10p
 
-.options method=gear reltol=1e-5 abstol=1e-13 vntol=1e-7
+.options method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7
 .control
 set num_threads=1
 save v(outi) v(outq) v(xdut.vmid) v(d0) v(d1) v(d2) v(d3) v(vdd) i(vdd) i(vddi) @n.xdut.xtia.xrf.nr1[ibody]
