@@ -113,16 +113,21 @@ precision: logic gds
 	@test "$$(grep -cE '^channel (tt|slow|fast): .*model_precision_deg' $(PRECISION_DIR)/sim.log)" = 3 || \
 	  { echo "precision: not every corner printed model_precision_deg; see $(PRECISION_DIR)/sim.log"; exit 1; }
 
-# The channel at typical with reltol halved, once, outside CI
+# The channel at every corner with reltol at a tenth of the deck's, outside CI
+# The tree is a copy of this one, because the channel bench reads benches/channel.sp by name.
 RELTOL_DIR := build/reltol
 
 reltol-check: logic gds
-	mkdir -p $(RELTOL_DIR)
-	sed 's/reltol=1e-5/reltol=5e-6/' benches/channel.sp > $(RELTOL_DIR)/channel_half.sp
-	grep -q 'reltol=5e-6' $(RELTOL_DIR)/channel_half.sp
-	sed -e 's|^deck = "benches/channel.sp"|deck = "$(RELTOL_DIR)/channel_half.sp"|' \
-	  -e '/^\[\[fault\]\]/,$$d' signoff/miclockin.toml > $(RELTOL_DIR)/check.toml
-	-$(SIGNOFF) sim $(RELTOL_DIR)/check.toml channel --corner tt --samples 0 --out $(RELTOL_DIR)/out
+	rm -rf $(RELTOL_DIR); mkdir -p $(RELTOL_DIR)/tree
+	tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C $(RELTOL_DIR)/tree
+	mkdir -p $(RELTOL_DIR)/tree/build && cp -r build/gds build/logic $(RELTOL_DIR)/tree/build/
+	sed -i 's/reltol=1e-4 /reltol=1e-5 /' $(RELTOL_DIR)/tree/benches/channel.sp
+	grep -q 'reltol=1e-5 ' $(RELTOL_DIR)/tree/benches/channel.sp
+	sed -e '/^\[\[fault\]\]/,$$d' -e '/^\[\[spec\]\]/,/^$$/d' signoff/miclockin.toml > $(RELTOL_DIR)/tree/build/check.toml
+	-cd $(RELTOL_DIR)/tree && $(SIGNOFF) sim build/check.toml channel --corner tt,slow,fast --samples 0 \
+	  --out build/out > ../sim.log 2>&1
+	@grep -E '^channel (tt|slow|fast):' $(RELTOL_DIR)/sim.log || \
+	  { echo "reltol-check: no channel figures in $(RELTOL_DIR)/sim.log"; exit 1; }
 
 # Each block's shortest bench once at the crossings of the ranges, outside CI
 # The corners of passives against transistors live only in this scratch configuration,
