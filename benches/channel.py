@@ -167,7 +167,8 @@ def noise_spectrum(run, header, netlist, cells):
 
 def compile_model(folder):
     folder.mkdir(parents=True, exist_ok=True)
-    sources = [ROOT / "model/miclockin.sv", ROOT / "rtl/sar_search.sv", ROOT / "benches/channel_model.sv"]
+    sources = [ROOT / "model/miclockin.sv", ROOT / "rtl/sar_search.sv", ROOT / "rtl/quadrature.sv",
+               ROOT / "benches/channel_model.sv"]
     done = subprocess.run(["iverilog", "-g2012", "-o", str(folder / "model.vvp"), *map(str, sources)],
                           capture_output=True, text=True)
     if done.returncode != 0:

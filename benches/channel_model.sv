@@ -7,6 +7,7 @@ module channel_model;
   // Timing, all from the one excitation frequency, as in the channel bench
   real fexc = 150e3;
   real tper, tclocks, tread, treading, tsens, tstop, tswitch;
+  real tstart2;
   localparam real TEDGE = 5.0;  // ns
   localparam real TSTROBE = 30e3;  // ns
   localparam real TSTROBES = 50e3;  // ns
@@ -23,8 +24,9 @@ module channel_model;
   real noise_step;
   string noise_path;
 
-  // Channel
+  // Channel and the logic's clock sequencer
   logic clki, clkq, clks, rst_n;
+  logic master, start, reading;
   real outi, outq;
   logic [3:0] code;
   logic cmp, done;
@@ -42,51 +44,18 @@ module channel_model;
       .done (done)
   );
 
+  quadrature sequencer (
+      .clk    (master),
+      .rst_n  (rst_n),
+      .start  (start),
+      .clki   (clki),
+      .clkq   (clkq),
+      .reading(reading)
+  );
+
   // Segment pattern N I I N I N N I, four cycles each
   int pattern[8] = '{0, 1, 1, 0, 1, 0, 0, 1};
   localparam int SEGMENT = 4;
-
-  function automatic bit inverted(input real t);
-    real start;
-    int segment;
-    if (t < tclocks + tswitch) return 1'b0;
-    for (int reading = 0; reading < 2; reading++) begin
-      start = reading == 0 ? tread : tsens;
-      if (t >= start + tswitch && t < start + treading + tswitch) begin
-        segment = $floor((t - start - tswitch) / (SEGMENT * tper));
-        return pattern[segment];
-      end
-    end
-    return 1'b1;
-  endfunction
-
-  // Clock level: a square wave from tclocks, high in the first half of each period, XOR its inversion
-  function automatic bit clock(input real t, input real delay);
-    real cycles;
-    bit square;
-    if (t < tclocks + delay) return 1'b0;
-    cycles = (t - tclocks - delay) / tper;
-    square = (cycles - $floor(cycles)) < 0.5;
-    return square ^ inverted(t - delay);
-  endfunction
-
-  // Next time at or after which a clock delayed by delay can change: a half period of the square
-  // wave or an inversion
-  function automatic real next_edge(input real t, input real delay);
-    real edge_time, half, start, candidate;
-    half = tper / 2;
-    if (t < tclocks + delay) edge_time = tclocks + delay;
-    else edge_time = tclocks + delay + half * ($floor((t - tclocks - delay) / half + 1e-9) + 1);
-    candidate = tclocks + tswitch + delay;
-    if (candidate > t && candidate < edge_time) edge_time = candidate;
-    for (int reading = 0; reading < 2; reading++)
-      for (int segment = 0; segment <= 8; segment++) begin
-        start = reading == 0 ? tread : tsens;
-        candidate = start + segment * SEGMENT * tper + tswitch + delay;
-        if (candidate > t && candidate < edge_time) edge_time = candidate;
-      end
-    return edge_time;
-  endfunction
 
   function automatic real noise_at(input real t);
     real position;
@@ -114,6 +83,7 @@ module channel_model;
     tswitch = tper / 8;
     tsens = tread + 36 * tper;
     tstop = tsens + treading + tper;
+    tstart2 = tsens;
 
     if ($value$plusargs("noise=%s", noise_path)) read_noise(noise_path);
 
@@ -136,13 +106,14 @@ module channel_model;
     $fdisplay(handle, "time v(outi) v(outq)");
     rst_n = 1'b0;
     clks = 1'b0;
-    clki = 1'b0;
-    clkq = 1'b0;
+    start = 1'b0;
     ipd = 0.0;
     count = 0;
     while ($realtime < tstop + STEP) begin
       now = $realtime;
-      rst_n = now >= 20e3;
+      rst_n = now >= 20e3 + TEDGE;
+      start = (now >= tclocks - tper / 8 && now < tclocks + tper / 8) ||
+              (now >= tstart2 - tper / 8 && now < tstart2 + tper / 8);
       clks = now >= TSTROBE && now < TSTROBE + 4 * TSTROBES + 1e3 &&
              (now - TSTROBE) - TSTROBES * $floor((now - TSTROBE) / TSTROBES) < 1e3;
       selected = now >= tread + treading + tper + tswitch;
@@ -157,23 +128,16 @@ module channel_model;
     $finish;
   end
 
-  // Demodulation clocks, set exactly at their edges
-  real edge_i, edge_q;
+  // Master clock at four times the excitation, each edge placed from time zero
+  // Edges from accumulated half-tick delays would drift by the time unit's rounding.
+  longint half_ticks;
   initial begin
-    #(1);
+    master = 1'b0;
+    half_ticks = 0;
     forever begin
-      edge_i = next_edge($realtime + 2e-3, 0.0);
-      #(edge_i - $realtime);
-      clki = clock($realtime + 1e-3, 0.0);
-    end
-  end
-
-  initial begin
-    #(1);
-    forever begin
-      edge_q = next_edge($realtime + 2e-3, tper / 4);
-      #(edge_q - $realtime);
-      clkq = clock($realtime + 1e-3, tper / 4);
+      half_ticks++;
+      #(half_ticks * tper / 8 - $realtime);
+      master = half_ticks % 2 == 0;
     end
   end
 

@@ -13,7 +13,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
 NOMINAL = os.path.join(ROOT, "model", "nominal.txt")
 SOURCES = [os.path.join(ROOT, path) for path in
-           ("model/miclockin.sv", "rtl/sar_search.sv", "benches/channel_model.sv")]
+           ("model/miclockin.sv", "rtl/sar_search.sv", "rtl/quadrature.sv", "benches/channel_model.sv")]
 sys.path.insert(0, os.path.join(ROOT, "extract"))
 
 import phase  # noqa: E402
@@ -81,7 +81,8 @@ def expected_reference(figures, windows):
     drive = figures["rf"] * AMP * tia
     clocks = CLOCKS_START * period
     reading = READING_START * period
-    switch = period / 8
+    # The clock sequencer inverts both clocks exactly at a segment's first boundary.
+    switch = 0.0
 
     def inverted(t):
         if t < clocks + switch:
