@@ -128,10 +128,13 @@ def channel(run, header, netlist, cells):
     return figures
 
 
-def deck_parameters():
-    """Names of the channel deck's own parameters."""
-    text = (ROOT / "benches/channel.sp").read_text()
-    return {name.lower() for name in re.findall(r"(?im)^\.param\s+(\w+)\s*=", text)}
+def deck_parameters(deck="benches/channel.sp"):
+    """Names of the parameters of a deck and of the bench files that it includes."""
+    text = (ROOT / deck).read_text()
+    names = {name.lower() for name in re.findall(r"(?im)^\.param\s+(\w+)\s*=", text)}
+    for included in re.findall(r"(?im)^\s*\.include\s+\$ROOT/(benches/\S+)\s*$", text):
+        names |= deck_parameters(included)
+    return names
 
 
 # Block runs for the model

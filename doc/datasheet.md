@@ -10,8 +10,9 @@ I and Q outputs. The microcontroller takes atan2(Q, I) of a sensing reading minu
 1.08 to 1.32 V and -20 to 85 C.
 
 The block sits beside the probe's LED driver and the microcontroller. The integrator supplies the
-bias current, the I, Q and search clocks and the search logic's reset, and reads OUTI and OUTQ
-with an ADC.
+bias current, a master clock at four times the excitation frequency, the search strobes, a reset
+and a start, and reads OUTI and OUTQ with an ADC. The logic makes the I and Q clocks and the
+search code from these.
 
 ## Ports
 
@@ -26,16 +27,21 @@ with an ADC.
 | CMP | output | CMOS, 0 to VDD | comparator decision, held by an SR latch between strobes |
 | OUTI, OUTQ | output | near VDD/2, within about 0.1 V of it | demodulated I and Q, for loads up to 10 pF |
 
-The search logic sar_search (rtl/sar_search.sv) is delivered as synthesisable SystemVerilog. It
-sits between CMP and D0 to D3:
+The logic channel_logic (rtl/channel_logic.sv) is delivered as synthesisable SystemVerilog. It
+holds the search sar_search, between CMP and D0 to D3, and the clock sequencer quadrature, which
+makes CLKI and CLKQ from the master clock:
 
-| Port of sar_search | Direction | Function |
+| Port of channel_logic | Direction | Function |
 |---|---|---|
-| clk | input | CLKS; the logic acts on its falling edge |
-| rst_n | input | asserted low, clears the code and done |
+| clk | input | master clock at four times the excitation frequency (600 kHz at 150 kHz); rising edges only |
+| clks | input | CLKS; the search acts on its falling edge |
+| rst_n | input | asserted low, clears the code and done and stops the clocks; release it just after a rising edge of clk |
+| start | input | a rising edge begins ten inverted cycles of pre-roll and a reading when the clocks are stopped, or a reading alone when they idle |
 | cmp | input | CMP |
 | code[3:0] | output | D3 to D0, through kit buffers |
 | done | output | high once the fifth falling edge has decided bit 0 |
+| clki, clkq | output | CLKI and CLKQ, straight from flip-flops of clk, through kit buffers |
+| reading | output | high for the 32 cycles of a reading |
 
 ## A reading
 
@@ -47,14 +53,16 @@ excitation frequencies scale the clock part with T, while the search keeps its o
 |---|---|---|
 | reset | until 20 us | rst_n low; the code is 0 |
 | search | strobes at 30, 80, 130, 180 and 230 us, 1 us high | each falling edge sets the next trial bit; while CLKS is high the comparator judges the filtered TIA output against VMID; the code is final at 231 us |
-| clocks start | 36 T (240 us) | CLKI and CLKQ start with both inverted, ten cycles before the first reading |
+| clocks start | 36 T (240 us) | a start half a tick before 36 T begins the pre-roll: CLKI and CLKQ run with both inverted for ten cycles |
 | reference reading | 46 T to 78 T | eight segments of four cycles, normal (N) or with both clocks inverted (I), in the order N I I N I N N I |
 | gap | 78 T to 82 T | four inverted cycles; the LED driver moves from the reference path to the sensing path one cycle into the gap |
-| sensing reading | 82 T to 114 T | the same eight segments |
+| sensing reading | 82 T to 114 T | the same eight segments, begun by a start half a tick before 82 T |
+| further readings | 118 T to 150 T, 154 T to 186 T | the characterisation's sensing readings at 60 and 90 degrees, each begun by its own start |
 
-Each inversion comes an eighth of a period after its segment starts. CLKQ must be CLKI delayed by
-exactly a quarter period, inversions included, so that the Q filter settles after each inversion
-exactly as the I filter does. The ADC averages each output over the last three whole cycles of
+The sequencer switches an inversion exactly at its segment's first cycle boundary. CLKQ is CLKI
+delayed by one tick, a quarter period, inversions included, so that the Q filter settles after each
+inversion exactly as the I filter does. A skew between the two at the pins turns into a phase error
+that grows with the applied phase (see Bias, clocks and supply). The ADC averages each output over the last three whole cycles of
 each segment, Q's windows a quarter period after I's. The mean of the N windows minus the mean of
 the I windows gives dI and dQ of one reading, and its phase is atan2(dQ, dI). The reported phase is
 the sensing reading's minus the reference reading's, so the TIA's and filters' own lags and every
