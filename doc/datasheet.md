@@ -80,10 +80,25 @@ the clocks running through it (the phase_own_paths row).
   (two 8 um devices in series), whose share of the input noise at 100 kHz is 0.11 pA/rtHz. A source
   with more 1/f noise than that raises the precision figure below in proportion to its share
   between a few hundred hertz and 20 kHz.
-- **CLKI and CLKQ** are square waves at the excitation frequency with 50% duty, edges of 5 ns or
-  less from a source of 100 Ohm or less. They must come from the same frequency source as the LED
-  excitation: a frequency error of f_err moves the phase by 360 x 36 x f_err / f_exc degrees
-  between the two readings (0.65 degree at 50 ppm).
+- **CLKI and CLKQ** come from the logic's sequencer, straight from two flip-flops of the master
+  clock, through kit buffers (sg13g2_buf_1 in the channel bench). The master clock must come from
+  the same frequency source as the LED excitation: a frequency error of f_err moves the phase by
+  360 x 36 x f_err / f_exc degrees between the two readings (0.65 degree at 50 ppm).
+- **Skew of CLKQ against CLKI** at the pins must stay within 1.9 ns of lag to keep the
+  90-degree reading within 0.1 degree of its value with no skew. A skew delays the Q demodulation
+  against the I demodulation, which rotates a reading by an amount that grows with its phase. The
+  channel bench at typical with CLKQ late by 1, 2 and 4 ns (`signoff sim` of the channel bench with
+  `--at qskew=1e-9,2e-9,4e-9` on commit 28beb4c) moved the errors as follows:
+
+  | CLKQ late by | 30 deg error | 60 deg error | 90 deg error |
+  |---|---|---|---|
+  | 0 | 0.0103 | 0.0266 | 0.0204 |
+  | 1 ns | 0.0202 | 0.0644 | 0.0769 |
+  | 2 ns | 0.0265 | 0.0941 | 0.1259 |
+  | 4 ns | 0.0385 | 0.1563 | 0.2277 |
+
+  That is 0.053 degree a nanosecond at 90 degrees. The stock flow's routing of channel_logic gives
+  CLKQ 11 ps ahead of CLKI at slow and 5 ps ahead at fast (the flow bench), well inside the limit.
 - **CLKS** gives five 1 us pulses 50 us apart for each search and stays low while reading. The
   comparator's input filter needs the 49 us between a trial and its strobe.
 - **VDD** may carry ripple at the excitation frequency from the LED driver, which neither the clock
