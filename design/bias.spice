@@ -9,8 +9,13 @@ XCBN IBIAS VSS cap_cmim w=58u l=58u
 * The line has no series filter resistor, because its thermal noise would pass to the DAC below the corner.
 
 * DAC reference sink
-XMR IDREF IBIAS VSS VSS sg13_lv_nmos w=12u l=8u ng=3
-* three fingers, 7.5 uA into thirty DAC reference units, so full code mirrors it once and its noise is not multiplied
+XMRT IDREF IBIAS SINK VSS sg13_lv_nmos w=25u l=8u ng=6
+XMRB SINK IBIAS VSS VSS sg13_lv_nmos w=25u l=8u ng=6
+* 7.5 uA into thirty DAC reference units, so full code mirrors it once and its noise is not multiplied
+* Its drain sits at VDD less the reference diode's Vsg, 0.14 V below the bias diode's at slow and up to
+* 0.27 V above it at fast, and its current follows. Two devices in series take a third off that pull, and
+* four times the gate area halves their noise power at a few kilohertz. W 25u in place of 24u puts the
+* slow LSB at 0.50 uA, so that full code still reaches 6.7 uA with IBIAS 10% low.
 
 * gate-line filter
 XRG IDREF VG VSS rppd w=0.5u l=389u
