@@ -18,10 +18,15 @@ XMRB SINK IBIAS VSS VSS sg13_lv_nmos w=25u l=8u ng=6
 * slow LSB at 0.50 uA, so that full code still reaches 6.7 uA with IBIAS 10% low.
 
 * gate-line filter
-XRG IDREF VG VSS rppd w=0.5u l=389u
-* 200 kOhm rppd plus the diode's 27 kOhm with 60 pF gives tau 14 us typical and 15.5 us at wcs
-XCG VG VDD cap_cmim w=200u l=200u
-* 60 pF to VDD so the gate line follows the supply, and its resistor noise at 100 kHz stays near 8 nV/rtHz
+XRG1 IDREF VGM VSS rppd w=0.5u l=116.7u
+XCG1 VGM VDD cap_cmim w=223.6u l=223.6u
+XRG2 VGM VG VSS rppd w=0.5u l=272.3u
+XCG2 VG VDD cap_cmim w=173.2u l=173.2u
+* 60 kOhm into 75 pF, then 140 kOhm into 45 pF: the slowest pole stays at 13.8 us typical, and 150 kHz on
+* IBIAS reaches the units at a fortieth instead of a thirteenth, because IBIAS ripple at the excitation
+* frequency moves the phase. The resistors add up to the single 200 kOhm strip's, so the noise that they
+* put on the gate line below the corner does not grow.
+* Caps to VDD so the gate line follows the supply
 
 * VMID divider
 XRM1 VDD VMID VSS rppd w=0.5u l=843u
