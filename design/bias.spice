@@ -9,14 +9,24 @@ XCBN IBIAS VSS cap_cmim w=58u l=58u
 * The line has no series filter resistor, because its thermal noise would pass to the DAC below the corner.
 
 * DAC reference sink
-XMR IDREF IBIAS VSS VSS sg13_lv_nmos w=12u l=8u ng=3
-* three fingers, 7.5 uA into thirty DAC reference units, so full code mirrors it once and its noise is not multiplied
+XMRT IDREF IBIAS SINK VSS sg13_lv_nmos w=25u l=8u ng=6
+XMRB SINK IBIAS VSS VSS sg13_lv_nmos w=25u l=8u ng=6
+* 7.5 uA into thirty DAC reference units, so full code mirrors it once and its noise is not multiplied
+* Its drain sits at VDD less the reference diode's Vsg, 0.14 V below the bias diode's at slow and up to
+* 0.27 V above it at fast, and its current follows. Two devices in series take a third off that pull, and
+* four times the gate area halves their noise power at a few kilohertz. W 25u in place of 24u puts the
+* slow LSB at 0.50 uA, so that full code still reaches 6.7 uA with IBIAS 10% low.
 
 * gate-line filter
-XRG IDREF VG VSS rppd w=0.5u l=389u
-* 200 kOhm rppd plus the diode's 27 kOhm with 60 pF gives tau 14 us typical and 15.5 us at wcs
-XCG VG VDD cap_cmim w=200u l=200u
-* 60 pF to VDD so the gate line follows the supply, and its resistor noise at 100 kHz stays near 8 nV/rtHz
+XRG1 IDREF VGM VSS rppd w=0.5u l=116.7u
+XCG1 VGM VDD cap_cmim w=223.6u l=223.6u
+XRG2 VGM VG VSS rppd w=0.5u l=272.3u
+XCG2 VG VDD cap_cmim w=173.2u l=173.2u
+* 60 kOhm into 75 pF, then 140 kOhm into 45 pF: the slowest pole stays at 13.8 us typical, and 150 kHz on
+* IBIAS reaches the units at a fortieth instead of a thirteenth, because IBIAS ripple at the excitation
+* frequency moves the phase. The resistors add up to the single 200 kOhm strip's, so the noise that they
+* put on the gate line below the corner does not grow.
+* Caps to VDD so the gate line follows the supply
 
 * VMID divider
 XRM1 VDD VMID VSS rppd w=0.5u l=843u
