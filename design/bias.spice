@@ -27,6 +27,8 @@ XCG2 VG VDD cap_cmim w=173.2u l=173.2u
 * frequency moves the phase. The resistors add up to the single 200 kOhm strip's, so the noise that they
 * put on the gate line below the corner does not grow.
 * Caps to VDD so the gate line follows the supply
+* The strips are straight here. Drawn bent, each needs its PCell's l and b on this line, because the
+* kit's LVS deck reads a bent strip at least w longer.
 
 * VMID divider
 XRM1 VDD VMID VSS rppd w=0.5u l=843u
