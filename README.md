@@ -73,12 +73,21 @@ The project's own rows, for cases met at review and at the crossings of the rang
 | mixer_settling | at most 3 us | 2.04 us at tt, 2.48 at slow, 1.67 at fast | mixer, every corner |
 
 The channel bench also records a VMID offset of -0.19 mV from mid-supply at typical,
-and the final code and DAC current of the sensing reading. The DAC's LSB follows the units' output
-conductance over the corners (0.479 uA at slow, 0.523 at fast), and 5 uA sits within 0.04 uA of a
-rounding threshold at both ends. At slow the nominal search ends at code 10 with 0.21 uA left and
-the mismatch samples split between codes 10 and 11, which sets the spread of residual_dc. At fast
-5 uA lies 0.036 uA, about 4 mV at the comparator, above the threshold of code 10, and the filter's
-settling tail and ripple together turn that decision, so the search ends at code 9 with 0.30 uA left.
+and the final code and DAC current of the sensing reading. At that commit the DAC's LSB was
+0.479 uA at slow and 0.523 at fast, set by the drain voltage of the DAC's reference sink rather
+than by the units (see the note on the DAC's full scale with IBIAS low), and 5 uA sat within
+0.04 uA of a rounding threshold at both ends. At slow the nominal search ended at code 10 with
+0.21 uA left and the mismatch samples split between codes 10 and 11, which set the spread of
+residual_dc. At fast 5 uA lay 0.036 uA, about 4 mV at the comparator, above the threshold of
+code 10, and the filter's settling tail and ripple together turned that decision, so the search
+ended at code 9 with 0.30 uA left.
+
+Since commit a7aeecb the reference sink is two devices in series, and the LSB is 0.50 uA at slow,
+0.52 at typical and 0.54 at fast, so that full code still covers 6.8 uA at slow with IBIAS 10% low.
+At slow every mismatch sample now ends at code 10, and residual_dc reads -0.07 to +0.06 uA
+(`signoff sim signoff/miclockin.toml search`, commit 0591cac). 5 uA lies 0.05 uA above the
+threshold of code 10 at typical instead, and the typical search at 400 nA peak ends at code 9 with
+0.31 uA left, with a VMID offset of +1.48 mV (channel bench, tt, commit 0591cac).
 
 The crossings of the ranges, each block's shortest bench once, are tabulated in Crossings of the ranges
 (doc/), with what they found.
@@ -146,7 +155,7 @@ cycle no longer settles it, and R_m's own noise grows by the square root of ten.
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | IIN | input | photodiode cathode, the TIA's summing node |
-| IBIAS | input | 10 uA sourced into an NMOS diode; every current in the block is a copy of it |
+| IBIAS | input | 10 uA, plus or minus 10%, sourced into an NMOS diode; every current in the block is a copy of it |
 | CLKI, CLKQ | input | square demodulation clocks at the excitation frequency; CLKQ is CLKI a quarter period later, inversions included |
 | CLKS | input | search strobe, 20 kHz with a 1 us high pulse, five pulses a search |
 | D0 to D3 | input | DAC code from sar_search, through kit standard cells |
@@ -190,6 +199,9 @@ line. Between the search and a reading, the same 10 cycles serve.
 IBIAS must be quiet at low frequencies, because the DAC current is a copy of it: its relative
 noise reaches the input at up to 7.5 uA. In the benches IBIAS comes from a long PMOS mirror (W 16u
 and L 16u a side, two devices in series), and the noise bench counts its noise with the block's.
+IBIAS may lie 10% either side of 10 uA, and it may carry up to 10 nA peak of ripple at the
+excitation frequency, which the DAC's gate line divides by about 40 before it reaches the input
+(the datasheet's section on IBIAS tolerance and ripple gives the LSB and phase figures).
 
 The supply may carry ripple at the excitation frequency from the LED driver. VMID and VREF are
 decoupled to VSS behind two poles near 30 kHz, so 1 mV peak on VDD leaves 0.03 mV at the TIA output

@@ -19,7 +19,7 @@ with an ADC.
 |---|---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V | one analog supply; 192 uW at 1.2 V while measuring |
 | IIN | input | held at VREF, about VDD/2 + 25 mV | photodiode cathode, the TIA's summing node; up to 10 pF of photodiode, 0 to 7.5 uA DC |
-| IBIAS | input | sinks 10 uA into an NMOS diode | bias current; every current in the block is a copy of it |
+| IBIAS | input | sinks 10 uA, plus or minus 10%, into an NMOS diode | bias current; every current in the block is a copy of it |
 | CLKI, CLKQ | input | CMOS, 0 to VDD | square demodulation clocks at the excitation frequency |
 | CLKS | input | CMOS, 0 to VDD | search strobe |
 | D0 to D3 | input | CMOS, 0 to VDD | DAC code from sar_search |
@@ -66,12 +66,14 @@ the clocks running through it (the phase_own_paths row).
 
 ## Bias, clocks and supply
 
-- **IBIAS** is 10 uA sunk by the block's NMOS diode (W 16 um, L 8 um). It must be quiet at
-  low frequencies, because the DAC's current is a copy of it and a relative noise of IBIAS reaches
-  the input at up to 7.5 uA. The characterisation uses a PMOS mirror of W 16 um and L 16 um a side
+- **IBIAS** is 10 uA, within plus or minus 10% (9 to 11 uA), sunk by the block's NMOS diode
+  (W 16 um, L 8 um). The DAC current is a copy of it, so the LSB scales with it (table below).
+  IBIAS must be quiet at low frequencies, because a relative noise of IBIAS reaches the input at
+  up to 7.5 uA. The characterisation uses a PMOS mirror of W 16 um and L 16 um a side
   (two 8 um devices in series), whose share of the input noise at 100 kHz is 0.11 pA/rtHz. A source
   with more 1/f noise than that raises the precision figure below in proportion to its share
-  between a few hundred hertz and 20 kHz.
+  between a few hundred hertz and 20 kHz. Ripple at the excitation frequency is synchronous with
+  the signal and is tolerated up to 10 nA peak (0.1% of IBIAS), as described below.
 - **CLKI and CLKQ** are square waves at the excitation frequency with 50% duty, edges of 5 ns or
   less from a source of 100 Ohm or less. They must come from the same frequency source as the LED
   excitation: a frequency error of f_err moves the phase by 360 x 36 x f_err / f_exc degrees
@@ -82,6 +84,37 @@ the clocks running through it (the phase_own_paths row).
   inversion nor the reading difference removes. VMID and VREF are decoupled to VSS behind two poles
   near 30 kHz. 1 mV peak at 150 kHz, 45 degrees from the excitation, leaves 0.03 mV at the TIA
   output and moves the phase by 0.005 degree at typical.
+
+### IBIAS tolerance and ripple
+
+The DAC's LSB follows IBIAS and the corner. The table gives the full-scale current over the final
+code, from the search bench with 7.5 uA of photodiode DC at each corner (`signoff sim` with
+`--at ipd=7.5e-6 --at ibias=9e-6,1e-5,1.1e-5` through a scratch configuration holding only these
+runs, commit 0591cac).
+
+| Corner | LSB at IBIAS 9 uA | 10 uA | 11 uA |
+|---|---|---|---|
+| slow, 1.08 V, -20 C | 0.453 uA | 0.501 uA | 0.549 uA |
+| slow, 1.08 V, 85 C | 0.455 uA | 0.499 uA | 0.536 uA |
+| typical, 1.2 V, 27 C | 0.472 uA | 0.521 uA | 0.570 uA |
+| fast, 1.32 V, 85 C | 0.486 uA | 0.537 uA | 0.587 uA |
+
+The nominal LSB is 0.52 uA at typical, and it is lowest at slow. With IBIAS 10% low at slow,
+full code gives 6.80 uA, and the search at 7.5 uA leaves 0.70 uA at -20 C and 0.68 uA at 85 C on
+average, 0.78 uA at mean plus three sigma of ten mismatch samples (row residual_ibias_low, against
+the specification's 1.0 uA, `signoff sim signoff/miclockin.toml search`, commit 0591cac). At
+nominal IBIAS 5 uA now lies near the middle of code 10 at slow, and the same run gives -0.07 to
++0.06 uA for residual_dc. With IBIAS 10% high the search at 7.5 uA ends at code 13 or 14 with
+0.2 uA or less left.
+
+IBIAS ripple at the excitation frequency passes the reading difference like supply ripple. The
+DAC's gate line divides it by about 40 at 150 kHz. With 10 nA peak at 150 kHz and 100 nA peak
+of signal, the phase at typical moves by -0.010 degree when the ripple is 45 degrees from the
+excitation and by 0.032 degree at 135 degrees (channel bench, `--at ibias_ripple=1e-8 --at amp=1e-7`,
+with and without `--at ibias_ripple_phase=135`, against 0.0026 degree without ripple, through a
+scratch configuration without the project's rows, commit 0591cac). The largest move over all
+ripple phases is therefore 0.034 degree for 10 nA. Taking the move as proportional to the ripple,
+about 15 nA peak keeps it within 0.05 degree at any phase.
 
 ## Performance
 
@@ -261,6 +294,8 @@ The design failures met, each with its note in doc/notes/:
 | search stopping at strobe edges | breakpoint comb through each edge | strobe-timestep |
 | supply ripple through VREF | VMID and VREF decoupled to VSS behind two poles | supply-ripple-vref |
 | TIA bandwidth 0.72 MHz at slow and hot | TIA mirror at W/L 16, Cf 1.18 pF | tia-bandwidth-slow-hot |
+| DAC full scale short at slow with IBIAS 10% low | reference sink as two devices in series at W 25u | dac-full-scale-low-bias |
+| phase moved by IBIAS ripple at the excitation frequency | gate line in two sections | ibias-ripple |
 | model bench stuck at one clock edge | next edge looked for 2 ps on | model-clock-edge-rounding |
 | search logic not loaded in the channel command | included files read into the deck, library errors stop the bench | channel-command-includes |
 | mixer bench clocked at twice the frequency | pulse clocks | mixer-bench-clock |
