@@ -12,23 +12,21 @@ XCBN IBIAS VSS cap_cmim w=58u l=58u
 XMRT IDREF IBIAS SINK VSS sg13_lv_nmos w=25u l=8u ng=6
 XMRB SINK IBIAS VSS VSS sg13_lv_nmos w=25u l=8u ng=6
 * 7.5 uA into thirty DAC reference units, so full code mirrors it once and its noise is not multiplied
-* Its drain sits at VDD less the reference diode's Vsg, 0.14 V below the bias diode's at slow and up to
-* 0.27 V above it at fast, and its current follows. Two devices in series take a third off that pull, and
-* four times the gate area halves their noise power at a few kilohertz. W 25u in place of 24u puts the
-* slow LSB at 0.50 uA, so that full code still reaches 6.7 uA with IBIAS 10% low.
+* Its drain sits 0.14 V below the bias diode's at slow and 0.27 V above at fast, and its current follows.
+* Two in series take a third off that pull and halve its noise power at a few kilohertz. W 25u, not 24u,
+* puts the slow LSB at 0.50 uA, so that full code still gives 6.8 uA with IBIAS 10% low.
 
 * gate-line filter
 XRG1 IDREF VGM VSS rppd w=0.5u l=116.7u
 XCG1 VGM VDD cap_cmim w=223.6u l=223.6u
 XRG2 VGM VG VSS rppd w=0.5u l=272.3u
 XCG2 VG VDD cap_cmim w=173.2u l=173.2u
-* 60 kOhm into 75 pF, then 140 kOhm into 45 pF: the slowest pole stays at 13.8 us typical, and 150 kHz on
-* IBIAS reaches the units at a fortieth instead of a thirteenth, because IBIAS ripple at the excitation
-* frequency moves the phase. The resistors add up to the single 200 kOhm strip's, so the noise that they
-* put on the gate line below the corner does not grow.
-* Caps to VDD so the gate line follows the supply
-* The strips are straight here. Drawn bent, each needs its PCell's l and b on this line, because the
-* kit's LVS deck reads a bent strip at least w longer.
+* 60 kOhm into 75 pF, then 140 kOhm into 45 pF: the slowest pole stays near 14 us (13.8 us typical), and
+* IBIAS ripple at 150 kHz reaches the units at a fortieth instead of a thirteenth. The same 200 kOhm in all
+* keeps the noise below the corner as it was.
+* caps to VDD, so the gate line follows the supply
+* Straight strips here: drawn bent, each needs its PCell's l and b, because the kit's LVS deck reads a
+* bent strip at least w longer.
 
 * VMID divider
 XRM1 VDD VMID VSS rppd w=0.5u l=843u
