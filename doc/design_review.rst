@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit was drawn, by reading the specification and the plan and
 working concrete cases through them by hand. Each finding below is a case that was shown to fail,
 with its fix as built and the run that now covers it. A second reading of the plan added the second
-table, and a review of the first complete channel, run with the project's own benches, the third.
+table, a review of the first complete channel, run with the project's own benches, the third, and
+a review of its inputs off nominal the fourth.
 Figures name the bench, corner and view that produced them. They are from the schematic unless they
 say extracted; the DAC unit array is simulated from its extracted layout wherever the channel is.
 
@@ -207,6 +208,98 @@ corner at a time, outside CI.
      - benches/search_logic.inc holds the co-simulated logic, its bridges and the strobe-edge
        comb, which both decks include.
      - channel and search benches
+
+Findings on the inputs off nominal
+----------------------------------
+
+A review of the met channel ran its benches with the inputs that the LED driver and the
+microcontroller really give: a skewed CLKQ, applied phases other than 30 degrees, IBIAS off its
+nominal and with ripple. Figures after the fix are from the runs named; CI's figures are in the
+datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 30 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Test or run that covers it
+   * - 1
+     - CLKQ 10 ns late, inversions included, at an applied 90 degrees, typical: 90.543 degrees
+       read against 90.027 with exact quadrature. The quarter period came from the bench's
+       sources, and the datasheet gave no tolerance.
+     - serious
+     - The logic's clock sequencer (rtl/quadrature.sv) makes CLKI and CLKQ from one master clock
+       at four times the excitation, CLKQ the flip-flop copy of CLKI one tick later, and sequences
+       a reading from a start input. The channel bench co-simulates it with the search. The stock
+       flow routes CLKQ 11 ps ahead of CLKI at slow and 5 ps at fast. The channel moves 0.053
+       degree a nanosecond at 90 degrees, so the datasheet allows 1.9 ns (channel bench, typical,
+       CLKQ late by 1, 2 and 4 ns, commit 28beb4c).
+     - logic bench (every tick of the sequencer, logic_bench) and its planted fault
+       quadrature_short_segments; flow bench prints clk_skew_slow_ps and clk_skew_fast_ps
+   * - 2
+     - Every row read 30 degrees, where the two readings' errors nearly cancel; no transistor
+       run showed another phase.
+     - moderate
+     - Each channel run carries sensing readings at 30, 60 and 90 degrees after the reference
+       reading. Errors at typical, slow and fast: 0.027, 0.019 and 0.017 degree at 60, 0.020,
+       0.031 and 0.033 at 90 (channel bench, commit 612b4b3).
+     - own rows phase60_corners and phase90_corners, within 0.5 degree at every corner;
+       phase_mismatch_90 on the ten samples of phase_mismatch
+   * - 3
+     - IBIAS 10% low at slow with 7.5 uA of photodiode DC: residual 0.96 to 1.09 uA over five
+       samples a temperature, past the specification's 1.0 uA. The slow LSB was 0.479 uA at
+       nominal bias.
+     - serious
+     - The DAC's reference sink pulled 3.6% short at slow because its drain sat 0.14 V below the
+       bias diode's. It is now two devices in series at W 25u, which takes a third off that pull
+       and puts the slow LSB at 0.50 uA (0.52 at typical, 0.54 at fast). Mean plus three sigma
+       is 0.78 uA (note on the DAC's full scale with IBIAS low, commit 0591cac).
+     - own row residual_ibias_low, 10 fixed-seed samples at each temperature, slow, IBIAS 9 uA,
+       7.5 uA; residual_dc stays on its 20 samples
+   * - 4
+     - 10 nA peak of IBIAS ripple at 150 kHz, 45 degrees from the excitation, moved the phase by
+       about 0.075 degree at 100 nA peak. The reference sink's copy of it reached the units through
+       one 14 us pole.
+     - moderate
+     - The gate line is two RC sections with the same 200 kOhm and 120 pF in all, which divides the
+       ripple by 40 instead of 13 at 150 kHz. At typical with 100 nA peak the error is -0.0076
+       degree with the ripple at 45 degrees and 0.035 at 135, against 0.0026 without (note on IBIAS
+       ripple, commit 0591cac). An RC on the sink's own gate was dropped, since its resistor's noise
+       doubled the precision estimate.
+     - own row phase_ibias_ripple, within 0.05 degree at typical
+   * - 5
+     - benches/channel.py compared the extracted phase with 30 degrees whatever the phase
+       parameter said, and ran the 150 kHz model beside a run whose fexc was changed.
+     - moderate
+     - The deck states each sensing reading's applied phase in its segment file, and the
+       extraction takes it from there. The model runs only when no parameter of the deck or of
+       the bench files that it includes is set by the row, fexc and qskew among them.
+     - tests/test_phase.py (further readings, phases stated out of order, none stated); channel
+       runs with --at qskew print no model figures
+   * - 6
+     - The channel deck ran at reltol 1e-5, with about 63,000 time points a run, and the extra
+       readings would have added 60%.
+     - minor
+     - reltol 1e-4 at every corner moved no phase by more than 0.0018 degree and no residual at
+       all, with 37% fewer time points (note on the channel deck's reltol). The bench prints its
+       time points a cycle: 362 at typical with the logic co-simulated (commit 612b4b3).
+     - make reltol-check runs the three corners at 1e-5, outside CI
+   * - 7
+     - The model's header said that the RC sections advance exactly, but the comparator's two
+       sections took Euler steps.
+     - minor
+     - The two sections advance by their exact matrix exponential for the input held over a
+       step, from their eigenvalues (-3 +- sqrt 5)/2 RC.
+     - tests/test_model.py known answers; model_agreement at every corner
+   * - 8
+     - Every deck repeated the bench's five lines of bias mirror.
+     - minor
+     - benches/bias_mirror.inc holds it, with the current, the ripple and its phase as
+       parameters.
+     - every bench
 
 Planted circuit fault
 ---------------------
