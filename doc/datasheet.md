@@ -327,3 +327,7 @@ The design failures met, each with its note in doc/notes/:
 | flow stopped at the power grid | fixed die and core | flow-pdn-core-size |
 | flow state files under an empty HOME | the flow gets its own HOME | flow-empty-home |
 | ngspice control-script vectors, vlnggen names, window digits | bench fixes | logic-ngspice-control-lists, logic-vlnggen-library-name, logic-window-digits |
+| sequencer bench misread its own expected pattern | order kept in a string variable, read with substr | logic-icarus-string-parameter |
+| co-simulation test passed without a transient | timing passed with .csparam, counts only after a whole transient, error lines fail the test | logic-cosim-test-errors |
+| port buffers between the clock flip-flops and the pins | outputs left without port buffers, checked in the flow's figures | flow-output-port-buffers |
+| master clock from a pulse source took 42% more time points | digital oscillator | logic-master-clock |
