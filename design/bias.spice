@@ -31,8 +31,8 @@ XCG2 VG VDD cap_cmim w=173.2u l=173.2u
 * VMID divider
 XRM1 VDD VMID VSS rppd w=0.5u l=843u
 XRM2 VMID VSS VSS rppd w=0.5u l=714u
-* 433 and 367 kOhm, 200 kOhm Thevenin: the half unit's 0.25 uA would lift VMID by 50 mV, and the
-* uneven split takes that back at 1.2 V, leaving 5 mV or less from 1.08 to 1.32 V
+* 433 and 367 kOhm, 200 kOhm Thevenin: the half unit's 0.26 uA would lift VMID by 52 mV, and the
+* uneven split takes that back, leaving +1.5 mV at 1.2 V and 5.4 mV or less from 1.08 to 1.32 V at typical
 XCM1 VMID VSS cap_cmim w=100u l=100u
 XCM2 VMID VSS cap_cmim w=100u l=100u
 * 2 x 15 pF to VSS, corner 27 kHz, the first of two poles between supply ripple and VREF
