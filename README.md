@@ -37,57 +37,55 @@ with both inverted, and the difference of the two kinds removes every static err
 The comparator and the DAC unit array are drawn; wherever a bench uses them, signoff simulates
 their extracted layout (capacitance only). Every other block is the schematic with estimated wire
 loads. The run column names the bench of `signoff/miclockin.toml` and the corner. Every figure is
-from one run of `.ci/run` on a clean clone of commit 81c7be3, which took 61 minutes on 8 cores and
-ended SIGNOFF PASS for signoff/miclockin.toml, signoff/comparator.toml and signoff/dac.toml. The
-datasheet (doc/datasheet.md) gives every figure at every corner.
-A run of commit 9951e67, which ran the two small configurations at the lowest priority, ended
-with six of the DAC configuration's search runs past signoff's 30-minute time-out, and was reverted
-(see the note on niced configurations).
+from one run of `.ci/run` on a clean clone of commit fdb64e6, which took 32 minutes on 8 cores and
+ended SIGNOFF PASS for signoff/miclockin.toml, signoff/comparator.toml and signoff/dac.toml, with
+the five planted faults caught. Later commits change comments and documents only. The datasheet
+(doc/datasheet.md) gives every figure at every corner.
 
 | Row | Limit | Figure | View | Run |
 |---|---|---|---|---|
-| Phase error at typical (phase_typical) | within 0.3 deg | 0.0045 deg | schematic, extracted comparator and DAC array | channel, tt |
-| Phase error at every corner (phase_corners) | within 0.5 deg | 0.0153 deg worst (slow); 0.0045 at tt, -0.00003 at fast | schematic, extracted comparator and DAC array | channel, tt, slow and fast |
-| Residual DC current after the search (residual_dc, residual_dc_extracted) | within 1.0 uA at mean plus and minus 3 sigma | -0.68 to +0.70 uA (signoff/miclockin.toml); -0.71 to +0.69 uA (signoff/dac.toml) | schematic, extracted comparator and DAC array | search, slow, -20 and 85 C, 20 mismatch samples each, in signoff/miclockin.toml and signoff/dac.toml |
+| Phase error at typical (phase_typical) | within 0.3 deg | 0.0159 deg | schematic, extracted comparator and DAC array | channel, tt |
+| Phase error at every corner (phase_corners) | within 0.5 deg | 0.0159 deg worst (tt); 0.0069 at slow, 0.0114 at fast | schematic, extracted comparator and DAC array | channel, tt, slow and fast |
+| Residual DC current after the search (residual_dc, residual_dc_extracted) | within 1.0 uA at mean plus and minus 3 sigma | -0.07 to +0.06 uA in both configurations | schematic, extracted comparator and DAC array | search, slow, -20 and 85 C, 20 mismatch samples each, in signoff/miclockin.toml and signoff/dac.toml |
 | Comparator offset (comparator_offset, comparator_offset_extracted) | within 30 mV at mean plus and minus 3 sigma | -9.2 to +13.1 mV | extracted comparator | comparator, slow, -20 and 85 C, 30 mismatch samples each, signoff/comparator.toml |
-| TIA bandwidth (tia_bandwidth) | at least 1 MHz | 1.450 MHz worst (slow); 1.443 at slow and 85 C | schematic, extracted comparator and DAC array | tia, every corner |
+| TIA bandwidth (tia_bandwidth) | at least 1 MHz | 1.449 MHz worst (slow); 1.441 at slow and 85 C | schematic, extracted comparator and DAC array | tia, every corner |
 | TIA phase margin (tia_stability) | at least 45 deg | 58.9 deg worst (fast) | schematic, extracted comparator and DAC array | tia, every corner |
 | Follower phase margin (buffer_stability) | at least 45 deg | 78.1 deg worst (slow) | schematic | buffer, every corner |
-| Input noise at 100 kHz (input_noise) | at most 1.5 pA/rtHz | 1.233 pA/rtHz | schematic, extracted comparator and DAC array | noise, tt, 85 C, .noise estimate |
-| Power (power) | at most 600 uW | 191.6 uW | schematic, extracted comparator and DAC array | channel, tt, from the transient |
-| Model against transistors (model_agreement) | within 0.15 deg | 0.0119 deg worst (slow); 0.0037 at tt, 0.0002 at fast | model, parameters from block runs of each corner | channel, tt, slow and fast |
-| Phase nonlinearity over 0 to 90 deg, stretch (model_nonlinearity) | at most 0.3 deg | 0.0073 deg worst (slow) | model | channel, tt, slow and fast |
-| Phase precision at 100 nA peak, stretch (model_precision) | at most 0.2 deg sigma | 0.177 deg at tt, 0.155 at slow, 0.2045 at fast (unmet, on the pending list); 0.154, 0.137 and 0.176 from 96 readings (`make precision`, outside CI) | model, noise from each corner's .noise | channel, tt, slow and fast, 24 seeded readings |
-| Logic bench (logic_bench) and reset test (logic_reset) | 0 failures, 0 unknowns | 0 failures in 316 cases, 0 unknowns | RTL in Icarus, on the model | logic |
-| Flow (flow_violations, flow_setup_slack, flow_hold_slack) | 0 violations, slack of 0 or more | 0 violations, setup slack 5.09 ns at slow, hold slack 0.19 ns at fast, 20 ns clock | routed layout of the stock OpenROAD flow | flow |
+| Input noise at 100 kHz (input_noise) | at most 1.5 pA/rtHz | 1.259 pA/rtHz | schematic, extracted comparator and DAC array | noise, tt, 85 C, .noise estimate |
+| Power (power) | at most 600 uW | 193.6 uW | schematic, extracted comparator and DAC array | channel, tt, from the transient |
+| Model against transistors (model_agreement) | within 0.15 deg | 0.0153 deg worst (tt); 0.0045 at slow, 0.0113 at fast | model, parameters from block runs of each corner | channel, tt, slow and fast |
+| Phase nonlinearity over 0 to 90 deg, stretch (model_nonlinearity) | at most 0.3 deg | 0.0050 deg worst (slow) | model | channel, tt, slow and fast |
+| Phase precision at 100 nA peak, stretch (model_precision) | at most 0.2 deg sigma | 0.172 deg at tt, 0.149 at slow, 0.2006 at fast (unmet, on the pending list); 0.154, 0.137 and 0.176 from 96 readings (`make precision`, outside CI, commit 67e193f) | model, noise from each corner's .noise | channel, tt, slow and fast, 24 seeded readings |
+| Logic bench (logic_bench) and reset test (logic_reset) | 0 failures, 0 unknowns | 0 failures in 636 cases (316 of the search, 320 of the sequencer), 0 unknowns | RTL in Icarus, on the model | logic |
+| Flow (flow_violations, flow_setup_slack, flow_hold_slack) | 0 violations, slack of 0 or more | 0 violations, setup slack 5.19 ns at slow, hold slack 0.15 ns at fast, 20 ns clocks; CLKQ 11.2 ps ahead of CLKI at slow and 4.8 ps at fast | routed layout of the stock OpenROAD flow | flow |
 
 The project's own rows, for cases met at review and at the crossings of the ranges:
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| tia_bandwidth_slow_hot | at least 1.0 MHz | 1.443 MHz | tia, slow, 85 C |
-| search_ripple | at most 2.5 mV | 1.80 mV at tt, 1.43 at slow, 2.27 at fast | search, every corner, nominal |
-| phase_supply_ripple | within 0.1 deg | -0.0004 deg | channel, tt, 1 mV peak on VDD at 150 kHz, 45 degrees from the excitation |
-| phase_own_paths | within 0.5 deg | 0.0019 deg | channel, tt, each reading with its own search (reference 2.5 uA and 250 nA peak, sensing 5 uA and 400 nA) |
-| phase_mismatch | within 0.5 deg at mean plus and minus 3 sigma | -0.043 to +0.045 deg | channel, tt, 10 mismatch samples |
+| tia_bandwidth_slow_hot | at least 1.0 MHz | 1.441 MHz | tia, slow, 85 C |
+| search_ripple | at most 2.5 mV | 1.80 mV at tt, 1.44 at slow, 2.27 at fast | search, every corner, nominal |
+| residual_ibias_low | within 1.0 uA at mean plus and minus 3 sigma | 0.62 to 0.78 uA | search, slow, -20 and 85 C, IBIAS 9 uA and 7.5 uA of photodiode DC, 10 mismatch samples each |
+| phase_supply_ripple | within 0.1 deg | 0.0064 deg | channel, tt, 1 mV peak on VDD at 150 kHz, 45 degrees from the excitation |
+| phase_ibias_ripple | within 0.05 deg | -0.0171 deg | channel, tt, 100 nA peak, 10 nA peak on IBIAS at 150 kHz, 45 degrees from the excitation |
+| phase_own_paths | within 0.5 deg | 0.0005 deg | channel, tt, each reading with its own search (reference 2.5 uA and 250 nA peak, sensing 5 uA and 400 nA) |
+| phase60_corners | within 0.5 deg | 0.0307 deg worst (fast); 0.0223 at tt, 0.0242 at slow | channel, every corner, the 60-degree reading |
+| phase90_corners | within 0.5 deg | 0.0382 deg worst (tt); 0.0244 at slow, 0.0311 at fast | channel, every corner, the 90-degree reading |
+| phase_mismatch | within 0.5 deg at mean plus and minus 3 sigma | -0.038 to +0.054 deg | channel, tt, 10 mismatch samples |
+| phase_mismatch_90 | within 0.5 deg at mean plus and minus 3 sigma | -0.062 to +0.118 deg | channel, tt, the same 10 samples at 90 degrees |
 | mixer_settling | at most 3 us | 2.04 us at tt, 2.48 at slow, 1.67 at fast | mixer, every corner |
 
-The channel bench also records a VMID offset of -0.19 mV from mid-supply at typical,
-and the final code and DAC current of the sensing reading. At that commit the DAC's LSB was
-0.479 uA at slow and 0.523 at fast, set by the drain voltage of the DAC's reference sink rather
-than by the units (see the note on the DAC's full scale with IBIAS low), and 5 uA sat within
-0.04 uA of a rounding threshold at both ends. At slow the nominal search ended at code 10 with
-0.21 uA left and the mismatch samples split between codes 10 and 11, which set the spread of
-residual_dc. At fast 5 uA lay 0.036 uA, about 4 mV at the comparator, above the threshold of
-code 10, and the filter's settling tail and ripple together turned that decision, so the search
-ended at code 9 with 0.30 uA left.
+Every channel run carries the reference reading and sensing readings at 30, 60 and 90 degrees,
+except the three cases with changed conditions, which need only the 30-degree reading
+(`sensing = 1`). The channel bench also records a VMID offset of +1.48 mV from mid-supply at
+typical, and the final code and DAC current of the sensing reading.
 
-Since commit a7aeecb the reference sink is two devices in series, and the LSB is 0.50 uA at slow,
-0.52 at typical and 0.54 at fast, so that full code still covers 6.8 uA at slow with IBIAS 10% low.
-At slow every mismatch sample now ends at code 10, and residual_dc reads -0.07 to +0.06 uA
-(`signoff sim signoff/miclockin.toml search`, commit 0591cac). 5 uA lies 0.05 uA above the
-threshold of code 10 at typical instead, and the typical search at 400 nA peak ends at code 9 with
-0.31 uA left, with a VMID offset of +1.48 mV (channel bench, tt, commit 0591cac).
+Since commit a7aeecb the DAC's reference sink is two devices in series, and the LSB is 0.50 uA at
+slow, 0.52 at typical and 0.54 at fast (it was 0.479 at slow and 0.523 at fast, set by the sink's
+drain voltage, see the note on the DAC's full scale with IBIAS low), so that full code still covers
+6.8 uA at slow with IBIAS 10% low. At slow every mismatch sample of residual_dc now ends at code 10.
+5 uA lies 0.05 uA above the threshold of code 10 at typical instead, so the typical search at 400 nA
+peak ends at code 9 with 0.31 uA left, as the fast one does with 0.17 uA.
 
 The crossings of the ranges, each block's shortest bench once, are tabulated in Crossings of the ranges
 (doc/), with what they found.
@@ -108,10 +106,11 @@ the DAC at the reading's code 10 (model_precision_deg). The model runs at the th
 the mismatch samples or the changed conditions of the project's own rows.
 
 A sigma from 24 readings is known to about 15% only, and CI's seeds 1 to 24 draw high: they give
-0.2045 degree at fast, on the pending list. `make precision` runs the model alone with 96 readings
-a corner, a sigma known to about 7%. Run outside CI on 2026-12-22 with the model and benches of
-commit 67e193f, it gave 0.154 degree at typical, 0.137 at slow and 0.176 at fast, each within the
-0.2 degree stretch row (see the note on low-frequency noise).
+0.2006 degree at fast in the CI run of commit fdb64e6, on the pending list. `make precision` runs
+the model alone with 96 readings a corner, a sigma known to about 7%. Run outside CI on 2026-12-22
+with the model and benches of commit 67e193f, before the DAC's reference sink and gate line changed,
+it gave 0.154 degree at typical, 0.137 at slow and 0.176 at fast, each within the 0.2 degree
+stretch row (see the note on low-frequency noise); it was not rerun on this tree.
 
 The logic is rtl/channel_logic.sv, sar_search on the strobe clock CLKS beside quadrature, the clock
 sequencer, on a master clock at four times the excitation. Its ticks count the excitation cycles
@@ -159,6 +158,7 @@ that it is a deliberate test bug.
 | mixer filter resistor R_m ten times too long (mixer_rm_tenfold) | mixer_settling |
 | a DAC unit's drain on another bit's line in the layout script (dac_array_swapped_drain) | LVS of signoff/dac.toml |
 | a trial bit kept when the comparator drops it (sar_search_trial_kept) | logic_bench |
+| the sequencer's segments two cycles long instead of four (quadrature_short_segments) | logic_bench |
 
 The mixer fault also moves the model's figures. `make model-fault` runs the model at typical on a
 copy of the tree with and without the patch. On commit 29ec877 it gave:
@@ -180,9 +180,9 @@ cycle no longer settles it, and R_m's own noise grows by the square root of ten.
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | IIN | input | photodiode cathode, the TIA's summing node |
 | IBIAS | input | 10 uA, plus or minus 10%, sourced into an NMOS diode; every current in the block is a copy of it |
-| CLKI, CLKQ | input | square demodulation clocks at the excitation frequency; CLKQ is CLKI a quarter period later, inversions included |
+| CLKI, CLKQ | input | square demodulation clocks at the excitation frequency from the logic's sequencer; CLKQ is CLKI a quarter period later, inversions included |
 | CLKS | input | search strobe, 20 kHz with a 1 us high pulse, five pulses a search |
-| D0 to D3 | input | DAC code from sar_search, through kit standard cells |
+| D0 to D3 | input | DAC code from the logic's sar_search, through kit standard cells |
 | CMP | output | comparator decision, held by the SR latch |
 | OUTI, OUTQ | output | demodulated I and Q, for loads up to 10 pF |
 
@@ -194,11 +194,12 @@ half an LSB of TIA output above VMID (a 0.25 uA unit into a 100 kOhm strip equal
 search rounds to the nearest code instead of truncating. The code then stays until the next reset.
 The comparator's two-section filter leaves under 2.5 mV of the 150 kHz signal at a strobe.
 
-The demodulation clocks start after the search. Each mixer is a transmission gate in series with
+The demodulation clocks start after the search, when the microcontroller raises start: the
+sequencer runs ten inverted cycles of pre-roll and then the reading. Each mixer is a transmission gate in series with
 its 50 kOhm filter resistor; it follows the TIA output while its clock is high and holds while the
 clock is low. A reading is eight segments of four excitation cycles in the order N I I N I N N I,
-where N has the clocks as they are and I has both inverted, an eighth of a period after the segment
-starts. The phase extraction averages each output over the last three whole cycles of every
+where N has the clocks as they are and I has both inverted from the segment's first cycle boundary.
+The phase extraction averages each output over the last three whole cycles of every
 segment, and Q's windows a quarter period after I's. The mean of the N windows minus that of the I
 windows is proportional to A cos(phi - theta) on I and to the matching sine on Q, and the phase
 is atan2 of the Q and I differences. (The factor is not the 4/pi of an ideal square-wave mixer,
@@ -229,8 +230,8 @@ excitation frequency, which the DAC's gate line divides by about 40 before it re
 
 The supply may carry ripple at the excitation frequency from the LED driver. VMID and VREF are
 decoupled to VSS behind two poles near 30 kHz, so 1 mV peak on VDD leaves 0.03 mV at the TIA output
-and costs 0.005 degree at typical (a phase error of -0.0004 degree with it, against 0.0045 without,
-in the CI run of commit 81c7be3).
+and costs about 0.01 degree at typical (a phase error of 0.0064 degree with it, against 0.0159
+without, in the CI run of commit fdb64e6).
 
 ## Using it
 
@@ -252,15 +253,16 @@ signed off. SIGNOFF OPEN means that everything that failed is on the pending lis
 | `make model-fault` | runs the model at typical on two copies of the tree, one with the planted mixer fault, outside CI |
 | `make datasheet-plots` | runs the benches behind the datasheet's transistor curves and draws them, outside CI (about an hour on two cores) |
 | `make crossings` | runs each block's shortest bench once at every crossing of the ranges, outside CI (about 15 minutes on 8 cores) |
-| `make reltol-check` | runs the channel at typical with reltol halved, once, outside CI |
+| `make reltol-check` | runs the channel at typical, slow and fast with reltol at 1e-5 instead of the deck's 1e-4, on a copy of the tree, outside CI |
 | `make precision` | runs the model alone at typical, slow and fast with 96 noisy readings a corner instead of CI's 24, outside CI (about 20 minutes on three cores) |
 | `make test` | builds everything from source, runs the logic's co-simulation test and the extraction's and model's tests, prints signoff/pending, then `signoff run` on every configuration in signoff/, side by side |
 
 `.ci/run` installs what is missing and calls `make test`.
 
-`make reltol-check` runs the channel at typical with reltol halved to 5e-6. On the first channel (two
-halves of 15 cycles a reading) it gave a phase error of 0.0087 degree against 0.0116 at 1e-5, so the
-simulator's tolerance is worth a few thousandths of a degree; it was not rerun on this tree.
+The channel deck runs at reltol 1e-4. At each corner, runs at 1e-5 and 1e-4 of the deck with
+three sensing readings moved no phase error by more than 0.0018 degree and no residual at all, with
+37% fewer time points at 1e-4 (see the note on the channel deck's reltol). `make reltol-check`
+repeats the comparison's 1e-5 side for a later change of the deck.
 
 | Configuration | Kind | What it judges |
 |---|---|---|
@@ -270,11 +272,11 @@ simulator's tolerance is worth a few thousandths of a degree; it was not rerun o
 
 | Bench | What it runs | CPU time, one thread |
 |---|---|---|
-| channel | a command (benches/channel.py): the transistor channel's search and readings of 30 degrees, then the model's block benches, its reading at 30 degrees, its sweep from 0 to 90 degrees and 24 noisy readings at 100 nA | about 12 min a corner for the transistors with a few runs at once, up to 26 min with every core shared by the three configurations, and about 6 min for the model; the case with two searches takes 1.6 times as long and, like the mismatch samples, runs no model (CI run of commit 81c7be3) |
+| channel | a command (benches/channel.py): the transistor channel's search, a reference reading and sensing readings of 30, 60 and 90 degrees with the logic co-simulated, then the model's block benches, its reading at 30 degrees, its sweep from 0 to 90 degrees and 24 noisy readings at 100 nA | about 15 min a corner with the model and three readings, 6 min a mismatch sample and 3 to 4 min for the cases with one sensing reading, with every core shared by the three configurations; 362 time points an excitation cycle at typical (CI run of commit fdb64e6) |
 | mixer | each mixer's time constant from a step with its clock high, and its offset when clocked | about 15 s |
 | logic | a command (benches/logic.sh): the self-checking search bench on the model, the sequencer's bench and the reset test, in Icarus | about 1 min |
 | flow | a command (flow/run.sh): channel_logic through the stock OpenROAD flow with slow and fast corners | about 1.5 min |
-| search | search on the whole front end, 20 mismatch samples at each temperature | about 1.5 min a sample with a few runs at once (96 s at typical outside CI), more with every core busy |
+| search | search on the whole front end, 20 mismatch samples at each temperature, and 10 at each with IBIAS 9 uA and 7.5 uA of photodiode DC (residual_ibias_low) | about 40 s a sample, up to 2.5 min with every core busy (CI run of commit fdb64e6) |
 | comparator | offset by bisection over fresh strobes, 30 mismatch samples at each temperature | 10 to 16 s a sample |
 | tia | closed-loop bandwidth and loop gain by double injection | seconds |
 | noise | .noise of the channel with the mixers held on, with each block's share and the precision estimate | seconds |

@@ -144,36 +144,41 @@ about 15 nA peak keeps it within 0.05 degree at any phase.
 
 | Configuration | Row | Limit | Figure | View | Bench |
 |---|---|---|---|---|---|
-| miclockin | phase_typical | -0.3 to 0.3 deg | 0.004542 (tt) | schematic, extracted comparator and DAC array | channel |
-| miclockin | phase_corners | -0.5 to 0.5 deg | 0.004542 (tt); 0.01531 (slow); -3.2e-05 (fast) | schematic, extracted comparator and DAC array | channel |
-| miclockin | residual_dc | -1 to 1 uA | -0.6766 (slow temp=-20, 3sigma of 20 samples); 0.6647 (slow temp=-20, 3sigma of 20 samples); -0.6824 (slow temp=85, 3sigma of 20 samples); 0.7029 (slow temp=85, 3sigma of 20 samples) | schematic, extracted comparator and DAC array | search |
+| miclockin | phase_typical | -0.3 to 0.3 deg | 0.01588 (tt) | schematic, extracted comparator and DAC array | channel |
+| miclockin | phase_corners | -0.5 to 0.5 deg | 0.01588 (tt); 0.00693 (slow); 0.0114 (fast) | schematic, extracted comparator and DAC array | channel |
+| miclockin | residual_dc | -1 to 1 uA | -0.07148 (slow temp=-20, 3sigma of 20 samples); 0.0462 (slow temp=-20, 3sigma of 20 samples); -0.029 (slow temp=85, 3sigma of 20 samples); 0.05557 (slow temp=85, 3sigma of 20 samples) | schematic, extracted comparator and DAC array | search |
 | miclockin | comparator_offset | -30 to 30 mV | -8.472 (slow temp=-20, 3sigma of 30 samples); 11.94 (slow temp=-20, 3sigma of 30 samples); -9.234 (slow temp=85, 3sigma of 30 samples); 13.1 (slow temp=85, 3sigma of 30 samples) | extracted comparator | comparator |
-| miclockin | tia_bandwidth | at least 1 MHz | 1.799 (tt); 1.45 (slow); 2.179 (fast) | schematic, extracted comparator and DAC array | tia |
-| miclockin | tia_stability | at least 45 deg | 65.51 (tt); 71.31 (slow); 58.92 (fast) | schematic, extracted comparator and DAC array | tia |
+| miclockin | tia_bandwidth | at least 1 MHz | 1.799 (tt); 1.449 (slow); 2.178 (fast) | schematic, extracted comparator and DAC array | tia |
+| miclockin | tia_stability | at least 45 deg | 65.52 (tt); 71.31 (slow); 58.93 (fast) | schematic, extracted comparator and DAC array | tia |
 | miclockin | buffer_stability | at least 45 deg | 78.54 (tt); 78.09 (slow); 79.24 (fast) | schematic | buffer |
-| miclockin | input_noise | at most 1.5 pA/rtHz | 1.233 (tt temp=85) | schematic, extracted comparator and DAC array; .noise estimate | noise |
-| miclockin | power | at most 600 uW | 191.6 (tt) | schematic, extracted comparator and DAC array | channel |
-| miclockin | model_agreement | at most 0.15 deg | 0.003716 (tt); 0.01187 (slow); 0.000178 (fast) | model against the channel bench's transistors | channel |
-| miclockin | model_nonlinearity, stretch | at most 0.3 deg | 0.001705 (tt); 0.007268 (slow); 0.000288 (fast) | model | channel |
-| miclockin | model_precision, stretch | at most 0.2 deg | 0.1774 (tt); 0.1554 (slow); 0.2045 (fast) | model | channel |
+| miclockin | input_noise | at most 1.5 pA/rtHz | 1.259 (tt temp=85) | schematic, extracted comparator and DAC array; .noise estimate | noise |
+| miclockin | power | at most 600 uW | 193.6 (tt) | schematic, extracted comparator and DAC array | channel |
+| miclockin | model_agreement | at most 0.15 deg | 0.01534 (tt); 0.004527 (slow); 0.01131 (fast) | model against the channel bench's transistors | channel |
+| miclockin | model_nonlinearity, stretch | at most 0.3 deg | 0.001099 (tt); 0.005012 (slow); 0.000167 (fast) | model | channel |
+| miclockin | model_precision, stretch | at most 0.2 deg | 0.1723 (tt); 0.1491 (slow); 0.2006 (fast) | model | channel |
 | miclockin | logic_bench | at most 0 count | 0 (tt) | RTL in Icarus, on the model | logic |
 | miclockin | logic_reset | at most 0 count | 0 (tt) | RTL in Icarus, on the model | logic |
 | miclockin | flow_violations | at most 0 count | 0 (tt) | routed layout from the stock flow | flow |
-| miclockin | flow_setup_slack | at least 0 ns | 5.089 (tt) | routed layout from the stock flow | flow |
-| miclockin | flow_hold_slack | at least 0 ns | 0.1905 (tt) | routed layout from the stock flow | flow |
-| miclockin | tia_bandwidth_slow_hot | at least 1 MHz | 1.443 (slow temp=85) | schematic, extracted comparator and DAC array | tia |
-| miclockin | search_ripple | at most 2.5 mV | 1.799 (tt); 1.433 (slow); 2.272 (fast) | schematic, extracted comparator and DAC array | search |
-| miclockin | phase_supply_ripple | -0.1 to 0.1 deg | -0.000369 (tt ripple=0.001) | schematic, extracted comparator and DAC array | channel |
-| miclockin | phase_own_paths | -0.5 to 0.5 deg | 0.001888 (tt amp_ref=2.5e-07 ipd_ref=2.5e-06 paths=1) | schematic, extracted comparator and DAC array | channel |
+| miclockin | flow_setup_slack | at least 0 ns | 5.191 (tt) | routed layout from the stock flow | flow |
+| miclockin | flow_hold_slack | at least 0 ns | 0.1509 (tt) | routed layout from the stock flow | flow |
+| miclockin | tia_bandwidth_slow_hot | at least 1 MHz | 1.441 (slow temp=85) | schematic, extracted comparator and DAC array | tia |
+| miclockin | search_ripple | at most 2.5 mV | 1.801 (tt); 1.438 (slow); 2.273 (fast) | schematic, extracted comparator and DAC array | search |
+| miclockin | phase_supply_ripple | -0.1 to 0.1 deg | 0.006446 (tt ripple=0.001 sensing=1) | schematic, extracted comparator and DAC array | channel |
+| miclockin | phase_own_paths | -0.5 to 0.5 deg | 0.000484 (tt amp_ref=2.5e-07 ipd_ref=2.5e-06 paths=1 sensing=1) | schematic, extracted comparator and DAC array | channel |
+| miclockin | phase_ibias_ripple | -0.05 to 0.05 deg | -0.01711 (tt amp=1e-07 ibias_ripple=1e-08 sensing=1) | schematic, extracted comparator and DAC array | channel |
+| miclockin | phase60_corners | -0.5 to 0.5 deg | 0.02228 (tt); 0.02415 (slow); 0.03069 (fast) | schematic, extracted comparator and DAC array | channel |
+| miclockin | phase90_corners | -0.5 to 0.5 deg | 0.03821 (tt); 0.02444 (slow); 0.03107 (fast) | schematic, extracted comparator and DAC array | channel |
+| miclockin | residual_ibias_low | -1 to 1 uA | 0.6273 (slow ibias=9e-06 ipd=7.5e-06 temp=-20, 3sigma of 10 samples); 0.7824 (slow ibias=9e-06 ipd=7.5e-06 temp=-20, 3sigma of 10 samples); 0.6179 (slow ibias=9e-06 ipd=7.5e-06 temp=85, 3sigma of 10 samples); 0.7381 (slow ibias=9e-06 ipd=7.5e-06 temp=85, 3sigma of 10 samples) | schematic, extracted comparator and DAC array | search |
 | miclockin | mixer_settling | at most 3 us | 2.04 (tt); 2.477 (slow); 1.67 (fast) | schematic | mixer |
-| miclockin | phase_mismatch | -0.5 to 0.5 deg | -0.04347 (tt, 3sigma of 10 samples); 0.04471 (tt, 3sigma of 10 samples) | schematic, extracted comparator and DAC array | channel |
+| miclockin | phase_mismatch | -0.5 to 0.5 deg | -0.03789 (tt, 3sigma of 10 samples); 0.0543 (tt, 3sigma of 10 samples) | schematic, extracted comparator and DAC array | channel |
+| miclockin | phase_mismatch_90 | -0.5 to 0.5 deg | -0.06236 (tt, 3sigma of 10 samples); 0.1179 (tt, 3sigma of 10 samples) | schematic, extracted comparator and DAC array | channel |
 | comparator | comparator_offset_extracted | -30 to 30 mV | -8.472 (slow temp=-20, 3sigma of 30 samples); 11.94 (slow temp=-20, 3sigma of 30 samples); -9.234 (slow temp=85, 3sigma of 30 samples); 13.1 (slow temp=85, 3sigma of 30 samples) | extracted comparator | comparator |
-| dac | residual_dc_extracted | -1 to 1 uA | -0.6795 (slow temp=-20, 3sigma of 20 samples); 0.6675 (slow temp=-20, 3sigma of 20 samples); -0.7119 (slow temp=85, 3sigma of 20 samples); 0.6852 (slow temp=85, 3sigma of 20 samples) | schematic, extracted DAC array | search |
+| dac | residual_dc_extracted | -1 to 1 uA | -0.07138 (slow temp=-20, 3sigma of 20 samples); 0.04611 (slow temp=-20, 3sigma of 20 samples); -0.02913 (slow temp=85, 3sigma of 20 samples); 0.05573 (slow temp=85, 3sigma of 20 samples) | schematic, extracted DAC array | search |
 
 The table is written by doc/datasheet_table.py from the values that `signoff run` left in
-build/signoff/ for each configuration. The run is `.ci/run` on a clean clone of commit 81c7be3, which
-took 61 minutes on 8 cores and ended SIGNOFF PASS for signoff/miclockin.toml, signoff/comparator.toml
-and signoff/dac.toml, with the four planted faults caught. A figure "3sigma of N samples" is the mean minus and
+build/signoff/ for each configuration. The run is `.ci/run` on a clean clone of commit fdb64e6, which
+took 32 minutes on 8 cores and ended SIGNOFF PASS for signoff/miclockin.toml, signoff/comparator.toml
+and signoff/dac.toml, with the five planted faults caught. A figure "3sigma of N samples" is the mean minus and
 plus three sigma of N fixed-seed mismatch samples, and "schematic, extracted comparator and DAC
 array" means that every block is the schematic with estimated wire loads except the two drawn
 blocks, which are their extracted layouts (capacitance only). Model rows take the model's
@@ -184,11 +189,14 @@ that are not met or not yet built stand in signoff/pending, which reads at this 
 
 | Key | Reason |
 |---|---|
-| model_precision | stretch row, unmet in CI at fast only: sigma 0.2045 deg against 0.2 from CI's 24 seeded readings at 100 nA peak (0.177 at tt, 0.155 at slow), seeds 1 to 24 drawing high at every corner; 96 readings a corner (make precision, run outside CI on 2026-12-22 with the model and benches of commit 67e193f) give 0.154 at tt, 0.137 at slow and 0.176 at fast, a sigma known to about 7% |
+| model_precision | stretch row, unmet in CI at fast only: sigma 0.2006 deg against 0.2 from CI's 24 seeded readings at 100 nA peak in the clean-clone CI run of commit fdb64e6 (0.172 at tt, 0.149 at slow), seeds 1 to 24 drawing high at every corner; 96 readings a corner (make precision, run outside CI on 2026-12-22 with the model and benches of commit 67e193f, before the DAC's reference sink and gate line changed, not rerun since) gave 0.154 at tt, 0.137 at slow and 0.176 at fast, a sigma known to about 7% |
+| tia_bandwidth_extracted | not built yet: the TIA is not drawn, so there is no extracted TIA to judge; the schematic TIA meets tia_bandwidth at every corner |
+| phase_typical_extracted | not built yet: the I and Q mixers are not drawn, so there is no extracted mixer pair to judge; the schematic channel meets phase_typical |
+| buffer_stability_extracted | not built yet: the output followers are not drawn, so there is no extracted follower to judge; the schematic follower meets buffer_stability at every corner |
 
-Every binding row is met. The precision row is met at every corner from 96 readings a corner,
-the figure that knows the sigma to about 7%; CI's 24 readings know it to about 15% only and read
-0.2045 degree at fast. The DAC's 1/f noise between a few hundred hertz and 20 kHz dominates it (see
+Every binding row is met. The precision row was met at every corner from 96 readings a corner on
+commit 67e193f, the figure that knows the sigma to about 7%; CI's 24 readings know it to about 15%
+only and read 0.2006 degree at fast. The DAC's 1/f noise between a few hundred hertz and 20 kHz dominates it (see
 the note on low-frequency noise), so a user who needs more can average readings, which divides the
 sigma by the square root of their number where their noise is independent.
 
