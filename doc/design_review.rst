@@ -244,8 +244,9 @@ datasheet.
        run showed another phase.
      - moderate
      - Each channel run carries sensing readings at 30, 60 and 90 degrees after the reference
-       reading. Errors at typical, slow and fast: 0.027, 0.019 and 0.017 degree at 60, 0.020,
-       0.031 and 0.033 at 90 (channel bench, commit 612b4b3).
+       reading. Errors at typical, slow and fast: 0.022, 0.024 and 0.031 degree at 60, 0.038,
+       0.024 and 0.031 at 90; under mismatch -0.062 to +0.118 at 90 (clean-clone CI run of
+       commit fdb64e6).
      - own rows phase60_corners and phase90_corners, within 0.5 degree at every corner;
        phase_mismatch_90 on the ten samples of phase_mismatch
    * - 3
@@ -267,7 +268,8 @@ datasheet.
      - The gate line is two RC sections with the same 200 kOhm and 120 pF in all, which divides the
        ripple by 40 instead of 13 at 150 kHz. At typical with 100 nA peak the error is -0.0076
        degree with the ripple at 45 degrees and 0.035 at 135, against 0.0026 without (note on IBIAS
-       ripple, commit 0591cac). An RC on the sink's own gate was dropped, since its resistor's noise
+       ripple, commit 0591cac), and -0.017 at 45 degrees with the clock sequencer (CI run of
+       commit fdb64e6). An RC on the sink's own gate was dropped, since its resistor's noise
        doubled the precision estimate.
      - own row phase_ibias_ripple, within 0.05 degree at typical
    * - 5
@@ -286,7 +288,8 @@ datasheet.
      - reltol 1e-4 at every corner moved no phase by more than 0.0018 degree and no residual at
        all, with 37% fewer time points (note on the channel deck's reltol). The bench prints its
        time points a cycle: 362 at typical with the logic co-simulated (commit 612b4b3).
-     - make reltol-check runs the three corners at 1e-5, outside CI
+     - make reltol-check runs the three corners at 1e-5, outside CI; CI took 32 minutes on
+       8 cores (clean clone of commit fdb64e6)
    * - 7
      - The model's header said that the RC sections advance exactly, but the comparator's two
        sections took Euler steps.
