@@ -1,8 +1,10 @@
 // Demodulation clocks and reading sequence from one master clock at four times the excitation.
-// A tick counter running from reset marks the excitation cycles, and a start seen on a tick begins,
-// at the next cycle boundary, ten inverted cycles of pre-roll and a reading, or only a reading once
-// the clocks run. A reading is eight segments of four cycles, N I I N I N N I with I inverting both
-// clocks, after which the clocks stay inverted, and CLKQ is always CLKI one tick later.
+// A tick counter from reset marks the excitation cycles, and a start begins, at the next cycle
+// boundary, ten inverted cycles of pre-roll when the clocks are stopped or a four-cycle lead-in when
+// they idle, then a reading of eight four-cycle segments, N I I N I N N I with I inverting both clocks.
+// CLKQ is always CLKI one tick later, and after a reading the clocks stay inverted.
+// RESTART falls on the boundary three cycles before every reading, and HOLD is high from the first
+// pre-roll cycle until reset.
 
 module quadrature (
     input  logic clk,
@@ -10,7 +12,9 @@ module quadrature (
     input  logic start,
     output logic clki,
     output logic clkq,
-    output logic reading
+    output logic reading,
+    output logic restart,
+    output logic hold
 );
 
   typedef enum logic [1:0] {
@@ -21,6 +25,8 @@ module quadrature (
   } mode_t;
 
   localparam int PREROLL_CYCLES = 10;
+  localparam int LEAD_IN_CYCLES = 4;
+  localparam int RESTART_LEAD = 3;
   localparam int READING_CYCLES = 32;
 
   // Inverted segments of a reading, N I I N I N N I from bit 0
@@ -37,7 +43,7 @@ module quadrature (
   mode_t mode_next;
   logic pending_next;
   logic [2:0] segment_next;
-  logic boundary, rising, accepted;
+  logic boundary, rising, waiting, accepted;
   logic inverted_next, running_next;
 
   // Start edge and cycle boundary
@@ -47,27 +53,14 @@ module quadrature (
     tick_next = tick + 2'd1;
     boundary  = tick == 2'd3;
     rising    = start && !start_seen;
-    accepted  = (rising || pending) && (mode == STOPPED || mode == IDLE);
   end
 
-  // Mode and cycle count, changed only at boundaries
+  // Mode and cycle count of the coming tick without a start
   always_comb begin
-    mode_next    = mode;
-    cycle_next   = cycle;
-    pending_next = pending || (rising && (mode == STOPPED || mode == IDLE));
+    mode_next  = mode;
+    cycle_next = cycle;
     if (boundary) begin
-      pending_next = 1'b0;
       case (mode)
-        STOPPED:
-        if (accepted) begin
-          mode_next  = PREROLL;
-          cycle_next = '0;
-        end
-        IDLE:
-        if (accepted) begin
-          mode_next  = READ;
-          cycle_next = '0;
-        end
         PREROLL:
         if (cycle == 5'(PREROLL_CYCLES - 1)) begin
           mode_next  = READ;
@@ -82,8 +75,20 @@ module quadrature (
         end else begin
           cycle_next = cycle + 5'd1;
         end
-        default: mode_next = STOPPED;
+        STOPPED, IDLE: ;
       endcase
+    end
+
+    // Start taken at the boundary
+    // A start counts when the coming tick would be stopped or idle, so one seen on the tick
+    // where a reading ends begins a lead-in at once. Bench timing puts the next reading's
+    // start there, four cycles before it. The lead-in is the pre-roll's last four cycles.
+    waiting      = mode_next == STOPPED || mode_next == IDLE;
+    accepted     = boundary && waiting && (rising || pending);
+    pending_next = !boundary && waiting && (rising || pending);
+    if (accepted) begin
+      cycle_next = mode_next == STOPPED ? 5'd0 : 5'(PREROLL_CYCLES - LEAD_IN_CYCLES);
+      mode_next  = PREROLL;
     end
   end
 
@@ -112,6 +117,8 @@ module quadrature (
       clki       <= 1'b0;
       clkq       <= 1'b0;
       reading    <= 1'b0;
+      restart    <= 1'b1;
+      hold       <= 1'b0;
     end else begin
       tick       <= tick_next;
       cycle      <= cycle_next;
@@ -121,6 +128,9 @@ module quadrature (
       clki       <= running_next && ((tick_next[1] == 1'b0) != inverted_next);
       clkq       <= clki;
       reading    <= mode_next == READ;
+      restart    <= mode_next == STOPPED ||
+                    (mode_next == PREROLL && cycle_next < 5'(PREROLL_CYCLES - RESTART_LEAD));
+      hold       <= running_next;
     end
   end
 
