@@ -2,10 +2,10 @@
 
 module channel_cosim (
     input  logic [4:0] in,
-    output logic [7:0] out
+    output logic [9:0] out
 );
 
-  // in = {start, cmp, rst_n, clks, clk}, out = {reading, clkq, clki, done, code[3:0]}
+  // in = {start, cmp, rst_n, clks, clk}, out = {restart, hold, reading, clkq, clki, done, code[3:0]}
   channel_logic logic_top (
       .clk    (in[0]),
       .clks   (in[1]),
@@ -16,7 +16,9 @@ module channel_cosim (
       .done   (out[4]),
       .clki   (out[5]),
       .clkq   (out[6]),
-      .reading(out[7])
+      .reading(out[7]),
+      .hold   (out[8]),
+      .restart(out[9])
   );
 
 endmodule

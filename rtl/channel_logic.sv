@@ -10,7 +10,9 @@ module channel_logic (
     output logic       done,
     output logic       clki,
     output logic       clkq,
-    output logic       reading
+    output logic       reading,
+    output logic       restart,
+    output logic       hold
 );
 
   sar_search search (
@@ -27,7 +29,9 @@ module channel_logic (
       .start  (start),
       .clki   (clki),
       .clkq   (clkq),
-      .reading(reading)
+      .reading(reading),
+      .restart(restart),
+      .hold   (hold)
   );
 
 endmodule
