@@ -5,9 +5,9 @@ set -u
 
 root=$(cd "$(dirname "$0")/.." && pwd)
 params=$root/model/nominal.txt
-expected_cases=636
+expected_cases=641
 least_reset_checks=1000
-least_quadrature_checks=30000
+least_quadrature_checks=40000
 
 fail() {
     echo "logic: $*" >&2

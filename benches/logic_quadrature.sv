@@ -11,18 +11,21 @@ module logic_quadrature #(
   localparam real TICK = 40.0;
 
   localparam int PREROLL_CYCLES = 10;
+  localparam int LEAD_IN_CYCLES = 4;
+  localparam int RESTART_LEAD = 3;
   localparam int READING_CYCLES = 32;
   localparam int SEGMENT_CYCLES = 4;
 
   typedef enum {
     STOPPED,
     PREROLL,
+    LEAD_IN,
     READ,
     IDLE
   } mode_t;
 
   logic clk = 1'b0, rst_n = 1'b1, start = 1'b0;
-  logic clki, clkq, reading;
+  logic clki, clkq, reading, restart, hold;
 
   quadrature dut (
       .clk    (clk),
@@ -30,21 +33,28 @@ module logic_quadrature #(
       .start  (start),
       .clki   (clki),
       .clkq   (clkq),
-      .reading(reading)
+      .reading(reading),
+      .restart(restart),
+      .hold   (hold)
   );
 
   // Segments of a reading, N as they are and I with both clocks inverted
   // A string variable, since Icarus reads no characters out of a string localparam.
   string pattern = "NIININNI";
 
-  // Expected sequence, kept as the cycles where the pre-roll and each reading begin
+  // Expected sequence, kept as the cycles where each reading and the pre-roll or lead-in before it begin
   // Tick n after the reset's release begins interval n, of cycle n / 4 and phase n % 4.
   int ticks = 0;
   logic start_seen = 1'b1;
-  int preroll_cycle = -1;
+  int leads[$];
   int readings[$];
   logic last_clki = 1'b0;
   bit in_reset = 1'b0;
+
+  // Restart fall and reading rise as the outputs show them, for the three-cycle spacing
+  logic last_restart = 1'b1;
+  logic last_reading = 1'b0;
+  int restart_fall = -1;
 
   int failures = 0;
   int cases = 0;
@@ -55,11 +65,21 @@ module logic_quadrature #(
 
   function automatic mode_t mode_of(input int interval);
     int cycle = interval / 4;
-    if (preroll_cycle < 0 || cycle < preroll_cycle) return STOPPED;
-    foreach (readings[index])
+    if (leads.size() == 0 || cycle < leads[0]) return STOPPED;
+    foreach (readings[index]) begin
       if (cycle >= readings[index] && cycle < readings[index] + READING_CYCLES) return READ;
-    if (cycle < readings[0]) return PREROLL;
+      if (cycle >= leads[index] && cycle < readings[index]) return index == 0 ? PREROLL : LEAD_IN;
+    end
     return IDLE;
+  endfunction
+
+  // RESTART is high while stopped and from each pre-roll or lead-in until three cycles before its reading
+  function automatic logic restart_of(input int interval);
+    int cycle = interval / 4;
+    if (mode_of(interval) == STOPPED) return 1'b1;
+    foreach (readings[index])
+      if (cycle >= leads[index] && cycle < readings[index] - RESTART_LEAD) return 1'b1;
+    return 1'b0;
   endfunction
 
   // Segment of a reading interval, from the last reading begun at or before it
@@ -71,17 +91,25 @@ module logic_quadrature #(
   endfunction
 
   // A start seen on tick n takes effect at the first cycle boundary at or after it
+  // It counts when interval n would be stopped or idle without it, so a start seen on the tick
+  // where a reading ends begins a lead-in at once, and one on the tick where a reading begins
+  // is ignored.
   task automatic plan_start();
     int boundary;
-    mode_t previous;
+    mode_t coming;
     boundary = (ticks + 3) / 4;
-    previous = mode_of(ticks - 1);
-    if (previous == STOPPED) begin
-      preroll_cycle = boundary;
-      if (readings.size() == 0) readings.push_back(boundary + PREROLL_CYCLES);
+    coming = mode_of(ticks);
+    if (coming == STOPPED) begin
+      if (leads.size() == 0) begin
+        leads.push_back(boundary);
+        readings.push_back(boundary + PREROLL_CYCLES);
+      end
       accepted++;
-    end else if (previous == IDLE) begin
-      if (readings[$] != boundary) readings.push_back(boundary);
+    end else if (coming == IDLE) begin
+      if (leads[$] != boundary) begin
+        leads.push_back(boundary);
+        readings.push_back(boundary + LEAD_IN_CYCLES);
+      end
       accepted++;
     end else begin
       ignored++;
@@ -99,10 +127,12 @@ module logic_quadrature #(
   task automatic check_outputs();
     int segment;
     mode_t mode;
-    logic want_clki, want_reading;
+    logic want_clki, want_reading, want_restart, want_hold;
     if (in_reset) begin
       want_clki = 1'b0;
       want_reading = 1'b0;
+      want_restart = 1'b1;
+      want_hold = 1'b0;
       if (clkq !== 1'b0) miss("CLKQ in reset", clkq, 1'b0);
     end else begin
       mode = mode_of(ticks);
@@ -110,12 +140,31 @@ module logic_quadrature #(
       if (mode == STOPPED) want_clki = 1'b0;
       else want_clki = (ticks % 4 < 2) ^ !(mode == READ && pattern.substr(segment, segment) == "N");
       want_reading = mode == READ;
+      want_restart = restart_of(ticks);
+      want_hold = mode != STOPPED;
       if (clkq !== last_clki) miss("CLKQ against CLKI a tick earlier", clkq, last_clki);
+      check_spacing();
     end
     if (clki !== want_clki) miss("CLKI", clki, want_clki);
     if (reading !== want_reading) miss("reading", reading, want_reading);
+    if (restart !== want_restart) miss("RESTART", restart, want_restart);
+    if (hold !== want_hold) miss("HOLD", hold, want_hold);
     last_clki = clki;
+    last_restart = restart;
+    last_reading = reading;
     checks++;
+  endtask
+
+  // RESTART falls only on a boundary tick, and every reading begins three cycles after it fell
+  // This reads the outputs alone, apart from the expected sequence above.
+  task automatic check_spacing();
+    if (last_restart === 1'b1 && restart === 1'b0) begin
+      if (ticks % 4 != 0) miss("RESTART falling off a boundary", restart, 1'b1);
+      restart_fall = ticks;
+    end
+    if (last_reading === 1'b0 && reading === 1'b1 &&
+        (restart_fall < 0 || ticks - restart_fall != 4 * RESTART_LEAD))
+      miss("reading three cycles after RESTART fell", reading, 1'b0);
   endtask
 
   // One tick, with start set a quarter tick before it and the outputs checked a quarter tick after
@@ -165,9 +214,12 @@ module logic_quadrature #(
     in_reset = 1'b0;
     ticks = 0;
     start_seen = 1'b1;
-    preroll_cycle = -1;
+    leads.delete();
     readings.delete();
     last_clki = 1'b0;
+    last_restart = 1'b1;
+    last_reading = 1'b0;
+    restart_fall = -1;
     #(TICK / 8.0);
     check_outputs();
   endtask
@@ -177,9 +229,13 @@ module logic_quadrature #(
     cases++;
   endtask
 
-  // Cycles until the current reading or pre-roll is over and the clocks idle
+  // Cycles until the last start taken has run its reading and the clocks idle
+  // A start seen before its boundary leaves the clocks stopped or idle until that boundary,
+  // so the wait covers the planned lead too.
   task automatic run_to_idle();
-    while (mode_of(ticks) == PREROLL || mode_of(ticks) == READ) tick();
+    while ((leads.size() > 0 && ticks < 4 * leads[$]) ||
+           (mode_of(ticks) != STOPPED && mode_of(ticks) != IDLE))
+      tick();
     run_cycles(2);
   endtask
 
@@ -269,6 +325,15 @@ module logic_quadrature #(
     align(0);
     pulse(1);
     run_to_idle();
+    begin_case("start on the last tick of a reading");
+    align(0);
+    pulse(1);
+    run_into(READ, READING_CYCLES - 1);
+    align(3);
+    pulse(1);
+    run_to_idle();
+
+    // A start on the tick where a reading ends begins a lead-in at once
     begin_case("start on the tick where the reading ends");
     align(0);
     pulse(1);
@@ -278,6 +343,40 @@ module logic_quadrature #(
     run(1);
     start = 1'b0;
     run_cycles(40);
+    begin_case("readings 36 cycles apart, each started where the last ends");
+    align(0);
+    pulse(1);
+    repeat (3) begin
+      run_into(READ, READING_CYCLES - 1);
+      align(0);
+      pulse(1);
+    end
+    run_to_idle();
+
+    // Starts ignored during a lead-in, at each of its cycles and on its last tick
+    begin_case("start during a lead-in");
+    align(0);
+    pulse(1);
+    align(2);
+    pulse(1);
+    align(0);
+    pulse(2);
+    align(3);
+    pulse(1);
+    align(1);
+    pulse(1);
+    align(0);
+    pulse(1);
+    align(3);
+    pulse(1);
+    run_to_idle();
+    begin_case("start on the tick where a lead-in ends");
+    align(0);
+    pulse(1);
+    run_cycles(3);
+    align(0);
+    pulse(1);
+    run_to_idle();
 
     // A long start pulse begins one reading only
     begin_case("start held for 50 cycles");
@@ -300,6 +399,15 @@ module logic_quadrature #(
     pulse(1);
     run_into(READ, 13);
     reset(3);
+    run_cycles(12);
+    begin_case("reset in a lead-in");
+    align(0);
+    pulse(1);
+    run_to_idle();
+    align(0);
+    pulse(1);
+    run(9);
+    reset(2);
     run_cycles(12);
     begin_case("reset while idle");
     align(0);

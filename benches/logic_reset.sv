@@ -46,7 +46,7 @@ module logic_reset #(
       .done (model_done)
   );
 
-  logic quad_clki, quad_clkq, quad_reading;
+  logic quad_clki, quad_clkq, quad_reading, quad_restart, quad_hold;
 
   quadrature clocks (
       .clk    (master),
@@ -54,7 +54,9 @@ module logic_reset #(
       .start  (start),
       .clki   (quad_clki),
       .clkq   (quad_clkq),
-      .reading(quad_reading)
+      .reading(quad_reading),
+      .restart(quad_restart),
+      .hold   (quad_hold)
   );
 
   integer seed = SEED;
@@ -64,13 +66,14 @@ module logic_reset #(
 
   // Every output bit that is not 0 or 1 counts
   task automatic check(input string where);
-    logic [12:0] bits = {code, done, model_code, model_done, quad_clki, quad_clkq, quad_reading};
+    logic [14:0] bits = {code, done, model_code, model_done, quad_clki, quad_clkq, quad_reading,
+                         quad_restart, quad_hold};
     int found = 0;
     foreach (bits[index]) if (bits[index] !== 1'b0 && bits[index] !== 1'b1) found++;
     if (found > 0)
-      $display("UNKNOWN at %.3f us, %s: code %b done %b, model code %b done %b, clki %b clkq %b reading %b",
-               $realtime / 1e3, where, code, done, model_code, model_done, quad_clki, quad_clkq,
-               quad_reading);
+      $display({"UNKNOWN at %.3f us, %s: code %b done %b, model code %b done %b, ",
+                "clki %b clkq %b reading %b restart %b hold %b"}, $realtime / 1e3, where, code, done,
+               model_code, model_done, quad_clki, quad_clkq, quad_reading, quad_restart, quad_hold);
     unknowns += found;
     checks++;
   endtask
