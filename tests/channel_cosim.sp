@@ -1,4 +1,4 @@
-channel_logic co-simulation through d_cosim: a search, then the clock sequencer's pre-roll, two readings and idle cycles
+channel_logic co-simulation through d_cosim: a search, then the clock sequencer's pre-roll, two readings with a lead-in between them, and idle cycles
 
 * Run from the project root after make logic. The timing is the channel deck's, with the
 * master clock's ticks at whole quarter periods and reset released just after a cycle boundary.
@@ -8,11 +8,13 @@ channel_logic co-simulation through d_cosim: a search, then the clock sequencer'
 .param tper={1/fexc}
 .param tick={tper/4}
 .param tclocks={36*tper}
-.param tsens={82*tper}
+.param tlead={78*tper}
+.param tinside={80*tper}
 .param tlate={90*tper}
 .param tstop={118*tper}
 .csparam tick={tick}
 .csparam tclocks={tclocks}
+.csparam tlead={tlead}
 .csparam tstop={tstop}
 
 * Master clock, strobes and reset
@@ -24,10 +26,13 @@ aclk control dclk master
 vclks clks 0 pulse 0 {vdd} 30u 5n 5n 1u 50u 5
 vrst rst 0 pwl 0 0 20u 0 20.005u {vdd}
 
-* Starts half a tick before the pre-roll, the sensing reading, and once inside it, where it is ignored
+* Starts half a tick before the pre-roll and the sensing reading's lead-in, and once inside each of
+* that lead-in and reading, where they are ignored
+* The lead-in's start is seen on the tick where the reference reading ends, which begins it at once.
 vstart start 0 pwl 0 0
 + {tclocks - tick/2} 0 {tclocks - tick/2 + 5n} {vdd} {tclocks + tick/2} {vdd} {tclocks + tick/2 + 5n} 0
-+ {tsens - tick/2} 0 {tsens - tick/2 + 5n} {vdd} {tsens + tick/2} {vdd} {tsens + tick/2 + 5n} 0
++ {tlead - tick/2} 0 {tlead - tick/2 + 5n} {vdd} {tlead + tick/2} {vdd} {tlead + tick/2 + 5n} 0
++ {tinside - tick/2} 0 {tinside - tick/2 + 5n} {vdd} {tinside + tick/2} {vdd} {tinside + tick/2 + 5n} 0
 + {tlate - tick/2} 0 {tlate - tick/2 + 5n} {vdd} {tlate + tick/2} {vdd} {tlate + tick/2 + 5n} 0
 
 * Comparator stand-in, 5 uA against the DAC, as in the search's co-simulation test
@@ -41,9 +46,10 @@ acmp [sense] [dcmp] cmpbridge
 * d_cosim takes the first node of each vector as its most significant bit.
 ain [start rst clks] [dstart drst dclks] inbridge
 .model inbridge adc_bridge in_low={vdd/2} in_high={vdd/2}
-alogic [dstart dcmp drst dclks dclk] [dreading dclkq dclki ddone dc3 dc2 dc1 dc0] logic
+alogic [dstart dcmp drst dclks dclk] [drestart dhold dreading dclkq dclki ddone dc3 dc2 dc1 dc0] logic
 .model logic d_cosim simulation="build/logic/channel_cosim.so"
-aout [dreading dclkq dclki ddone dc3 dc2 dc1 dc0] [reading cq ci done c3 c2 c1 c0] outbridge
+aout [drestart dhold dreading dclkq dclki ddone dc3 dc2 dc1 dc0]
++ [restart hold reading cq ci done c3 c2 c1 c0] outbridge
 .model outbridge dac_bridge out_low=0 out_high=1 out_undef=0.5
 
 .control
@@ -71,6 +77,26 @@ if ci_delay < 0 or ci_delay > 5e-9
   let edge_failures = edge_failures + 1
   echo "FAIL first CLKI rise $&ci_delay s after its tick, expected 0 to 5 ns"
 end
+
+* HOLD rises on the pre-roll's first tick, and RESTART falls on the boundary three cycles before each reading
+meas tran hold_rise when v(hold)=0.5 rise=1
+meas tran restart_fall1 when v(restart)=0.5 fall=1
+meas tran restart_fall2 when v(restart)=0.5 fall=2
+let hold_delay = hold_rise - tclocks
+let restart_delay1 = restart_fall1 - tclocks - 28*tick
+let restart_delay2 = restart_fall2 - tlead - 4*tick
+if hold_delay < 0 or hold_delay > 5e-9
+  let edge_failures = edge_failures + 1
+  echo "FAIL HOLD rise $&hold_delay s after the pre-roll's first tick, expected 0 to 5 ns"
+end
+if restart_delay1 < 0 or restart_delay1 > 5e-9
+  let edge_failures = edge_failures + 1
+  echo "FAIL first RESTART fall $&restart_delay1 s after cycle 43 begins, expected 0 to 5 ns"
+end
+if restart_delay2 < 0 or restart_delay2 > 5e-9
+  let edge_failures = edge_failures + 1
+  echo "FAIL second RESTART fall $&restart_delay2 s after cycle 79 begins, expected 0 to 5 ns"
+end
 * The bridge's 1 ns ramp falls between two time points, so a crossing read off the
 * analog node is good to a few tens of ps, while the digital events are exact.
 if abs(cq_step) > 0.1n
@@ -78,13 +104,14 @@ if abs(cq_step) > 0.1n
   echo "FAIL first CLKQ rise $&cq_step s off a tick after CLKI"
 end
 echo "edge CLKI $&ci_delay s after its tick, CLKQ a tick later within $&cq_step s"
+echo "edge HOLD $&hold_delay s after its tick, RESTART $&restart_delay1 s and $&restart_delay2 s"
 
 * Samples in the middle of every interval between ticks
 * linearize makes a new plot without the vectors above, so their count goes over in a variable.
 set edge_failures = "$&edge_failures"
-linearize v(reading) v(cq) v(ci) v(done) v(c3) v(c2) v(c1) v(c0)
+linearize v(restart) v(hold) v(reading) v(cq) v(ci) v(done) v(c3) v(c2) v(c1) v(c0)
 
-let cases = 2
+let cases = 5
 let failures = $edge_failures
 
 * Search: code 10 and done after the fifth strobe, at the first tick of the pre-roll
@@ -97,10 +124,11 @@ if code <> 10 or done_seen <> 1
   echo "FAIL search: code $&code done $&done_seen, expected code 10 done 1"
 end
 
-* Every tick from the first boundary before the pre-roll to the end
-* Interval n follows tick n. Its cycle sets the mode, segment pattern N I I N I N N I.
+* Every tick from the first whole cycle after reset to the end
+* Interval n follows tick n. Its cycle sets the mode, segment pattern N I I N I N N I. RESTART is
+* high while stopped, through cycle 42 of the pre-roll and in the lead-in's first cycle, 78.
 compose pattern values 0 1 1 0 1 0 0 1
-let first = 35*4
+let first = 4*4
 let last = 117*4
 let n = first
 let previous = 0
@@ -110,8 +138,12 @@ while n le last
   let running = 1
   let inverted = 1
   let in_reading = 0
+  let want_restart = 0
   if cycle lt 36
     let running = 0
+  end
+  if cycle lt 43 or cycle eq 78
+    let want_restart = 1
   end
   if cycle ge 46 and cycle lt 78
     let in_reading = 1
@@ -134,11 +166,13 @@ while n le last
   let seen_i = floor(v(ci)[k] + 0.5)
   let seen_q = floor(v(cq)[k] + 0.5)
   let seen_r = floor(v(reading)[k] + 0.5)
+  let seen_restart = floor(v(restart)[k] + 0.5)
+  let seen_hold = floor(v(hold)[k] + 0.5)
   let cases = cases + 1
   if n gt first
-    if seen_i <> want_i or seen_q <> previous or seen_r <> in_reading
+    if seen_i <> want_i or seen_q <> previous or seen_r <> in_reading or seen_restart <> want_restart or seen_hold <> running
       let failures = failures + 1
-      echo "FAIL tick $&n cycle $&cycle phase $&phase: CLKI $&seen_i CLKQ $&seen_q reading $&seen_r, expected $&want_i $&previous $&in_reading"
+      echo "FAIL tick $&n cycle $&cycle phase $&phase: CLKI $&seen_i CLKQ $&seen_q reading $&seen_r RESTART $&seen_restart HOLD $&seen_hold, expected $&want_i $&previous $&in_reading $&want_restart $&running"
     end
   end
   let previous = want_i
