@@ -25,7 +25,7 @@ set_output_delay [expr {$clk_period * $io_pct}] -clock clks [get_ports {code[*] 
 # rst_n clears both sides, so its release is timed against each clock.
 set_input_delay [expr {$clk_period * $io_pct}] -clock clk [get_ports start]
 set_input_delay [expr {$clk_period * $io_pct}] -clock clk -add_delay [get_ports rst_n]
-set_output_delay [expr {$clk_period * $io_pct}] -clock clk [get_ports {clki clkq reading}]
+set_output_delay [expr {$clk_period * $io_pct}] -clock clk [get_ports {clki clkq reading restart hold}]
 
 set_driving_cell -lib_cell sg13g2_buf_4 [all_inputs]
 set_load 0.01 [all_outputs]
