@@ -19,16 +19,17 @@ miclockin channel: search, then a reference reading and sensing readings of 30, 
 .param tedge=5n
 .param tstrobe=30u
 .param tstrobes=50u
-.param tclocks={36*tper}
-.param tread={46*tper}
+* The clocks start on the first cycle boundary after 240 us, when the 20 kHz search is done.
+.param tclocks={ceil(240u*fexc - 1e-6)*tper}
+.param tread={tclocks + 10*tper}
 .param treading={32*tper}
-.param tswitch={tper/8}
 * With paths = 1 the sensing path gets its own search. Its reset, three cycles before tsearch2, must
 * follow the reference reading's last Q window, and its final code comes 14 cycles before tsens.
 .param paths=0
 .param tsearch2={tread + 40*tper}
 .param tsens={tread + (paths ? 84 : 36)*tper}
-* Further sensing readings follow the first every 36 cycles, each at its own applied phase.
+* Further sensing readings follow the first every 36 cycles, each at its own applied phase. Each
+* start comes where the reading before ends, and its reading follows a four-cycle lead-in.
 .param sensing=3
 .param tsens2={tsens + 36*tper}
 .param tsens3={tsens2 + 36*tper}
@@ -45,7 +46,11 @@ miclockin channel: search, then a reference reading and sensing readings of 30, 
 .param ibias=10u
 .param ibias_ripple=0
 .param ibias_ripple_phase=45
+* LED driver: frequency error of its modulation, and whether it restarts at every RESTART or only once
+.param ferr=0
+.param restarts=1
 .csparam fexc={fexc}
+.csparam tper={tper}
 .csparam tread={tread}
 .csparam tsens={tsens}
 .csparam tstop={tstop}
@@ -67,28 +72,40 @@ VDDI vddi 0 pwl 0 0 5u {vdd}
 .include $ROOT/benches/bias_mirror.inc
 XMIRROR ibias vddb vddi bias_mirror current={ibias} ripple={ibias_ripple} ripple_phase={ibias_ripple_phase} freq={fexc}
 
+* LED driver
+* While RESTART is high the driver holds its light at the mean, so the search sees only DC. When
+* RESTART falls, on a master-clock edge, the modulation starts from phase zero at fexc(1 + ferr).
+* The edge's tick count is sampled from a ramp and rounded, which places the restart on the tick
+* itself, as a driver clocked by the same master clock would.
+BGATE gate 0 v = v(restart)*({restarts} + (1 - {restarts})*u({tclocks + 8*tper} - time))
+BTICKS ticks 0 v = time*4*{fexc}
+SRESTART ticks restart_tick gate 0 restart_switch
+CRESTART restart_tick 0 1n
+.model restart_switch sw vt={vdd/2} vh=0 ron=1m roff=1e15
+BMOD modulation 0 v = (1 - v(gate)/{vdd})*sin(2*pi*{fexc*(1 + ferr)}*(time - floor(v(restart_tick) + 0.5)*({tper/4})) - v(lag)*pi/180)
+
 * photodiode: 10 pF, DC and peak current of the reference path, then of the sensing path
-* The AC part is in phase with CLKI's fundamental in the reference reading. One cycle into the
-* gap after it the source moves to the sensing path, which lags by the applied phase, and one
-* cycle into each later gap the lag moves on to the next reading's phase.
-VSEL sel 0 pwl 0 0 {tread + treading + tper + tswitch} 0 {tread + treading + tper + tswitch + 1u} 1
-VSEL2 sel2 0 pwl 0 0 {tsens + treading + tper + tswitch} 0 {tsens + treading + tper + tswitch + 1u} 1
-VSEL3 sel3 0 pwl 0 0 {tsens2 + treading + tper + tswitch} 0 {tsens2 + treading + tper + tswitch + 1u} 1
+* The AC part is in phase with CLKI's fundamental in the reference reading. Half a cycle into
+* the restart before each sensing reading the source moves on to that reading's path and phase.
+VSEL sel 0 pwl 0 0 {tsens - 3.5*tper} 0 {tsens - 3.5*tper + 1u} 1
+VSEL2 sel2 0 pwl 0 0 {tsens2 - 3.5*tper} 0 {tsens2 - 3.5*tper + 1u} 1
+VSEL3 sel3 0 pwl 0 0 {tsens3 - 3.5*tper} 0 {tsens3 - 3.5*tper + 1u} 1
 BLAG lag 0 v = v(sel)*{phase} + v(sel2)*({phase2} - {phase}) + v(sel3)*({phase3} - {phase2})
-BPD iin 0 i = {ipd_ref} + ({ipd} - {ipd_ref})*v(sel) + ({amp_ref} + ({amp} - {amp_ref})*v(sel))*sin(2*pi*{fexc}*time - v(lag)*pi/180)
+BPD iin 0 i = {ipd_ref} + ({ipd} - {ipd_ref})*v(sel) + ({amp_ref} + ({amp} - {amp_ref})*v(sel))*v(modulation)
 CPD iin 0 10p
 
 * start of the clock sequencer, half a tick before a cycle boundary
-* The first start begins ten inverted cycles of pre-roll at tclocks, so that the gate line has
-* settled from the clocks' start when the first reading opens. A start while the clocks idle
-* begins a reading at the next boundary; after the second search (paths = 1) the clocks have
-* stopped, so the sensing reading's start comes ten cycles early for its own pre-roll.
-.param tstart2={tsens - (paths ? 10 : 0)*tper}
+* The first start begins ten inverted cycles of pre-roll at tclocks. A start while the clocks idle
+* begins a four-cycle lead-in, whose first cycle is a restart. After the second search (paths = 1)
+* the clocks have stopped, so the sensing reading's start comes ten cycles early for a pre-roll.
+.param tstart2={tsens - (paths ? 10 : 4)*tper}
 VSTART start 0 pwl 0 0
 + {tclocks - tper/8} 0 {tclocks - tper/8 + tedge} {vdd} {tclocks + tper/8} {vdd} {tclocks + tper/8 + tedge} 0
 + {tstart2 - tper/8} 0 {tstart2 - tper/8 + tedge} {vdd} {tstart2 + tper/8} {vdd} {tstart2 + tper/8 + tedge} 0
-+ {tsens2 - tper/8} 0 {tsens2 - tper/8 + tedge} {vdd} {tsens2 + tper/8} {vdd} {tsens2 + tper/8 + tedge} 0
-+ {tsens3 - tper/8} 0 {tsens3 - tper/8 + tedge} {vdd} {tsens3 + tper/8} {vdd} {tsens3 + tper/8 + tedge} 0
++ {tsens2 - 4*tper - tper/8} 0 {tsens2 - 4*tper - tper/8 + tedge} {vdd}
++ {tsens2 - 4*tper + tper/8} {vdd} {tsens2 - 4*tper + tper/8 + tedge} 0
++ {tsens3 - 4*tper - tper/8} 0 {tsens3 - 4*tper - tper/8 + tedge} {vdd}
++ {tsens3 - 4*tper + tper/8} {vdd} {tsens3 - 4*tper + tper/8 + tedge} 0
 
 * search clock: five 1 us strobes at 20 kHz, and five more before the sensing reading when each path has its own search
 VCS1 cs1 0 pulse 0 {vdd} {tstrobe} {tedge} {tedge} {1u - tedge} {tstrobes} 5
@@ -100,13 +117,15 @@ RCS cs clks 100
 XCOMB1 strobe_comb first={tstrobe} period={tstrobes}
 XCOMB2 strobe_comb first={paths ? tsearch2 : 2*tstop} period={tstrobes}
 .include $ROOT/benches/channel_logic.inc
-* The sequencer counts cycles from the release of rst, so each release falls just after a cycle boundary.
-VRST rst 0 pwl 0 0 20u 0 {20u + tedge} {vdd}
+* The sequencer counts cycles from the release of rst, so each release falls just after a cycle
+* boundary, the first one at or before 20 us, which is before the first strobe at every frequency.
+.param trst={floor(20u*fexc + 1e-6)*tper}
+VRST rst 0 pwl 0 0 {trst + tedge} 0 {trst + 2*tedge} {vdd}
 + {tsearch2 - 3*tper} {vdd} {tsearch2 - 3*tper + tedge} {(1 - paths)*vdd}
 + {tsearch2 - 2*tper} {(1 - paths)*vdd} {tsearch2 - 2*tper + tedge} {vdd}
 
 * channel and its loads
-XDUT vdd 0 iin ibias clki clkq clks d0 d1 d2 d3 cmp outi outq channel
+XDUT vdd 0 iin ibias clki clkq clks hold d0 d1 d2 d3 cmp outi outq channel
 CLI outi 0 10p
 CLQ outq 0 10p
 
@@ -117,7 +136,10 @@ save v(outi) v(outq) v(xdut.vmid) v(d0) v(d1) v(d2) v(d3) v(vdd) i(vdd) i(vddi) 
 * The co-simulated logic makes ngspice cut trtol from 7 to 1 for the whole circuit; xtrtol keeps the
 * default, which saves a third of the time points and moves the phase error by 0.002 degree or less.
 set xtrtol=7
-tran 5n $&tstop 0 50n uic
+* steps from the period, 50 ns and 5 ns at 150 kHz
+let tmax = tper*0.0075
+let tprint = tper*0.00075
+tran $&tprint $&tstop 0 $&tmax uic
 
 * transient cost that does not depend on the machine
 let points_per_cycle = length(time)/(tstop*fexc)

@@ -16,6 +16,10 @@ miclockin search: the four-step search of the DAC code on the whole front end, a
 .param tstrobes=50u
 .param tfinal={tstrobe + 4*tstrobes + 1u}
 .param ipd=5u
+.param amp=0.4u
+* 1: the LED driver holds its light at the mean while RESTART is high, as the datasheet asks.
+* 0: it modulates throughout, which leaves the search to the comparator's filter alone.
+.param held=1
 .param ibias=10u
 .param ibias_ripple=0
 .param ibias_ripple_phase=45
@@ -39,25 +43,25 @@ VDDB vddb 0 pwl 0 0 5u {vdd}
 XMIRROR ibias vddb vddb bias_mirror current={ibias} ripple={ibias_ripple} ripple_phase={ibias_ripple_phase} freq={fexc}
 
 * photodiode: 5 uA DC, 400 nA peak, 10 pF
-BPD iin 0 i = ipd + 0.4u*sin(2*pi*fexc*time)
+* The logic holds RESTART high through the search, so with held = 1 the light stays at its mean.
+BPD iin 0 i = {ipd} + {amp}*(1 - {held}*v(restart)/{vdd})*sin(2*pi*{fexc}*time)
 CPD iin 0 10p
 
-* demodulation clocks held low during the search
-VCL cl 0 0
-RCI cl clki 100
-RCQ cl clkq 100
+* the clock sequencer stays stopped: demodulation clocks low, references tracking
+VSTART start 0 0
 
 * search clock: five 1 us strobes at 20 kHz
 VCS cs 0 pulse 0 {vdd} {tstrobe} {tedge} {tedge} {1u - tedge} {tstrobes} 5
 RCS cs clks 100
 
-* strobe-edge comb and search logic
+* strobe-edge comb and the channel's logic
 XCOMB strobe_comb first={tstrobe} period={tstrobes}
-.include $ROOT/benches/search_logic.inc
-VRST rst 0 pwl 0 0 20u 0 {20u + tedge} {vdd}
+.include $ROOT/benches/channel_logic.inc
+.param trst={floor(20u*fexc + 1e-6)*tper}
+VRST rst 0 pwl 0 0 {trst + tedge} 0 {trst + 2*tedge} {vdd}
 
 * channel and its loads
-XDUT vdd 0 iin ibias clki clkq clks d0 d1 d2 d3 cmp outi outq channel
+XDUT vdd 0 iin ibias clki clkq clks hold d0 d1 d2 d3 cmp outi outq channel
 CLI outi 0 10p
 CLQ outq 0 10p
 
@@ -65,7 +69,9 @@ CLQ outq 0 10p
 .control
 set num_threads=1
 save v(iin) v(xdut.tout) v(xdut.cmpin) v(d0) v(d1) v(d2) v(d3) v(done) v(vdd) @n.xdut.xtia.xrf.nr1[ibody]
-tran 10n $&tstop 0 50n uic
+* steps from the period, 50 ns at 150 kHz
+let tmax = tper*0.0075
+tran 10n $&tstop 0 $&tmax uic
 
 * figures only from a transient that reached its end
 let tend = time[length(time) - 1]
@@ -84,11 +90,21 @@ else
 
   * ripple on the comparator input
   * The excitation-frequency part of v(cmpin) over the cycle before each judging strobe, with the
-  * trial's settling slope taken out as a straight line between the cycle's ends.
+  * trial's settling slope taken out as a straight line between the cycle's ends. When a cycle is
+  * longer than a trial, the cycle before tavg stands in, with the final code settled and the
+  * light as it was through the search.
   let ripple_max = 0
   let strobe = 1
-  while strobe le 4
+  let last_strobe = 4
+  if tper gt tstrobes - 1u
+    let strobe = 5
+    let last_strobe = 5
+  end
+  while strobe le last_strobe
     let to = tstrobe + strobe*tstrobes - 0.1u
+    if strobe eq 5
+      let to = tavg
+    end
     let from = to - tper
     let v0 = -1
     let v1 = -1
