@@ -1,5 +1,5 @@
-* miclockin bias: NMOS bias diode, DAC reference sink and gate-line filter, VMID and VREF
-.subckt bias VDD VSS IBIAS IDREF VG VMID VREF
+* miclockin bias: NMOS bias diode, DAC reference sink and gate-line filter, VMID, VREF and the sampled VREFH
+.subckt bias VDD VSS IBIAS HOLD IDREF VG VMID VREF VREFH
 
 * bias line
 XMD IBIAS IBIAS VSS VSS sg13_lv_nmos w=16u l=8u ng=4
@@ -44,4 +44,19 @@ XCS1 VREF VSS cap_cmim w=129u l=129u
 XCS2 VREF VSS cap_cmim w=129u l=129u
 * 2 x 25 pF to VSS, corner 32 kHz, the second pole: VREF must not follow the supply at the excitation
 * frequency, because the photodiode's 10 pF turns VREF ripple into input current
+
+* VREF sample-and-hold for the TIA
+* HOLD low tracks and HOLD high holds. VREF keeps its resistor and the half unit's current, and the TIA's
+* input takes its level from VREFH, so that supply ripple at a low excitation frequency stays out of the
+* readings. We do not hold the DAC gate line, because the units' gates leak 0.5 to 3.6 nA into it (see
+* the note on holding the DAC gate line).
+XHINV HOLDB HOLD VDD VSS sg13g2_inv_1
+XSHN VREF HOLDB VREFH VSS sg13_lv_nmos w=2u l=0.13u
+* the pair is 24 kOhm at slow and cold, so its noise while tracking stays far below Rf's
+XSHP VREF HOLD VREFH VDD sg13_lv_pmos w=4u l=0.13u
+* twice the NMOS width for the weaker PMOS, and the step at opening stays below 0.1 mV at every corner
+* Wider switches leak more into VREFH: this PMOS gives it 21 pA at fast and hot, the NMOS 2 pA.
+XCH VREFH VSS cap_cmim w=129u l=129u
+* 25 pF, kT/C 13 uV. The TIA's input pair draws up to 11 pA, and with the switch's leakage VREFH moves
+* 14 mV at most over the 40 ms of a 4 kHz run, a straight drift that the readings' segments remove.
 .ends bias

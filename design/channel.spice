@@ -1,12 +1,12 @@
 * miclockin receive channel: TIA with DC-cancelling DAC, hold-type I/Q mixers, followers and the search comparator
-.subckt channel VDD VSS IIN IBIAS CLKI CLKQ CLKS D0 D1 D2 D3 CMP OUTI OUTQ
+.subckt channel VDD VSS IIN IBIAS CLKI CLKQ CLKS HOLD D0 D1 D2 D3 CMP OUTI OUTQ
 
-* bias, VMID and VREF
-XBIAS VDD VSS IBIAS IDREF VG VMID VREF bias
+* bias, VMID, VREF and the sampled VREFH
+XBIAS VDD VSS IBIAS HOLD IDREF VG VMID VREF VREFH bias
 
 * front end
 XDAC VDD VSS D0 D1 D2 D3 IIN VREF IDREF VG dac
-XTIA VDD VSS IIN VREF TOUT TOUT IBIAS tia
+XTIA VDD VSS IIN VREFH TOUT TOUT IBIAS tia
 
 * demodulation
 XMIXI VDD VSS TOUT CLKI FILTI mixer
@@ -31,6 +31,9 @@ XWTOUT TOUT VSS cparasitic c=60f
 XWVG VG VSS cparasitic c=30f
 XWVREF VREF VSS cparasitic c=40f
 XWVMID VMID VSS cparasitic c=40f
+XWVREFH VREFH VSS cparasitic c=30f
+* from the hold capacitor to the TIA's input, about 150 um
+XWHOLD HOLD VSS cparasitic c=30f
 XWCMPF CMPF VSS cparasitic c=10f
 XWCMPIN CMPIN VSS cparasitic c=20f
 XWCLKI CLKI VSS cparasitic c=50f
