@@ -5,7 +5,9 @@ VDD vdd 0 {vdd}
 VDDB vddb 0 {vdd}
 .include $ROOT/benches/bias_mirror.inc
 XMIRROR ibias vddb vddb bias_mirror
-XBIAS vdd 0 ibias idref vg vmid vref bias
+XBIAS vdd 0 ibias hold idref vg vmid vref vrefh bias
+* references tracking, since a held node has no DC path for the operating point
+VHOLD hold 0 0
 
 * filter source: the mixer, held on
 VSIG sig 0 {vdd/2 + 0.025}

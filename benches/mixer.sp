@@ -15,7 +15,9 @@ VDD vdd 0 {vdd}
 VDDB vddb 0 {vdd}
 .include $ROOT/benches/bias_mirror.inc
 XMIRROR ibias vddb vddb bias_mirror
-XBIAS vdd 0 ibias idref vg vmid vref bias
+XBIAS vdd 0 ibias hold idref vg vmid vref vrefh bias
+* references tracking, as in the search
+VHOLD hold 0 0
 
 * input: a 100 mV step about mid-supply, then held at mid-supply from the TIA's output impedance
 VIN src 0 pwl 0 {vdd/2 - 0.05} {tstep} {vdd/2 - 0.05} {tstep + 5n} {vdd/2 + 0.05} {tclock - 2u} {vdd/2 + 0.05} {tclock - 2u + 5n} {vdd/2}

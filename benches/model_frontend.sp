@@ -11,7 +11,9 @@ VDD vdd 0 {vdd}
 VDDB vddb 0 {vdd}
 .include $ROOT/benches/bias_mirror.inc
 XMIRROR ibias vddb vddb bias_mirror
-XBIAS vdd 0 ibias idref vg vmid vref bias
+XBIAS vdd 0 ibias hold idref vg vmid vref vrefh bias
+* references tracking, since a held node has no DC path for the operating point
+VHOLD hold 0 0
 
 * code bits from the bench
 BD0 d0 0 v = {vdd}*floor({code} - 2*floor({code}/2) + 0.5)
@@ -25,7 +27,7 @@ CPD iin 0 10p
 IPD iin 0 dc {ipd} ac 0
 
 * TIA and its loads: both mixers held on into their followers, the idle comparator behind its filter
-XTIA vdd 0 iin vref out out ibias tia
+XTIA vdd 0 iin vrefh out out ibias tia
 VCLK clkh 0 {vdd}
 RCLK clkh clk 100
 XMIXI vdd 0 out clk filti mixer

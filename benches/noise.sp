@@ -29,7 +29,10 @@ BD1 d1 0 v = {vdd*(floor(code/2) - 2*floor(code/4))}
 BD2 d2 0 v = {vdd*(floor(code/4) - 2*floor(code/8))}
 BD3 d3 0 v = {vdd*(floor(code/8) - 2*floor(code/16))}
 
-XDUT vdd 0 iin ibias clki clkq clks d0 d1 d2 d3 cmp outi outq channel
+* references tracking: a held node has no DC path for the operating point, and tracking is the
+* conservative case for .noise, since it lets the noise of VREF's resistors and switch reach the TIA
+VHOLD hold 0 0
+XDUT vdd 0 iin ibias clki clkq clks hold d0 d1 d2 d3 cmp outi outq channel
 CLI outi 0 10p
 CLQ outq 0 10p
 

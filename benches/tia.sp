@@ -7,7 +7,9 @@ VDD vdd 0 {vdd}
 VDDB vddb 0 {vdd}
 .include $ROOT/benches/bias_mirror.inc
 XMIRROR ibias vddb vddb bias_mirror
-XBIAS vdd 0 ibias idref vg vmid vref bias
+XBIAS vdd 0 ibias hold idref vg vmid vref vrefh bias
+* references tracking, since a held node has no DC path for the operating point
+VHOLD hold 0 0
 
 * DAC at full code through tie cells
 XTIE d1 vdd 0 sg13g2_tiehi
@@ -18,7 +20,7 @@ CPD iin 0 10p
 IPD iin 0 dc 7.5u ac 0
 
 * TIA, loop broken between its output and its feedback network
-XTIA vdd 0 iin vref out fb ibias tia
+XTIA vdd 0 iin vrefh out fb ibias tia
 VZ fb out dc 0 ac 0
 IZ 0 fb dc 0 ac 0
 
