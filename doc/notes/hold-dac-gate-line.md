@@ -34,6 +34,7 @@ Ripple figures are the 4 kHz part of the TIA output as input current. What is le
 ripple when held comes from the DAC and bias together: with both on a quiet supply it falls to
 0.02 nA (scratch run at typical).
 
-**A lever we did not take.** The kit's hv models draw no gate current (an operating point of one device), so a held reference built on
-hv devices would not droop, for example an hv sink at IDREF whose gate is held. It needs its own
-mirror from the bias line and a new sizing of the DAC's full scale and noise, and we have not tried it.
+**A lever we did not take.** The kit's hv models draw no gate current (an operating point of one
+device), so a held reference built on hv devices would not droop, for example an hv sink at IDREF
+whose gate is held. It needs its own mirror from the bias line and a new sizing of the DAC's full
+scale and noise, and we have not tried it.
