@@ -47,7 +47,7 @@ $(LOGIC_DIR)/%.so:
 # script that meets an error goes on with stale values, so any error line fails the test.
 test-logic: $(LOGIC_DIR)/sar_cosim.so $(LOGIC_DIR)/channel_cosim.so
 	@status=0; \
-	for check in "sar_cosim 9" "channel_cosim 459"; do \
+	for check in "sar_cosim 9" "channel_cosim 460"; do \
 	  set -- $$check; \
 	  $(NGSPICE) -b tests/$$1.sp > $(LOGIC_DIR)/$$1.log 2>&1; \
 	  exit_status=$$?; grep -E "^(edge|target|FAIL|$$1)" $(LOGIC_DIR)/$$1.log; \

@@ -77,7 +77,7 @@ XMIRROR ibias vddb vddi bias_mirror current={ibias} ripple={ibias_ripple} ripple
 * RESTART falls, on a master-clock edge, the modulation starts from phase zero at fexc(1 + ferr).
 * The edge's tick count is sampled from a ramp and rounded, which places the restart on the tick
 * itself, as a driver clocked by the same master clock would.
-BGATE gate 0 v = v(restart)*({restarts} + (1 - {restarts})*u({tclocks + 8*tper} - time))
+BGATE gate 0 v = v(restart)*({restarts} + (1 - {restarts})*u({tclocks + tper/2} - time))
 BTICKS ticks 0 v = time*4*{fexc}
 SRESTART ticks restart_tick gate 0 restart_switch
 CRESTART restart_tick 0 1n
@@ -87,16 +87,18 @@ BMOD modulation 0 v = (1 - v(gate)/{vdd})*sin(2*pi*{fexc*(1 + ferr)}*(time - flo
 * photodiode: 10 pF, DC and peak current of the reference path, then of the sensing path
 * The AC part is in phase with CLKI's fundamental in the reference reading. Half a cycle into
 * the restart before each sensing reading the source moves on to that reading's path and phase.
-VSEL sel 0 pwl 0 0 {tsens - 3.5*tper} 0 {tsens - 3.5*tper + 1u} 1
-VSEL2 sel2 0 pwl 0 0 {tsens2 - 3.5*tper} 0 {tsens2 - 3.5*tper + 1u} 1
-VSEL3 sel3 0 pwl 0 0 {tsens3 - 3.5*tper} 0 {tsens3 - 3.5*tper + 1u} 1
+* With paths = 1 the move comes half a cycle after the reference reading, before the second search.
+.param tpath={paths ? tread + treading + tper/2 : tsens - 2.5*tper}
+VSEL sel 0 pwl 0 0 {tpath} 0 {tpath + 1u} 1
+VSEL2 sel2 0 pwl 0 0 {tsens2 - 2.5*tper} 0 {tsens2 - 2.5*tper + 1u} 1
+VSEL3 sel3 0 pwl 0 0 {tsens3 - 2.5*tper} 0 {tsens3 - 2.5*tper + 1u} 1
 BLAG lag 0 v = v(sel)*{phase} + v(sel2)*({phase2} - {phase}) + v(sel3)*({phase3} - {phase2})
 BPD iin 0 i = {ipd_ref} + ({ipd} - {ipd_ref})*v(sel) + ({amp_ref} + ({amp} - {amp_ref})*v(sel))*v(modulation)
 CPD iin 0 10p
 
 * start of the clock sequencer, half a tick before a cycle boundary
 * The first start begins ten inverted cycles of pre-roll at tclocks. A start while the clocks idle
-* begins a four-cycle lead-in, whose first cycle is a restart. After the second search (paths = 1)
+* begins a four-cycle lead-in, whose second cycle is a restart. After the second search (paths = 1)
 * the clocks have stopped, so the sensing reading's start comes ten cycles early for a pre-roll.
 .param tstart2={tsens - (paths ? 10 : 4)*tper}
 VSTART start 0 pwl 0 0

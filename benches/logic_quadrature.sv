@@ -12,7 +12,7 @@ module logic_quadrature #(
 
   localparam int PREROLL_CYCLES = 10;
   localparam int LEAD_IN_CYCLES = 4;
-  localparam int RESTART_LEAD = 3;
+  localparam int RESTART_LEAD = 2;
   localparam int READING_CYCLES = 32;
   localparam int SEGMENT_CYCLES = 4;
 
@@ -73,12 +73,12 @@ module logic_quadrature #(
     return IDLE;
   endfunction
 
-  // RESTART is high while stopped and from each pre-roll or lead-in until three cycles before its reading
+  // RESTART is high while stopped and in the one cycle that ends two cycles before each reading
   function automatic logic restart_of(input int interval);
     int cycle = interval / 4;
     if (mode_of(interval) == STOPPED) return 1'b1;
     foreach (readings[index])
-      if (cycle >= leads[index] && cycle < readings[index] - RESTART_LEAD) return 1'b1;
+      if (cycle == readings[index] - RESTART_LEAD - 1) return 1'b1;
     return 1'b0;
   endfunction
 
@@ -155,7 +155,7 @@ module logic_quadrature #(
     checks++;
   endtask
 
-  // RESTART falls only on a boundary tick, and every reading begins three cycles after it fell
+  // RESTART falls only on a boundary tick, and every reading begins two cycles after it fell
   // This reads the outputs alone, apart from the expected sequence above.
   task automatic check_spacing();
     if (last_restart === 1'b1 && restart === 1'b0) begin
@@ -164,7 +164,7 @@ module logic_quadrature #(
     end
     if (last_reading === 1'b0 && reading === 1'b1 &&
         (restart_fall < 0 || ticks - restart_fall != 4 * RESTART_LEAD))
-      miss("reading three cycles after RESTART fell", reading, 1'b0);
+      miss("reading two cycles after RESTART fell", reading, 1'b0);
   endtask
 
   // One tick, with start set a quarter tick before it and the outputs checked a quarter tick after

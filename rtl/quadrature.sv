@@ -3,8 +3,9 @@
 // boundary, ten inverted cycles of pre-roll when the clocks are stopped or a four-cycle lead-in when
 // they idle, then a reading of eight four-cycle segments, N I I N I N N I with I inverting both clocks.
 // CLKQ is always CLKI one tick later, and after a reading the clocks stay inverted.
-// RESTART falls on the boundary three cycles before every reading, and HOLD is high from the first
-// pre-roll cycle until reset.
+// RESTART is high while stopped and for the one cycle that ends two cycles before every reading, so
+// the Q demodulation of the last cycle before it is over. HOLD is high from the first pre-roll cycle
+// until reset.
 
 module quadrature (
     input  logic clk,
@@ -26,7 +27,7 @@ module quadrature (
 
   localparam int PREROLL_CYCLES = 10;
   localparam int LEAD_IN_CYCLES = 4;
-  localparam int RESTART_LEAD = 3;
+  localparam int RESTART_LEAD = 2;
   localparam int READING_CYCLES = 32;
 
   // Inverted segments of a reading, N I I N I N N I from bit 0
@@ -129,7 +130,7 @@ module quadrature (
       clkq       <= clki;
       reading    <= mode_next == READ;
       restart    <= mode_next == STOPPED ||
-                    (mode_next == PREROLL && cycle_next < 5'(PREROLL_CYCLES - RESTART_LEAD));
+                    (mode_next == PREROLL && cycle_next == 5'(PREROLL_CYCLES - RESTART_LEAD - 1));
       hold       <= running_next;
     end
   end

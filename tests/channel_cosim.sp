@@ -78,24 +78,31 @@ if ci_delay < 0 or ci_delay > 5e-9
   echo "FAIL first CLKI rise $&ci_delay s after its tick, expected 0 to 5 ns"
 end
 
-* HOLD rises on the pre-roll's first tick, and RESTART falls on the boundary three cycles before each reading
+* HOLD rises on the pre-roll's first tick. RESTART falls there, again at the end of the pre-roll's
+* eighth cycle and at the end of the lead-in's second, two cycles before each reading.
 meas tran hold_rise when v(hold)=0.5 rise=1
 meas tran restart_fall1 when v(restart)=0.5 fall=1
 meas tran restart_fall2 when v(restart)=0.5 fall=2
+meas tran restart_fall3 when v(restart)=0.5 fall=3
 let hold_delay = hold_rise - tclocks
-let restart_delay1 = restart_fall1 - tclocks - 28*tick
-let restart_delay2 = restart_fall2 - tlead - 4*tick
+let restart_delay1 = restart_fall1 - tclocks
+let restart_delay2 = restart_fall2 - tclocks - 32*tick
+let restart_delay3 = restart_fall3 - tlead - 8*tick
 if hold_delay < 0 or hold_delay > 5e-9
   let edge_failures = edge_failures + 1
   echo "FAIL HOLD rise $&hold_delay s after the pre-roll's first tick, expected 0 to 5 ns"
 end
 if restart_delay1 < 0 or restart_delay1 > 5e-9
   let edge_failures = edge_failures + 1
-  echo "FAIL first RESTART fall $&restart_delay1 s after cycle 43 begins, expected 0 to 5 ns"
+  echo "FAIL first RESTART fall $&restart_delay1 s after cycle 36 begins, expected 0 to 5 ns"
 end
 if restart_delay2 < 0 or restart_delay2 > 5e-9
   let edge_failures = edge_failures + 1
-  echo "FAIL second RESTART fall $&restart_delay2 s after cycle 79 begins, expected 0 to 5 ns"
+  echo "FAIL second RESTART fall $&restart_delay2 s after cycle 44 begins, expected 0 to 5 ns"
+end
+if restart_delay3 < 0 or restart_delay3 > 5e-9
+  let edge_failures = edge_failures + 1
+  echo "FAIL third RESTART fall $&restart_delay3 s after cycle 80 begins, expected 0 to 5 ns"
 end
 * The bridge's 1 ns ramp falls between two time points, so a crossing read off the
 * analog node is good to a few tens of ps, while the digital events are exact.
@@ -104,14 +111,14 @@ if abs(cq_step) > 0.1n
   echo "FAIL first CLKQ rise $&cq_step s off a tick after CLKI"
 end
 echo "edge CLKI $&ci_delay s after its tick, CLKQ a tick later within $&cq_step s"
-echo "edge HOLD $&hold_delay s after its tick, RESTART $&restart_delay1 s and $&restart_delay2 s"
+echo "edge HOLD $&hold_delay s after its tick, RESTART $&restart_delay1 s, $&restart_delay2 s and $&restart_delay3 s"
 
 * Samples in the middle of every interval between ticks
 * linearize makes a new plot without the vectors above, so their count goes over in a variable.
 set edge_failures = "$&edge_failures"
 linearize v(restart) v(hold) v(reading) v(cq) v(ci) v(done) v(c3) v(c2) v(c1) v(c0)
 
-let cases = 5
+let cases = 6
 let failures = $edge_failures
 
 * Search: code 10 and done after the fifth strobe, at the first tick of the pre-roll
@@ -126,7 +133,7 @@ end
 
 * Every tick from the first whole cycle after reset to the end
 * Interval n follows tick n. Its cycle sets the mode, segment pattern N I I N I N N I. RESTART is
-* high while stopped, through cycle 42 of the pre-roll and in the lead-in's first cycle, 78.
+* high while stopped, in the pre-roll's eighth cycle, 43, and in the lead-in's second, 79.
 compose pattern values 0 1 1 0 1 0 0 1
 let first = 4*4
 let last = 117*4
@@ -142,7 +149,7 @@ while n le last
   if cycle lt 36
     let running = 0
   end
-  if cycle lt 43 or cycle eq 78
+  if cycle lt 36 or cycle eq 43 or cycle eq 79
     let want_restart = 1
   end
   if cycle ge 46 and cycle lt 78

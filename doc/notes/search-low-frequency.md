@@ -19,7 +19,7 @@ We looked at three ways out.
   signal at the comparator is zero by construction.
 
 We took the third. The logic's RESTART output, which the frequency-error calibration needs anyway, is
-high from reset until three cycles before the first reading, and the LED driver holds its light at the mean
+high from reset until the first pre-roll begins, and the LED driver holds its light at the mean
 while RESTART is high. The channel and search benches model exactly that: the photodiode's AC part is
 multiplied by the inverse of RESTART as the co-simulated logic drives it.
 
