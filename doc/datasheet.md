@@ -6,13 +6,15 @@ transimpedance amplifier (TIA) whose DC part is cancelled at the input by a 4-bi
 (0.5 uA LSB, 0 to 7.5 uA). A four-step search sets the DAC code with one comparator. Two
 hold-type mixers demodulate the TIA output with square I and Q clocks, and two followers drive the
 I and Q outputs. The microcontroller takes atan2(Q, I) of a sensing reading minus that of a
-0-degree reference reading, and the difference holds within 0.5 degree at 150 kHz over process,
-1.08 to 1.32 V and -20 to 85 C.
+0-degree reference reading, and the difference holds within 0.5 degree over process, 1.08 to
+1.32 V and -20 to 85 C, at any excitation frequency from 4 to 150 kHz.
 
 The block sits beside the probe's LED driver and the microcontroller. The integrator supplies the
 bias current, a master clock at four times the excitation frequency, the search strobes, a reset
 and a start, and reads OUTI and OUTQ with an ADC. The logic makes the I and Q clocks and the
-search code from these.
+search code from these, and gives the LED driver a RESTART signal, which holds the light at its
+mean during the search and restarts the modulation before each reading. The restart makes a
+frequency error of up to 1% between the LED driver and the master clock drop out of the phase.
 
 ## Ports
 
@@ -23,6 +25,7 @@ search code from these.
 | IBIAS | input | sinks 10 uA, plus or minus 10%, into an NMOS diode | bias current; every current in the block is a copy of it |
 | CLKI, CLKQ | input | CMOS, 0 to VDD | square demodulation clocks at the excitation frequency |
 | CLKS | input | CMOS, 0 to VDD | search strobe |
+| HOLD | input | CMOS, 0 to VDD | high while readings run: the TIA's reference is held on a capacitor, low during the search, when it tracks VREF |
 | D0 to D3 | input | CMOS, 0 to VDD | DAC code from sar_search |
 | CMP | output | CMOS, 0 to VDD | comparator decision, held by an SR latch between strobes |
 | OUTI, OUTQ | output | near VDD/2, within about 0.1 V of it | demodulated I and Q, for loads up to 10 pF |
@@ -36,28 +39,34 @@ makes CLKI and CLKQ from the master clock:
 | clk | input | master clock at four times the excitation frequency (600 kHz at 150 kHz); rising edges only |
 | clks | input | CLKS; the search acts on its falling edge |
 | rst_n | input | asserted low, clears the code and done and stops the clocks; release it just after a rising edge of clk |
-| start | input | a rising edge begins ten inverted cycles of pre-roll and a reading when the clocks are stopped, or a reading alone when they idle |
+| start | input | a rising edge begins ten inverted cycles of pre-roll and a reading when the clocks are stopped, or a four-cycle lead-in and a reading when they idle; it counts on the tick where a reading ends and is ignored during a pre-roll, lead-in or reading |
 | cmp | input | CMP |
 | code[3:0] | output | D3 to D0, through kit buffers |
 | done | output | high once the fifth falling edge has decided bit 0 |
 | clki, clkq | output | CLKI and CLKQ, straight from flip-flops of clk, through kit buffers |
 | reading | output | high for the 32 cycles of a reading |
+| restart | output | to the LED driver: high while stopped and for one cycle two cycles before each reading, falling on a cycle boundary; while it is high the driver holds its light at the mean, and when it falls the modulation starts at phase zero |
+| hold | output | HOLD, through a kit buffer: low after reset, high from the first pre-roll cycle until reset |
 
 ## A reading
 
-A measurement is a search followed by a reference reading and a sensing reading. The table gives
-the times of the characterisation benches at 150 kHz (T is the excitation period, 6.67 us). Other
-excitation frequencies scale the clock part with T, while the search keeps its own timing.
+A measurement is a search followed by a reference reading and a sensing reading. A reading is
+eight segments of four cycles at every excitation frequency, so its clock part scales with the
+period T, while the search keeps its own 20 kHz strobes. The table gives the times of the
+characterisation benches at 150, 20 and 4 kHz.
 
-| Step | Time at 150 kHz | What happens |
-|---|---|---|
-| reset | until 20 us | rst_n low; the code is 0 |
-| search | strobes at 30, 80, 130, 180 and 230 us, 1 us high | each falling edge sets the next trial bit; while CLKS is high the comparator judges the filtered TIA output against VMID; the code is final at 231 us |
-| clocks start | 36 T (240 us) | a start half a tick before 36 T begins the pre-roll: CLKI and CLKQ run with both inverted for ten cycles |
-| reference reading | 46 T to 78 T | eight segments of four cycles, normal (N) or with both clocks inverted (I), in the order N I I N I N N I |
-| gap | 78 T to 82 T | four inverted cycles; the LED driver moves from the reference path to the sensing path one cycle into the gap |
-| sensing reading | 82 T to 114 T | the same eight segments, begun by a start half a tick before 82 T |
-| further readings | 118 T to 150 T, 154 T to 186 T | the characterisation's sensing readings at 60 and 90 degrees, each begun by its own start |
+| Step | 150 kHz (T = 6.67 us) | 20 kHz (T = 50 us) | 4 kHz (T = 250 us) | What happens |
+|---|---|---|---|---|
+| reset | until 20 us | until 10 ns | until 10 ns | rst_n low, released just after a cycle boundary; the code is 0, RESTART high, HOLD low |
+| search | strobes at 30, 80, 130, 180 and 230 us | the same | the same | each falling edge of CLKS sets the next trial bit, the light held at its mean; the code is final at 231 us |
+| pre-roll | 36 T to 46 T (240 to 307 us) | 5 T to 15 T (0.25 to 0.75 ms) | 1 T to 11 T (0.25 to 2.75 ms) | begun by a start half a tick before the first cycle boundary after 240 us: both clocks inverted, HOLD high, the light modulated from phase zero, RESTART high in the eighth cycle |
+| reference reading | 46 T to 78 T (0.31 to 0.52 ms) | 15 T to 47 T (0.75 to 2.35 ms) | 11 T to 43 T (2.75 to 10.75 ms) | eight segments of four cycles, normal (N) or with both clocks inverted (I), in the order N I I N I N N I |
+| lead-in | 78 T to 82 T | 47 T to 51 T | 43 T to 47 T | begun by a start half a tick before the reading ends; RESTART high in its second cycle, when the LED driver moves to the sensing path |
+| sensing reading | 82 T to 114 T (0.55 to 0.76 ms) | 51 T to 83 T (2.55 to 4.15 ms) | 47 T to 79 T (11.75 to 19.75 ms) | the same eight segments |
+| further readings | each 36 T after the last | the same | the same | the characterisation's sensing readings at 60 and 90 degrees, each with its own start and lead-in |
+
+Every reading begins exactly two cycles after RESTART falls, and the light's modulation restarts
+from phase zero on that edge, so every reading sees the light with the same phase history.
 
 The sequencer switches an inversion exactly at its segment's first cycle boundary. CLKQ is CLKI
 delayed by one tick, a quarter period, inversions included, so that the Q filter settles after each
