@@ -3,8 +3,9 @@
 // two closed-loop poles, and sar_search sets the code from the comparator's decisions on the filtered
 // output. Each hold-type mixer follows the TIA output through R_m onto C_m while its clock is high and
 // holds while it is low, and a follower drives each output. Every state is advanced to each clock edge
-// and code step, and at least every STEP_NS in between: the TIA by RK4, the comparator's two RC
-// sections and the mixers exactly for their input held at the TIA's mean over the step.
+// and code step, and at least every step_ns in between, which a bench may set at time zero. The TIA is
+// advanced exactly for a target that moves linearly over the step, and the comparator's two RC sections
+// and the mixers exactly for their input held at the TIA's mean over the step.
 
 `timescale 1ns/1ps
 
@@ -36,6 +37,9 @@ module miclockin #(
   real mixer_offset;   // mixer output less input, clocked at the excitation frequency (V): model_mixer.sp
   real follower_gain;  // follower output against input near VMID: model_follower.sp
   real follower_offset;  // follower output at an input of VMID, less VMID (V): model_follower.sp
+
+  // Time step between updates (ns), STEP_NS unless the bench sets it at time zero
+  real step_ns = STEP_NS;
 
   // States
   real tout, tout_rate;  // TIA output and its slope
@@ -134,10 +138,42 @@ module miclockin #(
   endtask
 
   // TIA: tout'' = wn^2 (target - tout) - 2 zeta wn tout', target = tout_code[code] + rf ipd
-  function automatic real tia_accel(input real target, input real y, input real rate);
-    real wn = 2.0 * 3.14159265358979 * tia_fn;
-    return wn * wn * (target - y) - 2.0 * tia_zeta * wn * rate;
-  endfunction
+  // A target moving at slope s has the particular solution target(t - 2 zeta/wn). The deviation from
+  // it obeys the homogeneous equation, whose exact 2x2 exponential we apply over the whole step, so the
+  // step may be long against 1/wn. Integrating the homogeneous equation once gives the mean exactly.
+  task automatic settle_tia(input real target0, input real target1, input real dt, output real mean);
+    real wn, damping, slope, delay, error, error_rate, start_error, start_rate;
+    real squared, frequency, cosine, sine, decay;
+    wn = 2.0 * 3.14159265358979 * tia_fn;
+    damping = tia_zeta * wn;
+    slope = (target1 - target0) / dt;
+    delay = 2.0 * tia_zeta / wn;
+    start_error = tout - (target0 - slope * delay);
+    start_rate = tout_rate - slope;
+
+    // cos(wd dt) and sin(wd dt)/wd, or their hyperbolic forms when overdamped
+    squared = wn * wn * (1.0 - tia_zeta * tia_zeta);
+    if (squared > 1e-9 * wn * wn) begin
+      frequency = $sqrt(squared);
+      cosine = $cos(frequency * dt);
+      sine = $sin(frequency * dt) / frequency;
+    end else if (squared < -1e-9 * wn * wn) begin
+      frequency = $sqrt(-squared);
+      cosine = $cosh(frequency * dt);
+      sine = $sinh(frequency * dt) / frequency;
+    end else begin
+      cosine = 1.0;
+      sine = dt;
+    end
+
+    decay = $exp(-damping * dt);
+    error = decay * (start_error * cosine + (start_rate + damping * start_error) * sine);
+    error_rate = decay * (start_rate * cosine - (wn * wn * start_error + damping * start_rate) * sine);
+    tout = target1 - slope * delay + error;
+    tout_rate = slope + error_rate;
+    mean = 0.5 * (target0 + target1) - slope * delay -
+           (error_rate - start_rate + 2.0 * damping * (error - start_error)) / (wn * wn * dt);
+  endtask
 
   // Comparator sections: x1' = (a - 2 x1 + x2)/RC, x2' = (x1 - x2)/RC, settling to [a, a]
   // Over a step with a held the deviation from [a, a] moves by exp(M dt/RC), M = [-2 1; 1 -1],
@@ -158,31 +194,14 @@ module miclockin #(
 
   // Advance every state from the last update to now
   task automatic advance();
-    real dt, ipd_now, target0, target1, target_mid;
-    real k1y, k1v, k2y, k2v, k3y, k3v, k4y, k4v;
-    real tout_start, a, decay;
+    real dt, ipd_now, a, decay;
     dt = ($realtime - then) * 1e-9;
     ipd_now = ipd;
     if (!ready) return;
     if (dt > 0.0) begin
-      target0 = tout_code[code_used] + rf * ipd_then;
-      target1 = tout_code[code_used] + rf * ipd_now;
-      target_mid = 0.5 * (target0 + target1);
-      tout_start = tout;
-
-      k1y = tout_rate;
-      k1v = tia_accel(target0, tout, tout_rate);
-      k2y = tout_rate + 0.5 * dt * k1v;
-      k2v = tia_accel(target_mid, tout + 0.5 * dt * k1y, k2y);
-      k3y = tout_rate + 0.5 * dt * k2v;
-      k3v = tia_accel(target_mid, tout + 0.5 * dt * k2y, k3y);
-      k4y = tout_rate + dt * k3v;
-      k4v = tia_accel(target1, tout + dt * k3y, k4y);
-      tout = tout + dt / 6.0 * (k1y + 2.0 * k2y + 2.0 * k3y + k4y);
-      tout_rate = tout_rate + dt / 6.0 * (k1v + 2.0 * k2v + 2.0 * k3v + k4v);
+      settle_tia(tout_code[code_used] + rf * ipd_then, tout_code[code_used] + rf * ipd_now, dt, a);
 
       // comparator sections, driven by the mean TIA output over the step
-      a = 0.5 * (tout_start + tout);
       settle_filter(a, dt);
 
       // mixers track while their clock is high
@@ -205,9 +224,13 @@ module miclockin #(
   endtask
 
   // Time steps, taken after the bench has set the photodiode current for this instant
-  always begin
-    #(STEP_NS);
-    #0 advance();
+  // The first delay waits a delta, so that a bench setting step_ns at time zero wins the race.
+  initial begin
+    #0;
+    forever begin
+      #(step_ns);
+      #0 advance();
+    end
   end
 
   // Clock edges and code steps
