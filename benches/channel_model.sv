@@ -4,14 +4,21 @@
 
 module channel_model;
 
-  // Timing, all from the one excitation frequency, as in the channel bench
+  // Timing, all from the one excitation frequency, as in the channel bench (ns)
   real fexc = 150e3;
-  real tper, tclocks, tread, treading, tsens, tstop, tswitch;
-  real tstart2;
-  localparam real TEDGE = 5.0;  // ns
-  localparam real TSTROBE = 30e3;  // ns
-  localparam real TSTROBES = 50e3;  // ns
-  localparam real STEP = 5.0;  // ns
+  real tper, trelease, tclocks, tread, treading, tsens, tstop, tswitch, tstart2, step;
+  localparam real TEDGE = 5.0;
+  localparam real TSTROBE = 30e3;
+  localparam real TSTROBES = 50e3;
+  // Cycles from the reference reading to the sensing reading, whose lead-in starts where the
+  // reference reading ends
+  localparam int GAP = 36;
+
+  // LED driver: frequency error of its modulation, and 1 to restart it at every fall of RESTART
+  real ferr = 0.0;
+  int restarts = 1;
+  real restarted;  // master-clock edge of the last restart (ns)
+  bit started = 1'b0;
 
   // Photodiode
   real phase = 30.0;
@@ -26,7 +33,7 @@ module channel_model;
 
   // Channel and the logic's clock sequencer
   logic clki, clkq, clks, rst_n;
-  logic master, start, reading;
+  logic master, start, reading, restart, hold;
   real outi, outq;
   logic [3:0] code;
   logic cmp, done;
@@ -50,7 +57,9 @@ module channel_model;
       .start  (start),
       .clki   (clki),
       .clkq   (clkq),
-      .reading(reading)
+      .reading(reading),
+      .restart(restart),
+      .hold   (hold)
   );
 
   // Segment pattern N I I N I N N I, four cycles each
@@ -67,8 +76,27 @@ module channel_model;
     return noise[index] + (position - index) * (noise[index+1] - noise[index]);
   endfunction
 
+  // Modulation origin, the master-clock edge on which RESTART fell
+  // The edge is taken from the tick grid, because $realtime carries the time unit's rounding.
+  always @(negedge restart)
+    if (restarts != 0 || !started) begin
+      restarted = tper / 4 * $floor($realtime / (tper / 4) + 0.5);
+      started = 1'b1;
+    end
+
+  // Light of the LED driver, at its mean while RESTART holds it
+  function automatic real modulation(input real t, input real lag);
+    bit running = started && (restarts == 0 || restart === 1'b0);
+    if (!running) return 0.0;
+    return amp * $sin(2.0 * 3.14159265358979 * fexc * (1.0 + ferr) * (t - restarted) * 1e-9 - lag);
+  endfunction
+
+  // The model has no reference or bias ripple for HOLD to keep out, so we only check its timing.
+  always @(posedge reading)
+    if (hold !== 1'b1) $fatal(1, "channel_model: a reading began at %g ns with HOLD low", $realtime);
+
   // Stimulus
-  real now, selected, lag, first, last;
+  real now, lag, first, last;
   int handle, count;
   string window;
   initial begin
@@ -76,14 +104,28 @@ module channel_model;
     void'($value$plusargs("phase=%f", phase));
     void'($value$plusargs("ipd=%f", ipd_dc));
     void'($value$plusargs("amp=%f", amp));
+    void'($value$plusargs("ferr=%f", ferr));
+    void'($value$plusargs("restarts=%d", restarts));
+    if (fexc <= 0.0) $fatal(1, "channel_model: +fexc=%g is not a frequency", fexc);
+
+    // The clocks start on the first cycle boundary after the search, and the sequencer counts
+    // cycles from the release of reset, which falls just after the last boundary before 20 us.
     tper = 1e9 / fexc;
-    tclocks = 36 * tper;
-    tread = 46 * tper;
+    trelease = $floor(20e-6 * fexc + 1e-6) * tper;
+    tclocks = $ceil(240e-6 * fexc - 1e-6) * tper;
+    tread = tclocks + 10 * tper;
     treading = 32 * tper;
-    tswitch = tper / 8;
-    tsens = tread + 36 * tper;
+    tsens = tread + GAP * tper;
     tstop = tsens + treading + tper;
-    tstart2 = tsens;
+
+    // The sensing reading's start, four cycles ahead for the lead-in, and its path's lag half a
+    // cycle into the restart
+    tstart2 = tsens - 4 * tper;
+    tswitch = tsens - 3.5 * tper;
+
+    // Steps from the period, 5 ns at 150 kHz
+    step = 0.00075 * tper;
+    dut.step_ns = step;
 
     if ($value$plusargs("noise=%s", noise_path)) read_noise(noise_path);
 
@@ -109,19 +151,18 @@ module channel_model;
     start = 1'b0;
     ipd = 0.0;
     count = 0;
-    while ($realtime < tstop + STEP) begin
+    while ($realtime < tstop + step) begin
       now = $realtime;
-      rst_n = now >= 20e3 + TEDGE;
+      rst_n = now >= trelease + TEDGE;
       start = (now >= tclocks - tper / 8 && now < tclocks + tper / 8) ||
               (now >= tstart2 - tper / 8 && now < tstart2 + tper / 8);
       clks = now >= TSTROBE && now < TSTROBE + 4 * TSTROBES + 1e3 &&
              (now - TSTROBE) - TSTROBES * $floor((now - TSTROBE) / TSTROBES) < 1e3;
-      selected = now >= tread + treading + tper + tswitch;
-      lag = selected ? phase * 3.14159265358979 / 180.0 : 0.0;
-      ipd = ipd_dc + amp * $sin(2.0 * 3.14159265358979 * fexc * now * 1e-9 - lag) + noise_at(now);
-      #(STEP);
+      lag = now >= tswitch ? phase * 3.14159265358979 / 180.0 : 0.0;
+      ipd = ipd_dc + modulation(now, lag) + noise_at(now);
+      #(step);
     end
-    #(STEP);
+    #(step);
     $fclose(handle);
     $display("final_code = %0d", code);
     $display("search_done = %0d", done);
@@ -143,10 +184,11 @@ module channel_model;
 
   // Outputs, half a step after each update of the model
   initial begin
-    #(1 + STEP / 2);
+    #1;
+    #(step / 2);
     forever begin
       if (dut.then >= tread - tper) $fdisplay(handle, "%.15e %.15e %.15e", dut.then * 1e-9, outi, outq);
-      #(STEP);
+      #(step);
     end
   end
 
