@@ -15,18 +15,27 @@ sys.path.insert(0, str(ROOT / "extract"))
 import phase  # noqa: E402
 
 # Corner conditions, which the model's block runs take too; any other deck parameter set by a row
-# moves the channel away from the model's conditions
+# moves the channel away from the model's conditions, except the LED driver's, which the model takes
+# (here with the channel deck's defaults)
 CORNER_PARAMETERS = ("vdd", "temp")
+DRIVER_PARAMETERS = {"fexc": 150e3, "ferr": 0.0, "restarts": 1.0}
 
-# Model runs, at the channel deck's default conditions
+# Model runs, at the channel deck's default conditions or a row's excitation
 APPLIED = 30.0
 SWEEP = [10.0 * step for step in range(10)]
 PRECISION_AMPLITUDE = 100e-9
 # 24 readings fit CI and know the sigma to about 15%; make precision runs more outside CI
 PRECISION_SEEDS = 24
-NOISE_STEP = 20e-9
-NOISE_RECORD = 10e-3
-NOISE_WRITTEN = 0.8e-3
+
+# Noise record in excitation periods, 20 ns, 10 ms and 0.8 ms at 150 kHz
+# The written part covers the model's run, 81 periods at 4 kHz and 116 at 150 kHz. The step is at
+# most an eighth of a period of the spectrum's top frequency, so that the record and its linear
+# interpolation carry the whole spectrum. At 4 kHz, 0.003 periods (750 ns) would drop everything
+# above 667 kHz, about half the power of the typical .noise spectrum.
+NOISE_STEP = 0.003
+NOISE_RECORD = 1500
+NOISE_WRITTEN = 120
+NOISE_TOP_STEPS = 8
 
 # Model parameters and the block run that gives each
 FROM_FRONTEND = ["rf", "vmid", "tia_fn", "tia_zeta", "filter_rc"] + [f"tout_code{code}" for code in range(16)]
@@ -48,6 +57,21 @@ def environment(name):
     value = os.environ.get(name)
     if not value:
         raise BenchError(f"${name} is not set; the sign-off tool runs this bench")
+    return value
+
+
+def driver(name):
+    """A row's value of one of the LED driver's parameters, or the deck's default."""
+    variable = f"SIGNOFF_{name.upper()}"
+    text = os.environ.get(variable)
+    if not text:
+        return DRIVER_PARAMETERS[name]
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError(f"${variable} = {text} is not a number") from None
+    if not math.isfinite(value) or (name == "fexc" and value <= 0) or (name == "restarts" and value not in (0, 1)):
+        raise BenchError(f"${variable} = {text} is out of range")
     return value
 
 
@@ -139,15 +163,21 @@ def deck_parameters(deck="benches/channel.sp"):
 
 # Block runs for the model
 
-def parameters(run, header, netlist, cells):
+def block_run(deck, folder, header, netlist, cells, fexc):
+    # A deck clocked at the excitation (the mixer's offset) runs at the channel's frequency.
+    settings = [f".param fexc={fexc:.12g}"] if "fexc" in deck_parameters(deck) else []
+    return simulate(deck, folder, header, netlist, cells, settings)
+
+
+def parameters(run, header, netlist, cells, fexc):
     found = {}
-    frontend = simulate("benches/model_frontend.sp", run / "model_frontend", header, netlist, cells)
+    frontend = block_run("benches/model_frontend.sp", run / "model_frontend", header, netlist, cells, fexc)
     found |= {name: number(frontend, name, "model_frontend.sp") for name in FROM_FRONTEND}
-    comparator = simulate("benches/comparator.sp", run / "model_comparator", header, netlist, cells)
+    comparator = block_run("benches/comparator.sp", run / "model_comparator", header, netlist, cells, fexc)
     found["cmp_offset"] = 1e-3 * number(comparator, "offset_mv", "comparator.sp")
-    mixer = simulate("benches/mixer.sp", run / "model_mixer", header, netlist, cells)
+    mixer = block_run("benches/mixer.sp", run / "model_mixer", header, netlist, cells, fexc)
     found |= {name: number(mixer, name, "mixer.sp") for name in FROM_MIXER}
-    follower = simulate("benches/model_follower.sp", run / "model_follower", header, netlist, cells)
+    follower = block_run("benches/model_follower.sp", run / "model_follower", header, netlist, cells, fexc)
     found |= {name: number(follower, name, "model_follower.sp") for name in FROM_FOLLOWER}
     return found
 
@@ -179,9 +209,11 @@ def compile_model(folder):
     return folder / "model.vvp"
 
 
-def model_reading(model, folder, params, applied, amplitude=None, noise=None):
+def model_reading(model, folder, params, applied, conditions, amplitude=None, noise=None):
     folder.mkdir(parents=True, exist_ok=True)
-    arguments = ["vvp", "-n", str(model), f"+params={params}", f"+phase={applied}"]
+    arguments = ["vvp", "-n", str(model), f"+params={params}", f"+phase={applied}",
+                 f"+fexc={conditions['fexc']:.12g}", f"+ferr={conditions['ferr']:.12g}",
+                 f"+restarts={int(conditions['restarts'])}"]
     if amplitude is not None:
         arguments.append(f"+amp={amplitude}")
     if noise is not None:
@@ -196,12 +228,14 @@ def model_reading(model, folder, params, applied, amplitude=None, noise=None):
         raise BenchError(f"model phase extraction: {error}") from None
 
 
-def noise_record(spectrum, seed, path):
+def noise_record(spectrum, seed, path, fexc):
     """A seeded noise current with the one-sided density of the spectrum (A/rtHz) between its end frequencies."""
     import numpy
 
-    count = round(NOISE_RECORD / NOISE_STEP)
-    frequency = numpy.fft.rfftfreq(count, NOISE_STEP)
+    period = 1.0 / fexc
+    step = min(NOISE_STEP * period, 1.0 / (NOISE_TOP_STEPS * spectrum[-1][0]))
+    count = round(NOISE_RECORD * period / step)
+    frequency = numpy.fft.rfftfreq(count, step)
     spacing = frequency[1]
     known_f = numpy.log([f for f, _ in spectrum])
     known_d = numpy.log([d for _, d in spectrum])
@@ -212,16 +246,16 @@ def noise_record(spectrum, seed, path):
     generator = numpy.random.default_rng(seed)
     bins = (generator.standard_normal(len(frequency)) + 1j * generator.standard_normal(len(frequency)))
     bins *= count / 2 * density * math.sqrt(spacing)
-    record = numpy.fft.irfft(bins, count)[: round(NOISE_WRITTEN / NOISE_STEP)]
+    record = numpy.fft.irfft(bins, count)[: round(NOISE_WRITTEN * period / step)]
     with open(path, "w") as handle:
-        handle.write(f"step {NOISE_STEP:.9e}\n")
+        handle.write(f"step {step:.9e}\n")
         handle.write("\n".join(f"{value:.9e}" for value in record) + "\n")
     return float(numpy.sqrt(numpy.sum(density[inside] ** 2) * spacing))
 
 
-def model_figures(run, header, netlist, cells, transistor_error, seeds=PRECISION_SEEDS):
+def model_figures(run, header, netlist, cells, transistor_error, conditions, seeds=PRECISION_SEEDS):
     folder = run / "model"
-    found = parameters(run, header, netlist, cells)
+    found = parameters(run, header, netlist, cells, conditions["fexc"])
     params = folder / "parameters.txt"
     folder.mkdir(parents=True, exist_ok=True)
     params.write_text("# block figures of this corner, from benches/channel.py\n"
@@ -230,13 +264,13 @@ def model_figures(run, header, netlist, cells, transistor_error, seeds=PRECISION
     figures = {}
 
     # agreement at the transistors' 30 degrees
-    reading = model_reading(model, folder / "applied30", params, APPLIED)
+    reading = model_reading(model, folder / "applied30", params, APPLIED, conditions)
     figures["model_phase_err_deg"] = reading["phase_err_deg"]
     if transistor_error is not None:
         figures["model_agreement_deg"] = abs(reading["phase_err_deg"] - transistor_error)
 
     # phase error over 0 to 90 degrees
-    errors = [model_reading(model, folder / f"applied{int(applied)}", params, applied)["phase_err_deg"]
+    errors = [model_reading(model, folder / f"applied{int(applied)}", params, applied, conditions)["phase_err_deg"]
               for applied in SWEEP]
     figures["model_nonlinearity_deg"] = max(map(abs, errors))
     (folder / "sweep.txt").write_text("applied_deg phase_err_deg\n"
@@ -247,8 +281,8 @@ def model_figures(run, header, netlist, cells, transistor_error, seeds=PRECISION
     results = []
     for seed in range(1, seeds + 1):
         record = folder / f"noise{seed}.txt"
-        rms = noise_record(spectrum, seed, record)
-        results.append(model_reading(model, folder / f"noise{seed}", params, APPLIED,
+        rms = noise_record(spectrum, seed, record, conditions["fexc"])
+        results.append(model_reading(model, folder / f"noise{seed}", params, APPLIED, conditions,
                                      PRECISION_AMPLITUDE, record)["phase_err_deg"])
         record.unlink()
     figures["model_precision_deg"] = statistics.stdev(results)
@@ -271,18 +305,20 @@ def main():
         netlist = environment("SIGNOFF_NETLIST")
         run = Path(environment("SIGNOFF_DIR"))
         cells = own_cells(netlist)
-        changed = sorted(name for name in deck_parameters() - set(CORNER_PARAMETERS)
-                         if os.environ.get(f"SIGNOFF_{name.upper()}"))
+        taken = set(CORNER_PARAMETERS) | set(DRIVER_PARAMETERS)
+        changed = sorted(name for name in deck_parameters() - taken if os.environ.get(f"SIGNOFF_{name.upper()}"))
+        conditions = {name: driver(name) for name in DRIVER_PARAMETERS}
         figures = {}
         transistor_error = None
         if not arguments.model_only:
             figures |= channel(run, header, netlist, cells)
             transistor_error = figures["phase_err_deg"]
-        # The model reads the base conditions only, so a mismatch sample or a changed condition skips it.
+        # The model reads the base conditions and the LED driver's only, so a mismatch sample or
+        # another changed condition skips it.
         if os.environ.get("SIGNOFF_SEED") or changed:
             print(f"channel: model not run at this point ({', '.join(changed) or 'mismatch sample'})", file=sys.stderr)
         else:
-            figures |= model_figures(run, header, netlist, cells, transistor_error, arguments.seeds)
+            figures |= model_figures(run, header, netlist, cells, transistor_error, conditions, arguments.seeds)
     except BenchError as error:
         print(f"channel: {error}", file=sys.stderr)
         return 1

@@ -38,7 +38,7 @@ set num_threads=1
 op
 let level_mv = 1000*(v(xdut.tout) - v(xdut.vref))
 echo "tia_level_mv = $&level_mv"
-noise v(outi) IPD dec 10 100 1meg
+noise v(outi) IPD dec 10 1 1meg
 setplot noise1
 set wr_singlescale
 set wr_vecnames
