@@ -21,8 +21,9 @@ import phase  # noqa: E402
 # The reading bench's defaults and timing, in excitation periods
 FEXC = 150e3
 AMP = 0.4e-6
-CLOCKS_START = 36
-READING_START = 46
+PRE_ROLL = 10
+GAP = 36
+RESTART_LEAD = 3
 SEGMENT = 4
 PATTERN = "NIININNI"
 
@@ -61,34 +62,53 @@ def read_figures(path):
     return figures
 
 
-def expected_reference(figures, windows):
-    """Amplitude (mV) and phase (deg) of the reference reading, from the model's equations.
+def wrap(degrees):
+    return (degrees + 180.0) % 360.0 - 180.0
 
-    amplitude_mv is hypot(dI, dQ) of the reference reading, where dI is the mean of the I output
-    over the normal windows less that over the inverted ones, and dQ the same on Q a quarter period
-    later. A mixer that multiplied by a square wave of +-1 would give dI = 2 (2/pi) A Rf G cos(phi)
-    for a peak current A and follower gain G, 50.9 mV here. Ours tracks through tau for half a period
-    and holds the other half, and has only one cycle after each inversion to settle, so we follow
-    its capacitor exactly instead, interval by interval between clock edges. During tracking,
+
+def expected_readings(figures, windows, fexc, applied, ferr=0.0, restarts=1):
+    """Amplitude (mV) and phase (deg) of the reference and sensing readings, from the model's equations.
+
+    A reading's amplitude is hypot(dI, dQ), where dI is the mean of the I output over the normal
+    windows less that over the inverted ones, and dQ the same on Q a quarter period later. A mixer
+    that multiplied by a square wave of +-1 would give dI = 2 (2/pi) A Rf G cos(phi) for a peak
+    current A and follower gain G, 50.9 mV here. Ours tracks through tau for half a period and holds
+    the other half, and has only one cycle after each inversion to settle, so we follow its capacitor
+    exactly instead, interval by interval between clock edges. During tracking,
     v = p + (v0 - p0) exp(-t/tau) with p the steady response to the TIA output, which is the
-    photodiode sine times Rf and the TIA's second-order gain at the excitation frequency. DC drops
-    out of normal minus inverted, apart from a start-up tail of a few microvolts by the first window.
+    photodiode sine times Rf and the TIA's second-order gain at the light's frequency. DC drops out
+    of normal minus inverted.
+
+    The light is at its mean while RESTART is high and starts from phase zero when it falls, three
+    cycles before each reading; with restarts = 0 it runs free from the first fall. We leave out the
+    TIA's own settling after each start, a microsecond or so, which is over long before a reading.
     """
-    period = 1.0 / FEXC
-    omega = 2 * math.pi * FEXC
+    period = 1.0 / fexc
+    omega = 2 * math.pi * fexc * (1 + ferr)
     natural = 2 * math.pi * figures["tia_fn"]
     tia = natural**2 / complex(natural**2 - omega**2, 2 * figures["tia_zeta"] * natural * omega)
     drive = figures["rf"] * AMP * tia
-    clocks = CLOCKS_START * period
-    reading = READING_START * period
-    # The clock sequencer inverts both clocks exactly at a segment's first boundary.
-    switch = 0.0
+    clocks = math.ceil(240e-6 * fexc - 1e-6) * period
+    starts = {"ref": clocks + PRE_ROLL * period}
+    starts["sens"] = starts["ref"] + GAP * period
+    length = len(PATTERN) * SEGMENT * period
+    lag = math.radians(applied)
+
+    # Light as pieces (start, stop, phasor of the TIA output), the phasor turning at omega
+    first = starts["ref"] - RESTART_LEAD * period
+    second = starts["sens"] - RESTART_LEAD * period
+    if restarts:
+        light = [(first, second - period, drive * cmath.exp(-1j * omega * first)),
+                 (second, math.inf, drive * cmath.exp(-1j * (omega * second + lag)))]
+    else:
+        switch = starts["sens"] - 3.5 * period
+        light = [(first, switch, drive * cmath.exp(-1j * omega * first)),
+                 (switch, math.inf, drive * cmath.exp(-1j * (omega * first + lag)))]
 
     def inverted(t):
-        if t < clocks + switch:
-            return False
-        if reading + switch <= t < reading + len(PATTERN) * SEGMENT * period + switch:
-            return PATTERN[int((t - reading - switch) // (SEGMENT * period))] == "I"
+        for start in starts.values():
+            if start <= t < start + length:
+                return PATTERN[int((t - start) // (SEGMENT * period))] == "I"
         return True
 
     def conducting(t, delay):
@@ -97,77 +117,102 @@ def expected_reference(figures, windows):
         cycles = (t - clocks - delay) / period
         return ((cycles - math.floor(cycles)) < 0.5) != inverted(t - delay)
 
+    def phasor(t):
+        for start, stop, value in light:
+            if start <= t < stop:
+                return value
+        return 0.0
+
     def window_integral(tau, delay, stop):
-        path = drive / complex(1, omega * tau)
-        steady = lambda t: (path * cmath.exp(1j * omega * t)).imag
-        steady_area = lambda t: -(path * cmath.exp(1j * omega * t)).real / omega
+        path = 1.0 / complex(1, omega * tau)
         edges = {clocks + delay + k * period / 2 for k in range(int((stop - clocks) / (period / 2)) + 2)}
-        edges |= {clocks + switch + delay}
-        edges |= {reading + switch + delay + k * SEGMENT * period for k in range(len(PATTERN) + 1)}
+        edges |= {start + delay + k * SEGMENT * period for start in starts.values() for k in range(len(PATTERN) + 1)}
+        edges |= {edge for start, stop_, _ in light for edge in (start, stop_) if edge < stop}
         edges = sorted(edge for edge in edges if edge < stop) + [stop]
         pieces = []
         held = 0.0
         for start, end in zip(edges, edges[1:]):
             on = conducting((start + end) / 2, delay)
-            pieces.append((start, end, on, held))
+            source = phasor((start + end) / 2) * path
+            steady = lambda t, source=source: (source * cmath.exp(1j * omega * t)).imag
+            area = lambda t, source=source: -(source * cmath.exp(1j * omega * t)).real / omega
+            pieces.append((start, end, on, held, steady, area))
             if on:
                 held = steady(end) + (held - steady(start)) * math.exp(-(end - start) / tau)
 
         def integral(low, high):
             total = 0.0
-            for start, end, on, held_start in pieces:
+            for start, end, on, held_start, steady, area in pieces:
                 lower, upper = max(start, low), min(end, high)
                 if upper <= lower:
                     continue
                 if on:
                     value = steady(lower) + (held_start - steady(start)) * math.exp(-(lower - start) / tau)
-                    total += steady_area(upper) - steady_area(lower)
+                    total += area(upper) - area(lower)
                     total += (value - steady(lower)) * tau * (1 - math.exp(-(upper - lower) / tau))
                 else:
                     total += held_start * (upper - lower)
             return total
         return integral
 
-    stop = max(end for name in ("ref_normal", "ref_inverted") for _, end in windows[name]) + period
+    stop = max(end for spans in windows.values() for _, end in spans) + period
     outputs = {"i": window_integral(figures["mixer_tau_i"], 0.0, stop),
                "q": window_integral(figures["mixer_tau_q"], period / 4, stop)}
-    difference = {}
-    for output, shift in (("i", 0.0), ("q", period / 4)):
-        means = {}
-        for half in ("normal", "inverted"):
-            spans = windows["ref_" + half]
-            length = sum(end - start for start, end in spans)
-            means[half] = sum(outputs[output](start + shift, end + shift) for start, end in spans) / length
-        difference[output] = figures["follower_gain"] * (means["normal"] - means["inverted"])
-    return (1e3 * math.hypot(difference["i"], difference["q"]),
-            math.degrees(math.atan2(difference["q"], difference["i"])))
+    found = {}
+    for reading in starts:
+        difference = {}
+        for output, shift in (("i", 0.0), ("q", period / 4)):
+            means = {}
+            for half in ("normal", "inverted"):
+                spans = windows[f"{reading}_{half}"]
+                span = sum(end - start for start, end in spans)
+                means[half] = sum(outputs[output](start + shift, end + shift) for start, end in spans) / span
+            difference[output] = figures["follower_gain"] * (means["normal"] - means["inverted"])
+        found[reading] = (1e3 * math.hypot(difference["i"], difference["q"]),
+                          math.degrees(math.atan2(difference["q"], difference["i"])))
+    return found
 
 
 class KnownAnswer(unittest.TestCase):
     """Phase and amplitude of the reading bench against values from the equations."""
 
-    def reading(self, parameters, applied):
+    def reading(self, parameters, applied, *arguments):
         with tempfile.TemporaryDirectory() as folder:
-            result = run_model(folder, f"+params={parameters}", f"+phase={applied}")
+            result = run_model(folder, f"+params={parameters}", f"+phase={applied}", *arguments)
             self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
             self.assertIn("search_done = 1", result.stdout)
             segments = os.path.join(folder, "segments.txt")
             figures = phase.extract(os.path.join(folder, "outputs.txt"), segments, applied)
-            windows = phase.read_segments(segments)[2]
-        return figures, windows
+            fexc, _, windows, _ = phase.read_segments(segments)
+        return figures, fexc, windows
 
-    def check(self, parameters, applied):
-        figures, windows = self.reading(parameters, applied)
-        self.assertAlmostEqual(figures["phase_deg"], applied, delta=0.05)
-        amplitude, reference = expected_reference(read_figures(parameters), windows)
+    def check(self, parameters, applied, *arguments, ferr=0.0, restarts=1):
+        figures, fexc, windows = self.reading(parameters, applied, *arguments)
+        expected = expected_readings(read_figures(parameters), windows, fexc, applied, ferr, restarts)
+        amplitude, reference = expected["ref"]
+        error = wrap(expected["sens"][1] - reference - applied)
         self.assertAlmostEqual(figures["amplitude_mv"], amplitude, delta=0.01 * amplitude)
         self.assertAlmostEqual(figures["phase_ref_deg"], reference, delta=0.05)
+        self.assertAlmostEqual(figures["phase_err_deg"], error, delta=0.05)
+        return figures["phase_err_deg"]
 
     def test_nominal_at_30_degrees(self):
-        self.check(NOMINAL, 30.0)
+        self.assertAlmostEqual(self.check(NOMINAL, 30.0), 0.0, delta=0.05)
 
     def test_nominal_at_60_degrees(self):
-        self.check(NOMINAL, 60.0)
+        self.assertAlmostEqual(self.check(NOMINAL, 60.0), 0.0, delta=0.05)
+
+    def test_nominal_at_4_khz(self):
+        # The model's step is a period over 1333, 187.5 ns here, 15 times the TIA's time constant.
+        self.assertAlmostEqual(self.check(NOMINAL, 30.0, "+fexc=4e3"), 0.0, delta=0.05)
+
+    def test_frequency_error_with_restarts(self):
+        # With a restart before each reading, the readings see the same drift and the error stays
+        # small. Run free, the light gains 0.01 of a turn a cycle over the 36 cycles between them.
+        kept = self.check(NOMINAL, 30.0, "+ferr=0.01", "+restarts=1", ferr=0.01, restarts=1)
+        free = self.check(NOMINAL, 30.0, "+ferr=0.01", "+restarts=0", ferr=0.01, restarts=0)
+        self.assertLess(abs(kept), 1.0)
+        self.assertAlmostEqual(free, wrap(-360.0 * 0.01 * GAP), delta=2.0)
 
     def test_figures_follow_the_file(self):
         # Reordered, with comments and blank lines, and other follower and mixer figures
