@@ -121,7 +121,7 @@ module channel_model;
     // The sensing reading's start, four cycles ahead for the lead-in, and its path's lag half a
     // cycle into the restart
     tstart2 = tsens - 4 * tper;
-    tswitch = tsens - 3.5 * tper;
+    tswitch = tsens - 2.5 * tper;
 
     // Steps from the period, 5 ns at 150 kHz
     step = 0.00075 * tper;
