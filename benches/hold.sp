@@ -1,4 +1,4 @@
-miclockin hold: the sampled VREFH on the front end at 4 kHz, its droop and step, and the ripple that reaches the TIA output
+miclockin hold: the sampled VREFH and reference sink gate on the front end at 4 kHz, their droop and step, and the ripple that reaches the TIA output
 
 .include $ROOT/design/dac.spice
 
@@ -62,7 +62,7 @@ XWVG vg 0 cparasitic c=30f
 .options method=gear reltol=1e-5 abstol=1e-13 vntol=1e-7
 .control
 set num_threads=1
-save v(vrefh) v(vg) v(tout)
+save v(vrefh) v(vg) v(xbias.sinkg) v(tout)
 * Each op and transient starts a new plot, so figures carry over as strings.
 let tstep = tper/500
 let tmax = tper/50
@@ -87,8 +87,8 @@ alterparam ipd = 5u
 
 * droop and step, no ripple
 * Each transient starts from the operating point with HOLD low, so the references start settled. The
-* gate line is not held (see the note on holding the DAC gate line), and its figures show that HOLD
-* leaves VG where the search put it.
+* gate line is not held (see the note on holding the DAC gate line), and its figures show that the held
+* sink keeps VG where the search put it.
 reset
 tran $tstep $&tdroop_stop 0 $tmax
 let tend = time[length(time) - 1]
@@ -104,14 +104,21 @@ else
   meas tran vg0 find v(vg) at=$&before
   meas tran vg1 find v(vg) at=$&after
   meas tran vg2 find v(vg) at=$&tdroop_stop
+  meas tran sink0 find v(xbias.sinkg) at=$&before
+  meas tran sink1 find v(xbias.sinkg) at=$&after
+  meas tran sink2 find v(xbias.sinkg) at=$&tdroop_stop
   let vrefh_hold_step_uv = 1e6*(vrefh1 - vrefh0)
   let vrefh_droop_uv = 1e6*(vrefh2 - vrefh1)
   let vg_hold_step_uv = 1e6*(vg1 - vg0)
   let vg_droop_uv = 1e6*(vg2 - vg1)
+  let sink_gate_hold_step_uv = 1e6*(sink1 - sink0)
+  let sink_gate_droop_uv = 1e6*(sink2 - sink1)
   echo "vrefh_hold_step_uv = $&vrefh_hold_step_uv"
   echo "vrefh_droop_uv = $&vrefh_droop_uv"
   echo "vg_hold_step_uv = $&vg_hold_step_uv"
   echo "vg_droop_uv = $&vg_droop_uv"
+  echo "sink_gate_hold_step_uv = $&sink_gate_hold_step_uv"
+  echo "sink_gate_droop_uv = $&sink_gate_droop_uv"
 end
 
 * ripple runs, 1 mV on VDD (kind 1), then 10 nA on IBIAS (kind 2)

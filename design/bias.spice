@@ -1,4 +1,4 @@
-* miclockin bias: NMOS bias diode, DAC reference sink and gate-line filter, VMID, VREF and the sampled VREFH
+* miclockin bias: NMOS bias diode, held DAC reference sink and gate-line filter, VMID, VREF and the sampled VREFH
 .subckt bias VDD VSS IBIAS HOLD IDREF VG VMID VREF VREFH
 
 * bias line
@@ -8,13 +8,32 @@ XCBN IBIAS VSS cap_cmim w=58u l=58u
 * 5 pF holds the line against the tails' kicks
 * The line has no series filter resistor, because its thermal noise would pass to the DAC below the corner.
 
+* HOLD complement for both samples
+XHINV HOLDB HOLD VDD VSS sg13g2_inv_1
+
 * DAC reference sink
-XMRT IDREF IBIAS SINK VSS sg13_lv_nmos w=25u l=8u ng=6
-XMRB SINK IBIAS VSS VSS sg13_lv_nmos w=25u l=8u ng=6
-* 7.5 uA into thirty DAC reference units, so full code mirrors it once and its noise is not multiplied
-* Its drain sits 0.14 V below the bias diode's at slow and 0.27 V above at fast, and its current follows.
-* Two in series take a third off that pull and halve its noise power at a few kilohertz. W 25u, not 24u,
-* puts the slow LSB at 0.50 uA, so that full code still gives 6.8 uA with IBIAS 10% low.
+* The sink's gate is sampled with VREF, so IBIAS ripple at a low excitation frequency stays out of the
+* readings. Its devices are thick-oxide, because the kit's hv models draw no gate current and the held
+* gate keeps its charge (see the note on holding the DAC gate line).
+XMCT PCOPY IBIAS CCOPY VSS sg13_lv_nmos w=8u l=8u ng=2
+XMCB CCOPY IBIAS VSS VSS sg13_lv_nmos w=8u l=8u ng=2
+* 2.5 uA copy of IBIAS, two bias fingers in series with two more: four times one finger's area for matching
+* and 1/f noise, and the series pair takes a third off the pull of its drain voltage
+XMPD PCOPY PCOPY VDD VDD sg13_lv_pmos w=16u l=8u ng=4
+XMPM SINKD PCOPY VDD VDD sg13_lv_pmos w=16u l=8u ng=4
+* W/L of 2 keeps Vsg near 0.55 V, so the mirror keeps 0.34 V across it at slow, -20 C and 1.08 V
+XMHD SINKD SINKD VSS VSS sg13_hv_nmos w=38.4u l=10u ng=4
+* hv diode at 2.5 uA, 0.74 V at slow and cold. Fingers of 9.6u, not 10u, raise the sink by 4% and take
+* back what the copy loses to the lower drain voltages of the PMOS mirror and the sink.
+XSKN SINKD HOLDB SINKG VSS sg13_lv_nmos w=0.3u l=0.13u
+XSKP SINKD HOLD SINKG SINKD sg13_lv_pmos w=0.3u l=0.13u
+* smallest practical switch pair, since its junctions are all that leak into the held gate
+* The PMOS sits in a well of its own on the diode, so its drain junction has no voltage across it.
+XCSK SINKG VSS cap_cmim w=129u l=129u
+* 25 pF, kT/C 13 uV, which moves the sink by 0.02%
+XMRS IDREF SINKG VSS VSS sg13_hv_nmos w=120u l=10u ng=12
+* three times the diode, 7.5 uA into thirty DAC reference units, so full code mirrors it once
+* 1200 um2 of gate for 1/f noise and matching against the diode
 
 * gate-line filter
 XRG1 IDREF VGM VSS rppd w=0.5u l=116.7u
@@ -48,9 +67,7 @@ XCS2 VREF VSS cap_cmim w=129u l=129u
 * VREF sample-and-hold for the TIA
 * HOLD low tracks and HOLD high holds. VREF keeps its resistor and the half unit's current, and the TIA's
 * input takes its level from VREFH, so that supply ripple at a low excitation frequency stays out of the
-* readings. We do not hold the DAC gate line, because the units' gates leak 0.5 to 3.6 nA into it (see
-* the note on holding the DAC gate line).
-XHINV HOLDB HOLD VDD VSS sg13g2_inv_1
+* readings. We do not hold the DAC gate line itself, because the units' gates leak 0.5 to 3.6 nA into it.
 XSHN VREF HOLDB VREFH VSS sg13_lv_nmos w=2u l=0.13u
 * the pair is 24 kOhm at slow and cold, so its noise while tracking stays far below Rf's
 XSHP VREF HOLD VREFH VDD sg13_lv_pmos w=4u l=0.13u
