@@ -87,8 +87,8 @@ alterparam ipd = 5u
 
 * droop and step, no ripple
 * Each transient starts from the operating point with HOLD low, so the references start settled. The
-* gate line is not held (see the note on holding the DAC gate line), and its figures show that the held
-* sink keeps VG where the search put it.
+* gate line is not held (see the note on holding the DAC gate line), and its figures show how far VG
+* moves while the reference sink is held.
 reset
 tran $tstep $&tdroop_stop 0 $tmax
 let tend = time[length(time) - 1]
