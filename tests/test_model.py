@@ -23,7 +23,7 @@ FEXC = 150e3
 AMP = 0.4e-6
 PRE_ROLL = 10
 GAP = 36
-RESTART_LEAD = 3
+RESTART_LEAD = 2
 SEGMENT = 4
 PATTERN = "NIININNI"
 
@@ -79,8 +79,9 @@ def expected_readings(figures, windows, fexc, applied, ferr=0.0, restarts=1):
     photodiode sine times Rf and the TIA's second-order gain at the light's frequency. DC drops out
     of normal minus inverted.
 
-    The light is at its mean while RESTART is high and starts from phase zero when it falls, three
-    cycles before each reading; with restarts = 0 it runs free from the first fall. We leave out the
+    The light is at its mean while RESTART is high and starts from phase zero when it falls, at the
+    pre-roll's start and two cycles before each reading; with restarts = 0 it runs free from the first
+    fall. We leave out the
     TIA's own settling after each start, a microsecond or so, which is over long before a reading.
     """
     period = 1.0 / fexc
@@ -95,15 +96,18 @@ def expected_readings(figures, windows, fexc, applied, ferr=0.0, restarts=1):
     lag = math.radians(applied)
 
     # Light as pieces (start, stop, phasor of the TIA output), the phasor turning at omega
+    # It starts with the pre-roll, is held for the cycle before each restart, and moves to the
+    # sensing path half a cycle into the sensing reading's restart.
     first = starts["ref"] - RESTART_LEAD * period
     second = starts["sens"] - RESTART_LEAD * period
     if restarts:
-        light = [(first, second - period, drive * cmath.exp(-1j * omega * first)),
+        light = [(clocks, first - period, drive * cmath.exp(-1j * omega * clocks)),
+                 (first, second - period, drive * cmath.exp(-1j * omega * first)),
                  (second, math.inf, drive * cmath.exp(-1j * (omega * second + lag)))]
     else:
-        switch = starts["sens"] - 3.5 * period
-        light = [(first, switch, drive * cmath.exp(-1j * omega * first)),
-                 (switch, math.inf, drive * cmath.exp(-1j * (omega * first + lag)))]
+        switch = starts["sens"] - 2.5 * period
+        light = [(clocks, switch, drive * cmath.exp(-1j * omega * clocks)),
+                 (switch, math.inf, drive * cmath.exp(-1j * (omega * clocks + lag)))]
 
     def inverted(t):
         for start in starts.values():

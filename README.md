@@ -116,19 +116,23 @@ The logic is rtl/channel_logic.sv, sar_search on the strobe clock CLKS beside qu
 sequencer, on a master clock at four times the excitation. Its ticks count the excitation cycles
 from reset. A start seen on a tick begins, at the next cycle boundary, ten inverted cycles of
 pre-roll and a reading (eight segments N I I N I N N I, with `reading` high), and after the reading
-the clocks run inverted until the next start, which then begins a reading alone. CLKI and CLKQ come
-straight from flip-flops, and CLKQ is the copy of CLKI one tick later. benches/channel_logic.inc
-co-simulates the whole logic in a channel deck, in place of the search's benches/search_logic.inc.
+the clocks run inverted until the next start, which then begins a four-cycle lead-in and a reading.
+CLKI and CLKQ come straight from flip-flops, and CLKQ is the copy of CLKI one tick later. RESTART,
+for the LED driver, is high while the clocks are stopped and for one cycle two cycles before each
+reading, and HOLD is high from the first pre-roll cycle until reset. benches/channel_logic.inc
+co-simulates the whole logic in the channel and search decks.
 
 | Port | Direction | Function |
 |---|---|---|
 | clk | input | master clock, four ticks an excitation cycle, rising edges only |
 | clks, cmp | input | search strobe and comparator decision |
 | rst_n | input | asynchronous reset of both, released within the first tick after a cycle boundary |
-| start | input | rising between two ticks, begins a pre-roll (clocks stopped) or a reading (clocks idle) |
+| start | input | rising between two ticks, begins a pre-roll (clocks stopped) or a lead-in (clocks idle, or on the tick where a reading ends) |
 | code[3:0], done | output | DAC code and end of the search |
 | clki, clkq | output | demodulation clocks |
 | reading | output | high for the 32 cycles of a reading |
+| restart | output | to the LED driver: light held at its mean while high, modulation restarted at phase zero when it falls |
+| hold | output | to the channel's HOLD pin: references sampled while high |
 
 The logic bench (benches/logic.sh) runs three testbenches in Icarus, two on the model with the
 plan's design values (model/nominal.txt): a full search at 301 photodiode levels from 0 to 7.5 uA in
@@ -139,9 +143,9 @@ unknown outputs (benches/logic_reset.sv). Its strobes are 100 us apart, because 
 50 us the comparator filter's 11.8 us pole still moves decisions within 0.06 uA of a threshold (see
 the note on the logic bench's strobe settling). The third (benches/logic_quadrature.sv) checks every
 output of the sequencer after every tick against the expected sequence, and CLKQ against CLKI a
-tick earlier, in 20 directed cases (starts while stopped and idle at each phase of a cycle, starts
-ignored in the pre-roll and the reading, resets in each mode) and 300 seeded random starts and
-resets. Its cases and failures add to the search's. flow/run.sh takes channel_logic through the
+tick earlier, and RESTART and HOLD likewise, in 25 directed cases (starts while stopped and idle at
+each phase of a cycle, a start on the tick where a reading ends, starts ignored in the pre-roll, the
+lead-in and the reading, resets in each mode) and 300 seeded random starts and resets. Its cases and failures add to the search's. flow/run.sh takes channel_logic through the
 stock OpenROAD flow with the slow and fast Liberty, both clocks at 20 ns and asynchronous to each
 other, and a 5% derate. It reads route violations, setup slack at slow and hold slack at fast from
 the flow's reports, and the skew of CLKQ against CLKI at slow and fast from the final report's
