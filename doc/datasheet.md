@@ -90,12 +90,15 @@ early and gives it a pre-roll of its own (the phase_own_paths row).
   up to 7.5 uA. The characterisation uses a PMOS mirror of W 16 um and L 16 um a side
   (two 8 um devices in series), whose share of the input noise at 100 kHz is 0.11 pA/rtHz. A source
   with more 1/f noise than that raises the precision figure below in proportion to its share
-  between a few hundred hertz and 20 kHz. Ripple at the excitation frequency is synchronous with
-  the signal and is tolerated up to 10 nA peak (0.1% of IBIAS), as described below.
+  between a few hundred hertz and 20 kHz while the references track (during the search). The DAC's
+  reference sink is a thick-oxide NMOS whose gate is sampled with VREF while HOLD is high, so during
+  the readings neither IBIAS ripple nor the noise of the bias chain reaches the DAC, at any
+  excitation frequency. Ripple at the excitation frequency is tolerated up to 10 nA peak (0.1% of
+  IBIAS), as described below.
 - **CLKI and CLKQ** come from the logic's sequencer, straight from two flip-flops of the master
-  clock, through kit buffers (sg13g2_buf_1 in the channel bench). The master clock must come from
-  the same frequency source as the LED excitation: a frequency error of f_err moves the phase by
-  360 x 36 x f_err / f_exc degrees between the two readings (0.65 degree at 50 ppm).
+  clock, through kit buffers (sg13g2_buf_1 in the channel bench). The LED driver may run from its
+  own oscillator, within 1% of the excitation frequency, as long as it restarts its modulation at
+  phase zero when RESTART falls (see The LED driver).
 - **Skew of CLKQ against CLKI** at the pins must stay within 1.9 ns of lag to keep the
   90-degree reading within 0.1 degree of its value with no skew. A skew delays the Q demodulation
   against the I demodulation, which rotates a reading by an amount that grows with its phase. The
@@ -115,8 +118,27 @@ early and gives it a pre-roll of its own (the phase_own_paths row).
   comparator's input filter needs the 49 us between a trial and its strobe.
 - **VDD** may carry ripple at the excitation frequency from the LED driver, which neither the clock
   inversion nor the reading difference removes. VMID and VREF are decoupled to VSS behind two poles
-  near 30 kHz. 1 mV peak at 150 kHz, 45 degrees from the excitation, leaves 0.03 mV at the TIA
-  output and moves the phase by 0.005 degree at typical.
+  near 30 kHz, which is enough at 150 kHz. At lower frequencies the TIA's reference is sampled:
+  while HOLD is high a transmission gate is open between VREF and VREFH, and the TIA's
+  non-inverting input keeps VREF's level on 25 pF to VSS. The held level drifts by a few millivolts
+  over the 40 ms of a 4 kHz run and steps by tens of microvolts when the switch opens (rows
+  vrefh_droop and vrefh_hold_step); the segment order removes a straight drift.
+
+### The LED driver
+
+RESTART tells the LED driver when to hold and when to restart its light. While RESTART is high the
+driver holds its light at the mean of its modulation. That covers the search, so the comparator
+judges the photodiode's DC alone at every excitation frequency (see the note on the search below
+20 kHz), and one whole excitation cycle before each reading, in which the driver also moves to the
+next light path. When RESTART falls, on a master-clock edge at a cycle boundary, the driver starts
+its modulation at phase zero, rising through the mean, two cycles before the reading begins.
+
+The restart is the frequency-error calibration of the reference interface. The driver may run from
+its own oscillator, up to 1% off the excitation frequency of the master clock. The error then turns
+the light against the demodulation by 3.6 degrees a cycle at 1%, but every reading sees the same
+turn from the same start, and it drops out of the difference. Without the restart the two readings
+would see the light 36 cycles apart, 130 degrees at 1%. The duty on the driver is its mean current
+from reset until the first pre-roll, about 250 us, and one cycle at every reading.
 
 ### IBIAS tolerance and ripple
 
@@ -148,6 +170,26 @@ with and without `--at ibias_ripple_phase=135`, against 0.0026 degree without ri
 scratch configuration without the project's rows, commit 0591cac). The largest move over all
 ripple phases is therefore 0.034 degree for 10 nA. Taking the move as proportional to the ripple,
 about 15 nA peak keeps it within 0.05 degree at any phase.
+
+## Excitation from 4 to 150 kHz
+
+Nothing in the channel is tuned to the excitation: the master clock sets the frequency, and a
+reading keeps its eight segments of four cycles. What changes with frequency is how the hold-type
+mixers see the signal. R_m C_m is 2 us, so at 150 kHz a mixer averages the TIA output over a good
+part of each 3.3 us half cycle, while at 4 kHz it follows the TIA output within each 125 us half
+cycle and then holds its last value. Over a whole cycle the I output then averages to
+A (cos(phi)/pi + sin(phi)/2) for a TIA output of A sin(wt - phi), and Q to the same a quarter
+period on. That is the ideal lock-in's vector turned by a fixed 57.5 degrees and scaled by 0.93, the
+same for every reading, so the reading difference holds it, as the 4 kHz rows show. Two things
+follow for the user.
+
+- The outputs carry the signal itself at 4 kHz: within each cycle OUTI and OUTQ swing by up to the
+  TIA output's peak (40 mV at 400 nA) before they hold. The ADC must average whole cycles, by
+  integration or by many samples a cycle, as the characterisation's windows do.
+- The held half of each cycle carries one sample of the TIA output's noise in the mixer's
+  bandwidth, 1/(4 R_m C_m) or 125 kHz, where at 150 kHz R_m C_m averages it. Broadband noise
+  therefore folds into the readings at low frequencies, and the precision at 4 kHz is set by the
+  white noise up to about 125 kHz as well as by the noise near 4 kHz (row model_precision_4k).
 
 ## Performance
 
