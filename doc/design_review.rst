@@ -304,6 +304,93 @@ datasheet.
        parameters.
      - every bench
 
+Findings on the excitation from 4 to 150 kHz
+--------------------------------------------
+
+A review of the channel for excitation frequencies down to 4 kHz, with a frequency error between
+the LED driver and the master clock, read the circuit and ran the channel deck at 40 kHz
+(commit db6ad44, only fexc changed): 29.994 degrees read against 30, with 104,677 time points
+against about 63,000 at 150 kHz. Figures after the fix are from the runs named; CI's figures are in
+the datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 30 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Test or run that covers it
+   * - 1
+     - The comparator filter's poles near 35 kHz leave nearly all of a 4 kHz signal's 40 mV at a
+       strobe, against a 25 mV half-LSB step.
+     - serious
+     - The LED driver holds its light at the mean while the logic's RESTART is high, which covers
+       the search, so the comparator judges DC alone at every frequency. A switched filter would
+       need about 0.1 mm2 of MIM and 800 us trials, and strobes in step with the excitation leave
+       an offset of up to the signal's peak (note on the search below 20 kHz). The benches model
+       the hold from the co-simulated RESTART.
+     - own rows search_ripple_4k at every corner and residual_4k (slow, -20 and 85 C, 10 samples
+       each); search_ripple keeps the light modulated (held = 0) at 150 kHz
+   * - 2
+     - VMID's and VREF's poles near 30 kHz pass 4 kHz supply ripple to the TIA's reference and so
+       to its output: 3.2 nA of equivalent input current for 1 mV at typical, about 0.3 degree.
+     - serious
+     - VREF is sampled: while HOLD is high the TIA's non-inverting input keeps VREF's level on 25 pF
+       (VREFH). Lower poles would need nanofarads or milliseconds of settling at power-up. With the
+       held sink of case 3 the hold bench leaves 0.27 nA at typical, and the channel at 4 kHz moved
+       by 0.016 degree (channel bench, scratch configuration, tt, commit 8fdea24).
+     - own rows phase_supply_ripple_4k (tt), supply_ripple_held (tt), vrefh_droop and
+       vrefh_hold_step (every corner)
+   * - 3
+     - 10 nA of IBIAS ripple at 4 kHz reaches the DAC through the gate line almost unfiltered:
+       0.968 degree at 100 nA peak at typical (channel bench, scratch configuration, commit
+       0644fd2 with VREF sampled).
+     - serious
+     - Holding the gate line itself failed, because the units' thin-oxide gates leak 0.5 to 3.6 nA
+       (note on holding the DAC gate line). The reference sink is now a thick-oxide NMOS, whose
+       model draws no gate current, with its gate sampled while HOLD is high and tracking an hv
+       diode fed from a copy of IBIAS while HOLD is low (note on holding the DAC reference sink):
+       -0.0002 degree with the ripple, -0.0028 without (same bench, commit 8fdea24). The copy
+       chain widens residual_dc to -0.65 to +0.81 uA at slow, where 5 uA now lies near a code
+       threshold; it stays met, and larger copy devices were not tried.
+     - own row phase_ibias_ripple_4k (tt); residual_dc, residual_ibias_low and residual_4k
+   * - 4
+     - The LED driver's own oscillator differs from the master clock. The datasheet asked for one
+       frequency source, since 1% of error turns the light 130 degrees between the two readings.
+     - serious
+     - The logic's RESTART output restarts the driver's modulation at phase zero two cycles before
+       every reading, the calibration of the reference interface, so the turn is the same in every
+       reading and drops out: -0.245 degree at 150 kHz with 1% slow and +0.244 at 4 kHz with 1%
+       fast, against -130.5 without restarts (channel bench, scratch configuration, tt, commit
+       083fd85).
+     - own rows phase_ferr_plus, phase_ferr_minus, phase_ferr_plus_4k and phase_ferr_minus_4k (tt);
+       the logic bench checks RESTART tick by tick
+   * - 5
+     - The transient's 50 ns maximum step is an absolute time, so a 4 kHz run would take 37 times
+       the time points of a 150 kHz one.
+     - moderate
+     - The channel and search decks take their steps from the period (T/133 and T/1333). The
+       channel prints 423 time points a cycle at 4 kHz and 363 at 150 kHz (typical).
+     - points_per_cycle in every channel run
+   * - 6
+     - The model had no frequency, and its TIA took RK4 steps of 5 ns, which a 4 kHz step of
+       T/1333 would make unstable.
+     - moderate
+     - The model bench takes fexc, ferr and restarts, and the TIA advances exactly for a target
+       that moves linearly over a step. The noise record scales with the period.
+     - own rows model_agreement_4k (every corner) and model_precision_4k (stretch);
+       tests/test_model.py at 4 kHz and with a frequency error with and without restarts
+   * - 7
+     - Found while building: with RESTART in the lead-in's first cycle the light was held during
+       the last quarter cycle of each reading's last Q window, which read up to -0.48 degree at
+       4 kHz and 60 degrees.
+     - serious
+     - RESTART is high in the lead-in's second cycle and the pre-roll's eighth, two cycles before
+       each reading (note on the restart that cut the last Q window short).
+     - own rows phase_4k_corners, phase60_4k_corners and phase90_4k_corners at every corner
+
 Planted circuit fault
 ---------------------
 

@@ -75,8 +75,25 @@ The project's own rows, for cases met at review and at the crossings of the rang
 | phase_mismatch_90 | within 0.5 deg at mean plus and minus 3 sigma | -0.062 to +0.118 deg | channel, tt, the same 10 samples at 90 degrees |
 | mixer_settling | at most 3 us | 2.04 us at tt, 2.48 at slow, 1.67 at fast | mixer, every corner |
 
+Each row runs where the table below says. Rows that share a point share its run, so the 60- and
+90-degree rows cost no run of their own, and each case with a changed condition runs only the
+30-degree reading (`sensing = 1`). Cases that would disturb each other, such as the two kinds of
+ripple or the two signs of frequency error, run apart.
+
+| Run | Rows it carries |
+|---|---|
+| channel at 150 kHz, tt, slow and fast, readings at 30, 60 and 90 degrees, with the model | phase_typical, phase_corners, phase60_corners, phase90_corners, power (tt), model_agreement, model_nonlinearity, model_precision |
+| channel at 4 kHz, tt, slow and fast, the same readings, with the model | phase_4k_corners, phase60_4k_corners, phase90_4k_corners, model_agreement_4k, model_precision_4k |
+| channel at 150 kHz, tt, ten mismatch samples | phase_mismatch, phase_mismatch_90 |
+| channel at 150 kHz, tt, one run a case, 30 degrees only | phase_supply_ripple, phase_ibias_ripple, phase_own_paths, phase_ferr_plus, phase_ferr_minus |
+| channel at 4 kHz, tt, one run a case, 30 degrees only | phase_supply_ripple_4k, phase_ibias_ripple_4k, phase_ferr_plus_4k, phase_ferr_minus_4k |
+| search at every corner, at 150 kHz with the light modulated and at 4 kHz with it held | search_ripple, search_ripple_4k |
+| search at slow, -20 and 85 C, mismatch samples | residual_dc (20 each), residual_ibias_low (10 each), residual_4k (10 each) |
+| hold at every corner | vrefh_hold_step, vrefh_droop, supply_ripple_held (tt) |
+| tia, buffer, mixer, noise, logic and flow | the TIA's, followers', mixers', noise, logic and flow rows |
+
 Every channel run carries the reference reading and sensing readings at 30, 60 and 90 degrees,
-except the three cases with changed conditions, which need only the 30-degree reading
+except the cases with changed conditions, which need only the 30-degree reading
 (`sensing = 1`). The channel bench also records a VMID offset of +1.48 mV from mid-supply at
 typical, and the final code and DAC current of the sensing reading.
 

@@ -333,8 +333,14 @@ allow about 0.4 V either side of mid-supply at 1.08 V, and that shaped every blo
   reading alternates normal and inverted segments (N I I N I N N I), and the difference removes
   every static error and a straight drift, and chops the 1/f noise of the bias chain at about
   19 kHz.
-- **Frequency error.** The source calibrates a frequency error between excitation and
-  demodulation. Here the clocks are required to come from the excitation's own source.
+- **Frequency error.** As in the source, the excitation is restarted in step with the readings, so a
+  frequency error of up to 1% between the LED driver and the demodulation drops out of the
+  difference. The restart comes from the logic's RESTART output, which also holds the light at its
+  mean through the search, because at 1.2 V the comparator's filter cannot keep a 4 kHz signal off
+  the decision.
+- **Sampled references.** The source's references are static at 5 V. Here the TIA's reference and the
+  DAC's reference sink are sampled through the readings, so supply and IBIAS ripple at the
+  excitation frequency stay out at 4 kHz, where no on-chip RC could filter them.
 
 ## Supply ripple, crossings and design failures
 
@@ -390,3 +396,10 @@ The design failures met, each with its note in doc/notes/:
 | co-simulation test passed without a transient | timing passed with .csparam, counts only after a whole transient, error lines fail the test | logic-cosim-test-errors |
 | port buffers between the clock flip-flops and the pins | outputs left without port buffers, checked in the flow's figures | flow-output-port-buffers |
 | master clock from a pulse source took 42% more time points | digital oscillator | logic-master-clock |
+| the comparator cannot filter a 4 kHz signal at its strobes | light held at its mean through the search, by RESTART | search-low-frequency |
+| the held DAC gate line ran away on gate leakage | only VREF held at first | hold-dac-gate-line |
+| IBIAS ripple at 4 kHz through the reference sink | thick-oxide sink with its gate sampled | held-reference-sink |
+| a start on the tick where a reading ends was ignored | a start counts when the interval it opens would be idle | logic-start-where-reading-ends |
+| the restart cut each reading's last Q window short | RESTART in the lead-in's second cycle | restart-after-reading |
+| no restart in the first frequency-error runs | B-source multiplies by a parenthesised brace | bench-brace-division |
+| sequencer bench cases ended before their reading, Icarus and control-script traps | bench fixes | logic-bench-early-idle, logic-bench-tool-traps |
