@@ -269,12 +269,14 @@ def model_figures(run, header, netlist, cells, transistor_error, conditions, see
     if transistor_error is not None:
         figures["model_agreement_deg"] = abs(reading["phase_err_deg"] - transistor_error)
 
-    # phase error over 0 to 90 degrees
-    errors = [model_reading(model, folder / f"applied{int(applied)}", params, applied, conditions)["phase_err_deg"]
-              for applied in SWEEP]
-    figures["model_nonlinearity_deg"] = max(map(abs, errors))
-    (folder / "sweep.txt").write_text("applied_deg phase_err_deg\n"
-                                      + "".join(f"{a:g} {e:.6f}\n" for a, e in zip(SWEEP, errors)))
+    # phase error over 0 to 90 degrees, a figure of the deck's own 150 kHz, which CI's time leaves
+    # out at other frequencies
+    if conditions == DRIVER_PARAMETERS:
+        errors = [model_reading(model, folder / f"applied{int(applied)}", params, applied, conditions)["phase_err_deg"]
+                  for applied in SWEEP]
+        figures["model_nonlinearity_deg"] = max(map(abs, errors))
+        (folder / "sweep.txt").write_text("applied_deg phase_err_deg\n"
+                                          + "".join(f"{a:g} {e:.6f}\n" for a, e in zip(SWEEP, errors)))
 
     # sigma at 100 nA peak with the noise of this corner's .noise run
     spectrum = noise_spectrum(run, header, netlist, cells)

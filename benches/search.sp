@@ -32,6 +32,7 @@ miclockin search: the four-step search of the DAC code on the whole front end, a
 .csparam fexc={fexc}
 .csparam tstop={tstop}
 .csparam ipd={ipd}
+.csparam held={held}
 
 * supplies, ramped at power-up
 * The transient starts from every node at zero (uic), which is the power-up itself.
@@ -69,8 +70,11 @@ CLQ outq 0 10p
 .control
 set num_threads=1
 save v(iin) v(xdut.tout) v(xdut.cmpin) v(d0) v(d1) v(d2) v(d3) v(done) v(vdd) @n.xdut.xtia.xrf.nr1[ibody]
-* steps from the period, 50 ns at 150 kHz
+* steps from the period with the light modulated, 50 ns at 150 kHz, and from the strobes with it held
 let tmax = tper*0.0075
+if held gt 0
+  let tmax = tstrobes*0.005
+end
 tran 10n $&tstop 0 $&tmax uic
 
 * figures only from a transient that reached its end
