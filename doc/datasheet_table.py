@@ -22,11 +22,13 @@ VIEWS = {
     "comparator": "extracted comparator",
     "logic": "RTL in Icarus, on the model",
     "flow": "routed layout from the stock flow",
+    "hold": "schematic, extracted DAC array",
 }
 # signoff/dac.toml draws only the DAC array, so its search bench has the comparator's schematic
 OWN_VIEWS = {("dac", "search"): "schematic, extracted DAC array"}
 MODEL_ROWS = {"model_agreement": "model against the channel bench's transistors",
-              "model_nonlinearity": "model", "model_precision": "model"}
+              "model_agreement_4k": "model against the channel bench's transistors",
+              "model_nonlinearity": "model", "model_precision": "model", "model_precision_4k": "model"}
 
 
 def rows_of(configuration):

@@ -335,12 +335,13 @@ the datasheet.
        each); search_ripple keeps the light modulated (held = 0) at 150 kHz
    * - 2
      - VMID's and VREF's poles near 30 kHz pass 4 kHz supply ripple to the TIA's reference and so
-       to its output: 3.2 nA of equivalent input current for 1 mV at typical, about 0.3 degree.
+       to its output: 3.2 nA of equivalent input current for 1 mV at typical, about 0.3 degree by a
+       small-angle estimate.
      - serious
      - VREF is sampled: while HOLD is high the TIA's non-inverting input keeps VREF's level on 25 pF
        (VREFH). Lower poles would need nanofarads or milliseconds of settling at power-up. With the
-       held sink of case 3 the hold bench leaves 0.27 nA at typical, and the channel at 4 kHz moved
-       by 0.016 degree (channel bench, scratch configuration, tt, commit 8fdea24).
+       held sink of case 3 the hold bench leaves 0.27 nA at typical, and the channel at 4 kHz reads
+       0.0160 degree with the ripple against -0.0051 without (CI run of commit de0f42f).
      - own rows phase_supply_ripple_4k (tt), supply_ripple_held (tt), vrefh_droop and
        vrefh_hold_step (every corner)
    * - 3
@@ -352,7 +353,8 @@ the datasheet.
        (note on holding the DAC gate line). The reference sink is now a thick-oxide NMOS, whose
        model draws no gate current, with its gate sampled while HOLD is high and tracking an hv
        diode fed from a copy of IBIAS while HOLD is low (note on holding the DAC reference sink):
-       -0.0002 degree with the ripple, -0.0028 without (same bench, commit 8fdea24). The copy
+       -0.0002 degree with the ripple (CI run of commit de0f42f), -0.0028 without (same bench,
+       scratch configuration, commit 8fdea24). The copy
        chain widens residual_dc to -0.65 to +0.81 uA at slow, where 5 uA now lies near a code
        threshold; it stays met, and larger copy devices were not tried.
      - own row phase_ibias_ripple_4k (tt); residual_dc, residual_ibias_low and residual_4k
@@ -362,9 +364,10 @@ the datasheet.
      - serious
      - The logic's RESTART output restarts the driver's modulation at phase zero two cycles before
        every reading, the calibration of the reference interface, so the turn is the same in every
-       reading and drops out: -0.245 degree at 150 kHz with 1% slow and +0.244 at 4 kHz with 1%
-       fast, against -130.5 without restarts (channel bench, scratch configuration, tt, commit
-       083fd85).
+       reading and drops out: -0.416 and -0.240 degree at 150 kHz with 1% fast and slow, +0.256 and
+       -0.388 at 4 kHz (CI run of commit de0f42f), against -130.4 with 1% fast and no restarts
+       (channel bench, scratch configuration, tt, commit de0f42f). What is left most likely comes from the
+       reading's windows, which are whole cycles of the clocks, not of the light.
      - own rows phase_ferr_plus, phase_ferr_minus, phase_ferr_plus_4k and phase_ferr_minus_4k (tt);
        the logic bench checks RESTART tick by tick
    * - 5
@@ -372,7 +375,8 @@ the datasheet.
        the time points of a 150 kHz one.
      - moderate
      - The channel and search decks take their steps from the period (T/133 and T/1333). The
-       channel prints 423 time points a cycle at 4 kHz and 363 at 150 kHz (typical).
+       channel prints 446 time points a cycle at 4 kHz and 363 at 150 kHz at typical (CI run of
+       commit de0f42f).
      - points_per_cycle in every channel run
    * - 6
      - The model had no frequency, and its TIA took RK4 steps of 5 ns, which a 4 kHz step of

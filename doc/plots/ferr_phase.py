@@ -5,7 +5,7 @@ import math
 import sys
 from pathlib import Path
 
-from runs import ROOT, fail, figure, figures, need, save
+from runs import FIGURE, ROOT, fail, figure, save
 
 sys.path.insert(0, str(ROOT / "extract"))
 import phase  # noqa: E402
@@ -41,6 +41,18 @@ def cycle_phases(run):
     return found
 
 
+def phase_error(run):
+    """The channel bench's phase_err_deg, from the command log that signoff keeps for the run."""
+    log = run / "command.log"
+    if not log.is_file():
+        fail(f"{log} is missing")
+    found = [float(match.group(2)) for line in log.read_text(errors="replace").splitlines()
+             if (match := FIGURE.match(line)) and match.group(1) == "phase_err_deg"]
+    if len(found) != 1:
+        fail(f"{log} has {len(found)} phase_err_deg lines, not one")
+    return found[0]
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("png")
@@ -53,7 +65,7 @@ def main():
     for index, (label, run) in enumerate((("restart before each reading", args.restarted),
                                           ("one start only", args.free))):
         run = Path(run)
-        (error,) = need(run, figures(run), "phase_err_deg")
+        error = phase_error(run)
         cycles = cycle_phases(run)
         reference = phase.wrap(math.fsum(p for _, p in cycles["ref"]) / len(cycles["ref"]))
         for reading, marker in zip(READINGS, ("o", "s")):

@@ -9,7 +9,7 @@ PLOT_SCRIPT := PYTHONDONTWRITEBYTECODE=1 $(PLOT_PYTHON)
 # Steps of a quarter LSB put every other level on a rounding threshold and the rest between.
 PLOT_LEVELS ?= $(shell LC_ALL=C seq -f %.3f 0 0.125 7.5)
 
-.PHONY: datasheet-plots
+.PHONY: datasheet-plots frequency-plots
 
 $(PLOT_PYTHON):
 	$(PYTHON) -m venv $(PLOT_ENV)
@@ -40,3 +40,10 @@ datasheet-plots: logic gds $(PLOT_PYTHON)
 	  $(addprefix $(PLOT_DIR)/search_,$(PLOT_LEVELS))
 	$(PLOT_SCRIPT) doc/plots/comparator_offset.py doc/comparator_offset.png \
 	  $(PLOT_DIR)/comparator_temp-20 $(PLOT_DIR)/comparator_temp85
+
+# The model's phase error and precision from 4 to 150 kHz, on the model parameters of the channel
+# bench's runs in a sign-off folder, with its transistor points where it has them
+FREQUENCY_OUT ?= build/signoff/miclockin
+
+frequency-plots: $(PLOT_PYTHON)
+	$(PLOT_SCRIPT) doc/plots/frequency.py $(FREQUENCY_OUT) doc/frequency_phase.png doc/frequency_precision.png

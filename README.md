@@ -37,43 +37,55 @@ with both inverted, and the difference of the two kinds removes every static err
 The comparator and the DAC unit array are drawn; wherever a bench uses them, signoff simulates
 their extracted layout (capacitance only). Every other block is the schematic with estimated wire
 loads. The run column names the bench of `signoff/miclockin.toml` and the corner. Every figure is
-from one run of `.ci/run` on a clean clone of commit fdb64e6, which took 32 minutes on 8 cores and
+from one run of `.ci/run` on a clean clone of commit de0f42f, which took 40 minutes on 8 cores and
 ended SIGNOFF PASS for signoff/miclockin.toml, signoff/comparator.toml and signoff/dac.toml, with
-the five planted faults caught. Later commits change comments and documents only. The datasheet
+the five planted faults caught. Later commits change documents and plot scripts only. The datasheet
 (doc/datasheet.md) gives every figure at every corner.
 
 | Row | Limit | Figure | View | Run |
 |---|---|---|---|---|
-| Phase error at typical (phase_typical) | within 0.3 deg | 0.0159 deg | schematic, extracted comparator and DAC array | channel, tt |
-| Phase error at every corner (phase_corners) | within 0.5 deg | 0.0159 deg worst (tt); 0.0069 at slow, 0.0114 at fast | schematic, extracted comparator and DAC array | channel, tt, slow and fast |
-| Residual DC current after the search (residual_dc, residual_dc_extracted) | within 1.0 uA at mean plus and minus 3 sigma | -0.07 to +0.06 uA in both configurations | schematic, extracted comparator and DAC array | search, slow, -20 and 85 C, 20 mismatch samples each, in signoff/miclockin.toml and signoff/dac.toml |
+| Phase error at typical (phase_typical) | within 0.3 deg | 0.0038 deg | schematic, extracted comparator and DAC array | channel, tt |
+| Phase error at every corner (phase_corners) | within 0.5 deg | 0.0076 deg worst (slow); 0.0038 at tt, 0.0037 at fast | schematic, extracted comparator and DAC array | channel, tt, slow and fast |
+| Residual DC current after the search (residual_dc, residual_dc_extracted) | within 1.0 uA at mean plus and minus 3 sigma | -0.65 to +0.81 uA in signoff/miclockin.toml (see the held sink below) | schematic, extracted comparator and DAC array | search, slow, -20 and 85 C, 20 mismatch samples each, in signoff/miclockin.toml and signoff/dac.toml |
 | Comparator offset (comparator_offset, comparator_offset_extracted) | within 30 mV at mean plus and minus 3 sigma | -9.2 to +13.1 mV | extracted comparator | comparator, slow, -20 and 85 C, 30 mismatch samples each, signoff/comparator.toml |
 | TIA bandwidth (tia_bandwidth) | at least 1 MHz | 1.449 MHz worst (slow); 1.441 at slow and 85 C | schematic, extracted comparator and DAC array | tia, every corner |
 | TIA phase margin (tia_stability) | at least 45 deg | 58.9 deg worst (fast) | schematic, extracted comparator and DAC array | tia, every corner |
 | Follower phase margin (buffer_stability) | at least 45 deg | 78.1 deg worst (slow) | schematic | buffer, every corner |
-| Input noise at 100 kHz (input_noise) | at most 1.5 pA/rtHz | 1.259 pA/rtHz | schematic, extracted comparator and DAC array | noise, tt, 85 C, .noise estimate |
-| Power (power) | at most 600 uW | 193.6 uW | schematic, extracted comparator and DAC array | channel, tt, from the transient |
-| Model against transistors (model_agreement) | within 0.15 deg | 0.0153 deg worst (tt); 0.0045 at slow, 0.0113 at fast | model, parameters from block runs of each corner | channel, tt, slow and fast |
-| Phase nonlinearity over 0 to 90 deg, stretch (model_nonlinearity) | at most 0.3 deg | 0.0050 deg worst (slow) | model | channel, tt, slow and fast |
-| Phase precision at 100 nA peak, stretch (model_precision) | at most 0.2 deg sigma | 0.172 deg at tt, 0.149 at slow, 0.2006 at fast (unmet, on the pending list); 0.154, 0.137 and 0.176 from 96 readings (`make precision`, outside CI, commit 67e193f) | model, noise from each corner's .noise | channel, tt, slow and fast, 24 seeded readings |
-| Logic bench (logic_bench) and reset test (logic_reset) | 0 failures, 0 unknowns | 0 failures in 636 cases (316 of the search, 320 of the sequencer), 0 unknowns | RTL in Icarus, on the model | logic |
-| Flow (flow_violations, flow_setup_slack, flow_hold_slack) | 0 violations, slack of 0 or more | 0 violations, setup slack 5.19 ns at slow, hold slack 0.15 ns at fast, 20 ns clocks; CLKQ 11.2 ps ahead of CLKI at slow and 4.8 ps at fast | routed layout of the stock OpenROAD flow | flow |
+| Input noise at 100 kHz (input_noise) | at most 1.5 pA/rtHz | 1.276 pA/rtHz | schematic, extracted comparator and DAC array | noise, tt, 85 C, .noise estimate |
+| Power (power) | at most 600 uW | 199.9 uW | schematic, extracted comparator and DAC array | channel, tt, from the transient |
+| Model against transistors (model_agreement) | within 0.15 deg | 0.0120 deg worst (slow); 0.0058 at tt, 0.0044 at fast | model, parameters from block runs of each corner | channel, tt, slow and fast |
+| Phase nonlinearity over 0 to 90 deg, stretch (model_nonlinearity) | at most 0.3 deg | 0.0075 deg worst (slow) | model | channel, tt, slow and fast |
+| Phase precision at 100 nA peak, stretch (model_precision) | at most 0.2 deg sigma | 0.236 deg at tt, 0.203 at slow, 0.271 at fast (unmet, on the pending list; the .noise estimate counts the held sink's copy chain) | model, noise from each corner's .noise | channel, tt, slow and fast, 24 seeded readings |
+| Logic bench (logic_bench) and reset test (logic_reset) | 0 failures, 0 unknowns | 0 failures in 641 cases (316 of the search, 325 of the sequencer), 0 unknowns | RTL in Icarus, on the model | logic |
+| Flow (flow_violations, flow_setup_slack, flow_hold_slack) | 0 violations, slack of 0 or more | 0 violations, setup slack 5.01 ns at slow, hold slack 0.14 ns at fast, 20 ns clocks | routed layout of the stock OpenROAD flow | flow |
 
 The project's own rows, for cases met at review and at the crossings of the ranges:
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
 | tia_bandwidth_slow_hot | at least 1.0 MHz | 1.441 MHz | tia, slow, 85 C |
-| search_ripple | at most 2.5 mV | 1.80 mV at tt, 1.44 at slow, 2.27 at fast | search, every corner, nominal |
-| residual_ibias_low | within 1.0 uA at mean plus and minus 3 sigma | 0.62 to 0.78 uA | search, slow, -20 and 85 C, IBIAS 9 uA and 7.5 uA of photodiode DC, 10 mismatch samples each |
-| phase_supply_ripple | within 0.1 deg | 0.0064 deg | channel, tt, 1 mV peak on VDD at 150 kHz, 45 degrees from the excitation |
-| phase_ibias_ripple | within 0.05 deg | -0.0171 deg | channel, tt, 100 nA peak, 10 nA peak on IBIAS at 150 kHz, 45 degrees from the excitation |
-| phase_own_paths | within 0.5 deg | 0.0005 deg | channel, tt, each reading with its own search (reference 2.5 uA and 250 nA peak, sensing 5 uA and 400 nA) |
-| phase60_corners | within 0.5 deg | 0.0307 deg worst (fast); 0.0223 at tt, 0.0242 at slow | channel, every corner, the 60-degree reading |
-| phase90_corners | within 0.5 deg | 0.0382 deg worst (tt); 0.0244 at slow, 0.0311 at fast | channel, every corner, the 90-degree reading |
-| phase_mismatch | within 0.5 deg at mean plus and minus 3 sigma | -0.038 to +0.054 deg | channel, tt, 10 mismatch samples |
-| phase_mismatch_90 | within 0.5 deg at mean plus and minus 3 sigma | -0.062 to +0.118 deg | channel, tt, the same 10 samples at 90 degrees |
+| search_ripple | at most 2.5 mV | 1.80 mV at tt, 1.44 at slow, 2.27 at fast | search, every corner, light modulated through the search (held = 0) |
+| residual_ibias_low | within 1.0 uA at mean plus and minus 3 sigma | 0.30 to 0.77 uA | search, slow, -20 and 85 C, IBIAS 9 uA and 7.5 uA of photodiode DC, 10 mismatch samples each |
+| phase_supply_ripple | within 0.1 deg | 0.0085 deg | channel, tt, 1 mV peak on VDD at 150 kHz, 45 degrees from the excitation |
+| phase_ibias_ripple | within 0.05 deg | -0.0080 deg | channel, tt, 100 nA peak, 10 nA peak on IBIAS at 150 kHz, 45 degrees from the excitation |
+| phase_own_paths | within 0.5 deg | -0.0171 deg | channel, tt, each reading with its own search (reference 2.5 uA and 250 nA peak, sensing 5 uA and 400 nA) |
+| phase60_corners | within 0.5 deg | 0.0153 deg worst (slow); 0.0065 at tt, 0.0064 at fast | channel, every corner, the 60-degree reading |
+| phase90_corners | within 0.5 deg | 0.0212 deg worst (fast); 0.0139 at tt, 0.0161 at slow | channel, every corner, the 90-degree reading |
+| phase_mismatch | within 0.5 deg at mean plus and minus 3 sigma | -0.061 to +0.067 deg | channel, tt, 10 mismatch samples |
+| phase_mismatch_90 | within 0.5 deg at mean plus and minus 3 sigma | -0.125 to +0.158 deg | channel, tt, the same 10 samples at 90 degrees |
 | mixer_settling | at most 3 us | 2.04 us at tt, 2.48 at slow, 1.67 at fast | mixer, every corner |
+| phase_4k_corners, phase60_4k_corners, phase90_4k_corners | within 0.5 deg | 0.057 deg worst (slow, 30 deg); every other reading within 0.017 | channel, every corner, 4 kHz |
+| model_agreement_4k | at most 0.15 deg | 0.057 deg worst (slow); 0.0051 at tt, 0.0022 at fast | channel, every corner, 4 kHz |
+| model_precision_4k, stretch | at most 0.2 deg | 0.190 at tt, 0.181 at slow, 0.195 at fast | channel, every corner, 4 kHz, 24 seeded readings |
+| phase_supply_ripple_4k | within 0.1 deg | 0.0160 deg | channel, tt, 4 kHz, 1 mV peak on VDD at 45 degrees |
+| phase_ibias_ripple_4k | within 0.05 deg | -0.0002 deg | channel, tt, 4 kHz, 100 nA peak, 10 nA peak on IBIAS at 45 degrees |
+| phase_ferr_plus, phase_ferr_minus | within 0.5 deg | -0.416 deg (1% fast), -0.240 (1% slow) | channel, tt, 150 kHz |
+| phase_ferr_plus_4k, phase_ferr_minus_4k | within 0.5 deg | +0.256 deg (1% fast), -0.388 (1% slow) | channel, tt, 4 kHz |
+| search_ripple_4k | at most 2.5 mV | 0.00003 mV or less | search, every corner, 4 kHz, light held |
+| residual_4k | within 1.0 uA at mean plus and minus 3 sigma | -0.67 to +0.86 uA | search, slow, 4 kHz, -20 and 85 C, 10 mismatch samples each |
+| vrefh_hold_step | within 500 uV | 37 uV at tt, 28 at slow, 54 at fast | hold, every corner |
+| vrefh_droop | within 30 mV over 40 ms | -6.1 mV at tt, -2.5 at slow, +13.3 at fast | hold, every corner |
+| supply_ripple_held | at most 1.0 nA | 0.27 nA | hold, tt, 1 mV at 4 kHz with the references held |
 
 Each row runs where the table below says. Rows that share a point share its run, so the 60- and
 90-degree rows cost no run of their own, and each case with a changed condition runs only the
@@ -97,12 +109,12 @@ except the cases with changed conditions, which need only the 30-degree reading
 (`sensing = 1`). The channel bench also records a VMID offset of +1.48 mV from mid-supply at
 typical, and the final code and DAC current of the sensing reading.
 
-Since commit a7aeecb the DAC's reference sink is two devices in series, and the LSB is 0.50 uA at
-slow, 0.52 at typical and 0.54 at fast (it was 0.479 at slow and 0.523 at fast, set by the sink's
-drain voltage, see the note on the DAC's full scale with IBIAS low), so that full code still covers
-6.8 uA at slow with IBIAS 10% low. At slow every mismatch sample of residual_dc now ends at code 10.
-5 uA lies 0.05 uA above the threshold of code 10 at typical instead, so the typical search at 400 nA
-peak ends at code 9 with 0.31 uA left, as the fast one does with 0.17 uA.
+The DAC's reference sink is a thick-oxide NMOS whose gate is sampled while HOLD is high, fed while
+HOLD is low from an hv diode that carries a copy of IBIAS, and the TIA's reference VREFH is sampled
+from VREF the same way. The readings therefore see neither supply nor IBIAS ripple through the
+references at any excitation frequency (notes on holding the DAC gate line and the DAC reference
+sink). The copy chain adds mismatch: residual_dc, whose 5 uA now lies near the threshold between
+codes 9 and 10 at slow, spreads wider than with the earlier sink, and stays within its limit.
 
 The crossings of the ranges, each block's shortest bench once, are tabulated in Crossings of the ranges
 (doc/), with what they found.
@@ -119,15 +131,16 @@ parameter file, runs the model's reading (benches/channel_model.sv, the channel 
 Icarus, and prints the model's phase error against the transistors' (model_agreement_deg), its
 largest error over 0 to 90 degrees (model_nonlinearity_deg), and the sigma of 24 readings at
 100 nA peak with seeded noise drawn from that corner's .noise spectrum from 100 Hz to 1 MHz, with
-the DAC at the reading's code 10 (model_precision_deg). The model runs at the three corners, not at
-the mismatch samples or the changed conditions of the project's own rows.
+the DAC at the reading's code 10 (model_precision_deg). The model runs at the three corners and at
+a row's excitation frequency, frequency error and restarts, not at the mismatch samples or the
+other changed conditions of the project's own rows; its 0-to-90-degree sweep runs at 150 kHz only.
 
-A sigma from 24 readings is known to about 15% only, and CI's seeds 1 to 24 draw high: they give
-0.2006 degree at fast in the CI run of commit fdb64e6, on the pending list. `make precision` runs
-the model alone with 96 readings a corner, a sigma known to about 7%. Run outside CI on 2026-12-22
-with the model and benches of commit 67e193f, before the DAC's reference sink and gate line changed,
-it gave 0.154 degree at typical, 0.137 at slow and 0.176 at fast, each within the 0.2 degree
-stretch row (see the note on low-frequency noise); it was not rerun on this tree.
+A sigma from 24 readings is known to about 15% only. Since the DAC's reference sink is held, the
+noise spectrum behind it overstates the readings' noise: .noise needs the references tracking, so it
+counts the sink's copy chain, which the held gate keeps out of a reading. CI reads 0.236, 0.203 and
+0.271 degree at 150 kHz (on the pending list) and 0.190, 0.181 and 0.195 at 4 kHz. Before the sink
+was held, `make precision` with 96 readings a corner gave 0.154, 0.137 and 0.176 (commit 67e193f,
+outside CI); it was not rerun on this tree.
 
 The logic is rtl/channel_logic.sv, sar_search on the strobe clock CLKS beside quadrature, the clock
 sequencer, on a master clock at four times the excitation. Its ticks count the excitation cycles
@@ -250,9 +263,9 @@ excitation frequency, which the DAC's gate line divides by about 40 before it re
 (the datasheet's section on IBIAS tolerance and ripple gives the LSB and phase figures).
 
 The supply may carry ripple at the excitation frequency from the LED driver. VMID and VREF are
-decoupled to VSS behind two poles near 30 kHz, so 1 mV peak on VDD leaves 0.03 mV at the TIA output
-and costs about 0.01 degree at typical (a phase error of 0.0064 degree with it, against 0.0159
-without, in the CI run of commit fdb64e6).
+decoupled to VSS behind two poles near 30 kHz, and the TIA's reference is held through the
+readings, so 1 mV peak on VDD gives a phase error of 0.0085 degree at 150 kHz and 0.0160 at 4 kHz
+at typical, against 0.0038 and -0.0051 without (CI run of commit de0f42f).
 
 ## Using it
 
@@ -293,11 +306,11 @@ repeats the comparison's 1e-5 side for a later change of the deck.
 
 | Bench | What it runs | CPU time, one thread |
 |---|---|---|
-| channel | a command (benches/channel.py): the transistor channel's search, a reference reading and sensing readings of 30, 60 and 90 degrees with the logic co-simulated, then the model's block benches, its reading at 30 degrees, its sweep from 0 to 90 degrees and 24 noisy readings at 100 nA | about 15 min a corner with the model and three readings, 6 min a mismatch sample and 3 to 4 min for the cases with one sensing reading, with every core shared by the three configurations; 362 time points an excitation cycle at typical (CI run of commit fdb64e6) |
+| channel | a command (benches/channel.py): the transistor channel's search, a reference reading and sensing readings of 30, 60 and 90 degrees with the logic co-simulated, then the model's block benches, its reading at 30 degrees, its sweep from 0 to 90 degrees and 24 noisy readings at 100 nA | about 15 min a corner with the model and three readings, 6 min a mismatch sample and 3 to 4 min for the cases with one sensing reading, with every core shared by the three configurations; 363 time points an excitation cycle at typical at 150 kHz and 446 at 4 kHz (CI run of commit de0f42f) |
 | mixer | each mixer's time constant from a step with its clock high, and its offset when clocked | about 15 s |
 | logic | a command (benches/logic.sh): the self-checking search bench on the model, the sequencer's bench and the reset test, in Icarus | about 1 min |
 | flow | a command (flow/run.sh): channel_logic through the stock OpenROAD flow with slow and fast corners | about 1.5 min |
-| search | search on the whole front end, 20 mismatch samples at each temperature, and 10 at each with IBIAS 9 uA and 7.5 uA of photodiode DC (residual_ibias_low) | about 40 s a sample, up to 2.5 min with every core busy (CI run of commit fdb64e6) |
+| search | search on the whole front end, 20 mismatch samples at each temperature, and 10 at each with IBIAS 9 uA and 7.5 uA of photodiode DC (residual_ibias_low) | about 40 s a sample, up to 2.5 min with every core busy (CI run of commit fdb64e6); with the light held its steps follow the strobes, which took 6,848 time points instead of 11,253 for slow, -20 C, sample 1 (commits de0f42f and 3f93632) |
 | comparator | offset by bisection over fresh strobes, 30 mismatch samples at each temperature | 10 to 16 s a sample |
 | tia | closed-loop bandwidth and loop gain by double injection | seconds |
 | noise | .noise of the channel with the mixers held on, with each block's share and the precision estimate | seconds |

@@ -20,7 +20,7 @@ frequency error of up to 1% between the LED driver and the master clock drop out
 
 | Port | Direction | Level | Function |
 |---|---|---|---|
-| VDD, VSS | supply | 1.08 to 1.32 V | one analog supply; 192 uW at 1.2 V while measuring |
+| VDD, VSS | supply | 1.08 to 1.32 V | one analog supply; 200 uW at 1.2 V while measuring |
 | IIN | input | held at VREF, about VDD/2 + 25 mV | photodiode cathode, the TIA's summing node; up to 10 pF of photodiode, 0 to 7.5 uA DC |
 | IBIAS | input | sinks 10 uA, plus or minus 10%, into an NMOS diode | bias current; every current in the block is a copy of it |
 | CLKI, CLKQ | input | CMOS, 0 to VDD | square demodulation clocks at the excitation frequency |
@@ -154,7 +154,10 @@ runs, commit 0591cac).
 | typical, 1.2 V, 27 C | 0.472 uA | 0.521 uA | 0.570 uA |
 | fast, 1.32 V, 85 C | 0.486 uA | 0.537 uA | 0.587 uA |
 
-The nominal LSB is 0.52 uA at typical, and it is lowest at slow. With IBIAS 10% low at slow,
+These figures come from the sink of two lv devices in series. The held thick-oxide sink that
+replaced it runs the DAC about 2% higher: full code gives 6.91 uA at slow, -20 C and IBIAS 9 uA
+against 6.82 uA before (note on holding the DAC reference sink). The nominal LSB is 0.52 uA at
+typical, and it is lowest at slow. With IBIAS 10% low at slow,
 full code gives 6.80 uA, and the search at 7.5 uA leaves 0.70 uA at -20 C and 0.68 uA at 85 C on
 average, 0.78 uA at mean plus three sigma of ten mismatch samples (row residual_ibias_low, against
 the specification's 1.0 uA, `signoff sim signoff/miclockin.toml search`, commit 0591cac). At
@@ -169,7 +172,13 @@ excitation and by 0.032 degree at 135 degrees (channel bench, `--at ibias_ripple
 with and without `--at ibias_ripple_phase=135`, against 0.0026 degree without ripple, through a
 scratch configuration without the project's rows, commit 0591cac). The largest move over all
 ripple phases is therefore 0.034 degree for 10 nA. Taking the move as proportional to the ripple,
-about 15 nA peak keeps it within 0.05 degree at any phase.
+about 15 nA peak keeps it within 0.05 degree at any phase. Those runs came before the reference
+sink was held. With the held sink the ripple reaches the DAC only during the search, at any
+frequency. The rows phase_ibias_ripple (150 kHz) and phase_ibias_ripple_4k (4 kHz), each 10 nA peak
+at 45 degrees with 100 nA of signal, read -0.0080 and -0.0002 degree in the CI run named under
+Performance, and the hold bench puts 0.004 nA of the 10 nA at the TIA output at 4 kHz (note on
+holding the DAC reference sink). The tolerated IBIAS ripple is therefore 10 nA peak at every
+excitation frequency, with the phase moved by 0.01 degree or less.
 
 ## Excitation from 4 to 150 kHz
 
@@ -191,65 +200,100 @@ follow for the user.
   therefore folds into the readings at low frequencies, and the precision at 4 kHz is set by the
   white noise up to about 125 kHz as well as by the noise near 4 kHz (row model_precision_4k).
 
+In the CI run named under Performance the channel at 4 kHz reads its 30-, 60- and 90-degree phases
+within 0.057 degree at every corner, and the model agrees with it within 0.057 degree. With the LED
+driver 1% fast or slow the error stays within 0.42 degree at 150 and 4 kHz (rows phase_ferr_plus,
+phase_ferr_minus, phase_ferr_plus_4k and phase_ferr_minus_4k). The same 1% at 150 kHz without the
+restarts moves the phase by -130.4 degree, as the plot below shows cycle by cycle.
+
+![Phase with a frequency error](ferr_phase.png)
+
+The model's phase error and precision from 4 to 150 kHz, with its parameters from each corner's
+block runs and the transistor points of the same CI run:
+
+![Model phase error against frequency](frequency_phase.png)
+
+![Model precision against frequency](frequency_precision.png)
+
 ## Performance
 
 | Configuration | Row | Limit | Figure | View | Bench |
 |---|---|---|---|---|---|
-| miclockin | phase_typical | -0.3 to 0.3 deg | 0.01588 (tt) | schematic, extracted comparator and DAC array | channel |
-| miclockin | phase_corners | -0.5 to 0.5 deg | 0.01588 (tt); 0.00693 (slow); 0.0114 (fast) | schematic, extracted comparator and DAC array | channel |
-| miclockin | residual_dc | -1 to 1 uA | -0.07148 (slow temp=-20, 3sigma of 20 samples); 0.0462 (slow temp=-20, 3sigma of 20 samples); -0.029 (slow temp=85, 3sigma of 20 samples); 0.05557 (slow temp=85, 3sigma of 20 samples) | schematic, extracted comparator and DAC array | search |
+| miclockin | phase_typical | -0.3 to 0.3 deg | 0.00384 (tt) | schematic, extracted comparator and DAC array | channel |
+| miclockin | phase_corners | -0.5 to 0.5 deg | 0.00384 (tt); 0.007621 (slow); 0.003726 (fast) | schematic, extracted comparator and DAC array | channel |
+| miclockin | residual_dc | -1 to 1 uA | -0.3696 (slow temp=-20, 3sigma of 20 samples); 0.2334 (slow temp=-20, 3sigma of 20 samples); -0.6549 (slow temp=85, 3sigma of 20 samples); 0.8081 (slow temp=85, 3sigma of 20 samples) | schematic, extracted comparator and DAC array | search |
 | miclockin | comparator_offset | -30 to 30 mV | -8.472 (slow temp=-20, 3sigma of 30 samples); 11.94 (slow temp=-20, 3sigma of 30 samples); -9.234 (slow temp=85, 3sigma of 30 samples); 13.1 (slow temp=85, 3sigma of 30 samples) | extracted comparator | comparator |
 | miclockin | tia_bandwidth | at least 1 MHz | 1.799 (tt); 1.449 (slow); 2.178 (fast) | schematic, extracted comparator and DAC array | tia |
-| miclockin | tia_stability | at least 45 deg | 65.52 (tt); 71.31 (slow); 58.93 (fast) | schematic, extracted comparator and DAC array | tia |
+| miclockin | tia_stability | at least 45 deg | 65.47 (tt); 71.31 (slow); 58.9 (fast) | schematic, extracted comparator and DAC array | tia |
 | miclockin | buffer_stability | at least 45 deg | 78.54 (tt); 78.09 (slow); 79.24 (fast) | schematic | buffer |
-| miclockin | input_noise | at most 1.5 pA/rtHz | 1.259 (tt temp=85) | schematic, extracted comparator and DAC array; .noise estimate | noise |
-| miclockin | power | at most 600 uW | 193.6 (tt) | schematic, extracted comparator and DAC array | channel |
-| miclockin | model_agreement | at most 0.15 deg | 0.01534 (tt); 0.004527 (slow); 0.01131 (fast) | model against the channel bench's transistors | channel |
-| miclockin | model_nonlinearity, stretch | at most 0.3 deg | 0.001099 (tt); 0.005012 (slow); 0.000167 (fast) | model | channel |
-| miclockin | model_precision, stretch | at most 0.2 deg | 0.1723 (tt); 0.1491 (slow); 0.2006 (fast) | model | channel |
+| miclockin | input_noise | at most 1.5 pA/rtHz | 1.276 (tt temp=85) | schematic, extracted comparator and DAC array; .noise estimate | noise |
+| miclockin | power | at most 600 uW | 199.9 (tt) | schematic, extracted comparator and DAC array | channel |
+| miclockin | model_agreement | at most 0.15 deg | 0.005809 (tt); 0.01199 (slow); 0.004351 (fast) | model against the channel bench's transistors | channel |
+| miclockin | model_nonlinearity, stretch | at most 0.3 deg | 0.003763 (tt); 0.007516 (slow); 0.001337 (fast) | model | channel |
+| miclockin | model_precision, stretch | at most 0.2 deg | 0.2364 (tt); 0.2025 (slow); 0.2709 (fast) | model | channel |
 | miclockin | logic_bench | at most 0 count | 0 (tt) | RTL in Icarus, on the model | logic |
 | miclockin | logic_reset | at most 0 count | 0 (tt) | RTL in Icarus, on the model | logic |
 | miclockin | flow_violations | at most 0 count | 0 (tt) | routed layout from the stock flow | flow |
-| miclockin | flow_setup_slack | at least 0 ns | 5.191 (tt) | routed layout from the stock flow | flow |
-| miclockin | flow_hold_slack | at least 0 ns | 0.1509 (tt) | routed layout from the stock flow | flow |
-| miclockin | tia_bandwidth_slow_hot | at least 1 MHz | 1.441 (slow temp=85) | schematic, extracted comparator and DAC array | tia |
-| miclockin | search_ripple | at most 2.5 mV | 1.801 (tt); 1.438 (slow); 2.273 (fast) | schematic, extracted comparator and DAC array | search |
-| miclockin | phase_supply_ripple | -0.1 to 0.1 deg | 0.006446 (tt ripple=0.001 sensing=1) | schematic, extracted comparator and DAC array | channel |
-| miclockin | phase_own_paths | -0.5 to 0.5 deg | 0.000484 (tt amp_ref=2.5e-07 ipd_ref=2.5e-06 paths=1 sensing=1) | schematic, extracted comparator and DAC array | channel |
-| miclockin | phase_ibias_ripple | -0.05 to 0.05 deg | -0.01711 (tt amp=1e-07 ibias_ripple=1e-08 sensing=1) | schematic, extracted comparator and DAC array | channel |
-| miclockin | phase60_corners | -0.5 to 0.5 deg | 0.02228 (tt); 0.02415 (slow); 0.03069 (fast) | schematic, extracted comparator and DAC array | channel |
-| miclockin | phase90_corners | -0.5 to 0.5 deg | 0.03821 (tt); 0.02444 (slow); 0.03107 (fast) | schematic, extracted comparator and DAC array | channel |
-| miclockin | residual_ibias_low | -1 to 1 uA | 0.6273 (slow ibias=9e-06 ipd=7.5e-06 temp=-20, 3sigma of 10 samples); 0.7824 (slow ibias=9e-06 ipd=7.5e-06 temp=-20, 3sigma of 10 samples); 0.6179 (slow ibias=9e-06 ipd=7.5e-06 temp=85, 3sigma of 10 samples); 0.7381 (slow ibias=9e-06 ipd=7.5e-06 temp=85, 3sigma of 10 samples) | schematic, extracted comparator and DAC array | search |
+| miclockin | flow_setup_slack | at least 0 ns | 5.007 (tt) | routed layout from the stock flow | flow |
+| miclockin | flow_hold_slack | at least 0 ns | 0.1446 (tt) | routed layout from the stock flow | flow |
+| miclockin | phase_4k_corners | -0.5 to 0.5 deg | -0.005105 (tt fexc=4000.0); 0.05671 (slow fexc=4000.0); -0.002236 (fast fexc=4000.0) | schematic, extracted comparator and DAC array | channel |
+| miclockin | phase60_4k_corners | -0.5 to 0.5 deg | 0.01672 (tt fexc=4000.0); 0.008588 (slow fexc=4000.0); 0.002318 (fast fexc=4000.0) | schematic, extracted comparator and DAC array | channel |
+| miclockin | phase90_4k_corners | -0.5 to 0.5 deg | 0.006909 (tt fexc=4000.0); 0.01631 (slow fexc=4000.0); -0.0112 (fast fexc=4000.0) | schematic, extracted comparator and DAC array | channel |
+| miclockin | model_agreement_4k | at most 0.15 deg | 0.005104 (tt fexc=4000.0); 0.05671 (slow fexc=4000.0); 0.002234 (fast fexc=4000.0) | model against the channel bench's transistors | channel |
+| miclockin | model_precision_4k, stretch | at most 0.2 deg | 0.1895 (tt fexc=4000.0); 0.1812 (slow fexc=4000.0); 0.1953 (fast fexc=4000.0) | model | channel |
+| miclockin | phase_mismatch | -0.5 to 0.5 deg | -0.06142 (tt, 3sigma of 10 samples); 0.06734 (tt, 3sigma of 10 samples) | schematic, extracted comparator and DAC array | channel |
+| miclockin | phase_mismatch_90 | -0.5 to 0.5 deg | -0.1248 (tt, 3sigma of 10 samples); 0.1575 (tt, 3sigma of 10 samples) | schematic, extracted comparator and DAC array | channel |
+| miclockin | phase_supply_ripple | -0.1 to 0.1 deg | 0.008523 (tt ripple=0.001 sensing=1) | schematic, extracted comparator and DAC array | channel |
+| miclockin | phase_ibias_ripple | -0.05 to 0.05 deg | -0.007962 (tt amp=1e-07 ibias_ripple=1e-08 sensing=1) | schematic, extracted comparator and DAC array | channel |
+| miclockin | phase_own_paths | -0.5 to 0.5 deg | -0.01714 (tt amp_ref=2.5e-07 ipd_ref=2.5e-06 paths=1 sensing=1) | schematic, extracted comparator and DAC array | channel |
+| miclockin | phase_ferr_plus | -0.5 to 0.5 deg | -0.4165 (tt ferr=0.01 sensing=1) | schematic, extracted comparator and DAC array | channel |
+| miclockin | phase_ferr_minus | -0.5 to 0.5 deg | -0.2405 (tt ferr=-0.01 sensing=1) | schematic, extracted comparator and DAC array | channel |
+| miclockin | phase_supply_ripple_4k | -0.1 to 0.1 deg | 0.01601 (tt fexc=4000.0 ripple=0.001 sensing=1) | schematic, extracted comparator and DAC array | channel |
+| miclockin | phase_ibias_ripple_4k | -0.05 to 0.05 deg | -0.000218 (tt amp=1e-07 fexc=4000.0 ibias_ripple=1e-08 sensing=1) | schematic, extracted comparator and DAC array | channel |
+| miclockin | phase_ferr_plus_4k | -0.5 to 0.5 deg | 0.2559 (tt ferr=0.01 fexc=4000.0 sensing=1) | schematic, extracted comparator and DAC array | channel |
+| miclockin | phase_ferr_minus_4k | -0.5 to 0.5 deg | -0.3878 (tt ferr=-0.01 fexc=4000.0 sensing=1) | schematic, extracted comparator and DAC array | channel |
+| miclockin | phase60_corners | -0.5 to 0.5 deg | 0.006518 (tt); 0.01527 (slow); 0.006372 (fast) | schematic, extracted comparator and DAC array | channel |
+| miclockin | phase90_corners | -0.5 to 0.5 deg | 0.01394 (tt); 0.0161 (slow); 0.02116 (fast) | schematic, extracted comparator and DAC array | channel |
+| miclockin | tia_bandwidth_slow_hot | at least 1 MHz | 1.44 (slow temp=85) | schematic, extracted comparator and DAC array | tia |
+| miclockin | search_ripple | at most 2.5 mV | 1.797 (tt held=0); 1.443 (slow held=0); 2.266 (fast held=0) | schematic, extracted comparator and DAC array | search |
+| miclockin | search_ripple_4k | at most 2.5 mV | 1.856e-06 (tt fexc=4000.0); 6.007e-06 (slow fexc=4000.0); 2.62e-05 (fast fexc=4000.0) | schematic, extracted comparator and DAC array | search |
+| miclockin | residual_ibias_low | -1 to 1 uA | 0.3729 (slow ibias=9e-06 ipd=7.5e-06 temp=-20, 3sigma of 10 samples); 0.772 (slow ibias=9e-06 ipd=7.5e-06 temp=-20, 3sigma of 10 samples); 0.3027 (slow ibias=9e-06 ipd=7.5e-06 temp=85, 3sigma of 10 samples); 0.6182 (slow ibias=9e-06 ipd=7.5e-06 temp=85, 3sigma of 10 samples) | schematic, extracted comparator and DAC array | search |
+| miclockin | residual_4k | -1 to 1 uA | -0.4776 (slow fexc=4000.0 temp=-20, 3sigma of 10 samples); 0.3611 (slow fexc=4000.0 temp=-20, 3sigma of 10 samples); -0.6731 (slow fexc=4000.0 temp=85, 3sigma of 10 samples); 0.8563 (slow fexc=4000.0 temp=85, 3sigma of 10 samples) | schematic, extracted comparator and DAC array | search |
 | miclockin | mixer_settling | at most 3 us | 2.04 (tt); 2.477 (slow); 1.67 (fast) | schematic | mixer |
-| miclockin | phase_mismatch | -0.5 to 0.5 deg | -0.03789 (tt, 3sigma of 10 samples); 0.0543 (tt, 3sigma of 10 samples) | schematic, extracted comparator and DAC array | channel |
-| miclockin | phase_mismatch_90 | -0.5 to 0.5 deg | -0.06236 (tt, 3sigma of 10 samples); 0.1179 (tt, 3sigma of 10 samples) | schematic, extracted comparator and DAC array | channel |
+| miclockin | vrefh_hold_step | -500 to 500 uV | 37 (tt); 28.1 (slow); 54.2 (fast) | schematic, extracted DAC array | hold |
+| miclockin | vrefh_droop | -30000 to 30000 uV | -6063 (tt); -2529 (slow); 1.327e+04 (fast) | schematic, extracted DAC array | hold |
+| miclockin | supply_ripple_held | at most 1 nA | 0.2656 (tt) | schematic, extracted DAC array | hold |
 | comparator | comparator_offset_extracted | -30 to 30 mV | -8.472 (slow temp=-20, 3sigma of 30 samples); 11.94 (slow temp=-20, 3sigma of 30 samples); -9.234 (slow temp=85, 3sigma of 30 samples); 13.1 (slow temp=85, 3sigma of 30 samples) | extracted comparator | comparator |
-| dac | residual_dc_extracted | -1 to 1 uA | -0.07138 (slow temp=-20, 3sigma of 20 samples); 0.04611 (slow temp=-20, 3sigma of 20 samples); -0.02913 (slow temp=85, 3sigma of 20 samples); 0.05573 (slow temp=85, 3sigma of 20 samples) | schematic, extracted DAC array | search |
+| dac | residual_dc_extracted | -1 to 1 uA | -0.3696 (slow temp=-20, 3sigma of 20 samples); 0.2334 (slow temp=-20, 3sigma of 20 samples); -0.6715 (slow temp=85, 3sigma of 20 samples); 0.6718 (slow temp=85, 3sigma of 20 samples) | schematic, extracted DAC array | search |
 
 The table is written by doc/datasheet_table.py from the values that `signoff run` left in
-build/signoff/ for each configuration. The run is `.ci/run` on a clean clone of commit fdb64e6, which
-took 32 minutes on 8 cores and ended SIGNOFF PASS for signoff/miclockin.toml, signoff/comparator.toml
+build/signoff/ for each configuration. The run is `.ci/run` on a clean clone of commit de0f42f, which
+took 40 minutes on 8 cores and ended SIGNOFF PASS for signoff/miclockin.toml, signoff/comparator.toml
 and signoff/dac.toml, with the five planted faults caught. A figure "3sigma of N samples" is the mean minus and
 plus three sigma of N fixed-seed mismatch samples, and "schematic, extracted comparator and DAC
 array" means that every block is the schematic with estimated wire loads except the two drawn
 blocks, which are their extracted layouts (capacitance only). Model rows take the model's
 parameters from block runs of that corner.
 
-The stretch rows, model_nonlinearity and model_precision, are printed and gate nothing. Rows
+The stretch rows, model_nonlinearity, model_precision and model_precision_4k, are printed and gate nothing. Rows
 that are not met or not yet built stand in signoff/pending, which reads at this run:
 
 | Key | Reason |
 |---|---|
-| model_precision | stretch row, unmet in CI at fast only: sigma 0.2006 deg against 0.2 from CI's 24 seeded readings at 100 nA peak in the clean-clone CI run of commit fdb64e6 (0.172 at tt, 0.149 at slow), seeds 1 to 24 drawing high at every corner; 96 readings a corner (make precision, run outside CI on 2026-12-22 with the model and benches of commit 67e193f, before the DAC's reference sink and gate line changed, not rerun since) gave 0.154 at tt, 0.137 at slow and 0.176 at fast, a sigma known to about 7% |
+| model_precision | stretch row, unmet at every corner: sigma 0.236 deg at tt, 0.203 at slow and 0.271 at fast against 0.2 from CI's 24 seeded readings at 100 nA peak and 150 kHz (clean-clone CI run of commit de0f42f); the .noise spectrum behind it is taken with HOLD low, because a held node has no operating point in .noise, so it counts the noise of the DAC reference's copy chain, which the held sink gate freezes during the readings, and it overstates; before the held sink CI read 0.172, 0.149 and 0.2006 (clean-clone CI run of commit fdb64e6) |
 | tia_bandwidth_extracted | not built yet: the TIA is not drawn, so there is no extracted TIA to judge; the schematic TIA meets tia_bandwidth at every corner |
 | phase_typical_extracted | not built yet: the I and Q mixers are not drawn, so there is no extracted mixer pair to judge; the schematic channel meets phase_typical |
 | buffer_stability_extracted | not built yet: the output followers are not drawn, so there is no extracted follower to judge; the schematic follower meets buffer_stability at every corner |
 
-Every binding row is met. The precision row was met at every corner from 96 readings a corner on
-commit 67e193f, the figure that knows the sigma to about 7%; CI's 24 readings know it to about 15%
-only and read 0.2006 degree at fast. The DAC's 1/f noise between a few hundred hertz and 20 kHz dominates it (see
-the note on low-frequency noise), so a user who needs more can average readings, which divides the
-sigma by the square root of their number where their noise is independent.
+Every binding row is met. The precision row reads over 0.2 degree at every corner since the DAC's
+reference sink is held. Its .noise spectrum has to be taken with the references tracking, since a
+held node has no operating point in .noise, so it counts the noise of the sink's copy chain, which
+the held gate keeps out of the readings: the estimate overstates the readings' noise. Before the
+sink was held, CI read 0.172, 0.149 and 0.2006 degree at tt, slow and fast (commit fdb64e6), and 96
+readings a corner gave 0.154, 0.137 and 0.176 (`make precision`, commit 67e193f). At 4 kHz the same
+spectrum gives 0.19 degree or less at every corner (row model_precision_4k). A user who needs more
+can average readings, which divides the sigma by the square root of their number where their noise
+is independent.
 
 ## Curves
 
@@ -284,7 +328,12 @@ Each picture's footer names its run. The TIA, noise, search and comparator curve
 (footer "tree dirty"); their benches and design are otherwise those of 29ec877, whose noise bench
 drives its code through sources in place of tie cells and gives the same 1.2334 pA/rtHz. The model
 curve is doc/plots/model_phase.py on the sweep files of the CI run named above, and the layouts
-come from the layout scripts.
+come from the layout scripts. The two frequency curves are doc/plots/frequency.py (`make
+frequency-plots`) on the model parameters of a clean-clone CI run of commit 64a0079, stopped after
+its channel runs, with 8 seeded readings a point, so each precision point is known to about 27%
+only, and the high points at 40 kHz have not been checked with more seeds. The frequency-error plot is doc/plots/ferr_phase.py
+on two channel runs of commit de0f42f at typical with the LED driver 1% fast, with and without
+restarts, through a scratch configuration without the project's rows.
 
 ## The model
 
@@ -344,9 +393,9 @@ allow about 0.4 V either side of mid-supply at 1.08 V, and that shaped every blo
 
 ## Supply ripple, crossings and design failures
 
-With 1 mV peak of supply ripple at 150 kHz, 45 degrees from the excitation, the phase error at
-typical is -0.0004 degree against 0.0045 without ripple (phase_supply_ripple in the table above),
-a move of 0.005 degree.
+With 1 mV peak of supply ripple at 45 degrees from the excitation, the phase error at typical is
+0.0085 degree at 150 kHz and 0.0160 at 4 kHz (phase_supply_ripple and phase_supply_ripple_4k in the
+table above), against 0.0038 and -0.0051 without ripple.
 
 Each block's shortest bench was run once at the crossings of the ranges (typical at 1.08 V, slow
 and fast process at both temperatures and supplies, passives against transistors). The whole
