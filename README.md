@@ -46,7 +46,7 @@ the five planted faults caught. Later commits change documents and plot scripts 
 |---|---|---|---|---|
 | Phase error at typical (phase_typical) | within 0.3 deg | 0.0038 deg | schematic, extracted comparator and DAC array | channel, tt |
 | Phase error at every corner (phase_corners) | within 0.5 deg | 0.0076 deg worst (slow); 0.0038 at tt, 0.0037 at fast | schematic, extracted comparator and DAC array | channel, tt, slow and fast |
-| Residual DC current after the search (residual_dc, residual_dc_extracted) | within 1.0 uA at mean plus and minus 3 sigma | -0.65 to +0.81 uA in signoff/miclockin.toml (see the held sink below) | schematic, extracted comparator and DAC array | search, slow, -20 and 85 C, 20 mismatch samples each, in signoff/miclockin.toml and signoff/dac.toml |
+| Residual DC current after the search (residual_dc, residual_dc_extracted) | within 1.0 uA at mean plus and minus 3 sigma | -0.65 to +0.81 uA in signoff/miclockin.toml, -0.67 to +0.67 in signoff/dac.toml (see the held sink below) | schematic, extracted comparator and DAC array | search, slow, -20 and 85 C, 20 mismatch samples each, in signoff/miclockin.toml and signoff/dac.toml |
 | Comparator offset (comparator_offset, comparator_offset_extracted) | within 30 mV at mean plus and minus 3 sigma | -9.2 to +13.1 mV | extracted comparator | comparator, slow, -20 and 85 C, 30 mismatch samples each, signoff/comparator.toml |
 | TIA bandwidth (tia_bandwidth) | at least 1 MHz | 1.449 MHz worst (slow); 1.441 at slow and 85 C | schematic, extracted comparator and DAC array | tia, every corner |
 | TIA phase margin (tia_stability) | at least 45 deg | 58.9 deg worst (fast) | schematic, extracted comparator and DAC array | tia, every corner |
