@@ -1,4 +1,4 @@
-miclockin buffer: loop gain of one output follower with its filter source and 10 pF load
+miclockin buffer: loop gain of the I output follower with its filter source and 10 pF load
 
 * supplies and bias
 VDD vdd 0 {vdd}
@@ -9,17 +9,18 @@ XBIAS vdd 0 ibias hold idref vg vmid vref vrefh bias
 * references tracking, since a held node has no DC path for the operating point
 VHOLD hold 0 0
 
-* filter source: the mixer, held on
+* filter sources: both mixers, held on
 VSIG sig 0 {vdd/2 + 0.025}
 VCLK clks 0 {vdd}
 RCLK clks clk 100
-XMIX vdd 0 sig clk filt mixer
+XMIX vdd 0 sig clk clk filt filtq mixer
 
-* follower, loop broken at its feedback input
-XBUF vdd 0 filt fb out ibias buffer
+* followers, the I loop broken at its feedback input and the Q loop closed
+XBUF vdd 0 filt fb out filtq outq outq ibias buffer
 VZ fb out dc 0 ac 0
 IZ 0 fb dc 0 ac 0
 CL out 0 10p
+CLQ outq 0 10p
 
 .control
 set num_threads=1

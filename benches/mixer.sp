@@ -30,10 +30,8 @@ RCI ci clki 100
 RCQ cq clkq 100
 
 * both mixers into their followers, as in the channel
-XMIXI vdd 0 in clki filti mixer
-XMIXQ vdd 0 in clkq filtq mixer
-XBUFI vdd 0 filti outi outi ibias buffer
-XBUFQ vdd 0 filtq outq outq ibias buffer
+XMIX vdd 0 in clki clkq filti filtq mixer
+XBUF vdd 0 filti outi outi filtq outq outq ibias buffer
 CLI outi 0 10p
 CLQ outq 0 10p
 

@@ -9,11 +9,12 @@ XBIAS vdd 0 ibias hold idref vg vmid vref vrefh bias
 * references tracking, since a held node has no DC path for the operating point
 VHOLD hold 0 0
 
-* follower from a source at VMID plus a step either side
+* followers from a source at VMID plus a step either side, I measured
 .param step=0
 BIN fin 0 v = v(vmid) + {step}
-XBUF vdd 0 fin out out ibias buffer
+XBUF vdd 0 fin out out fin outq outq ibias buffer
 CL out 0 10p
+CLQ outq 0 10p
 
 .control
 set num_threads=1

@@ -27,10 +27,8 @@ IZ 0 fb dc 0 ac 0
 * loads: both mixers held on into their followers, and the idle comparator behind its filter
 VCLK clkh 0 {vdd}
 RCLK clkh clk 100
-XMIXI vdd 0 out clk filti mixer
-XMIXQ vdd 0 out clk filtq mixer
-XBUFI vdd 0 filti outi outi ibias buffer
-XBUFQ vdd 0 filtq outq outq ibias buffer
+XMIX vdd 0 out clk clk filti filtq mixer
+XBUF vdd 0 filti outi outi filtq outq outq ibias buffer
 CLI outi 0 10p
 CLQ outq 0 10p
 XRC1 out cmpf 0 rppd w=0.5u l=1946u

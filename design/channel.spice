@@ -9,10 +9,8 @@ XDAC VDD VSS D0 D1 D2 D3 IIN VREF IDREF VG dac
 XTIA VDD VSS IIN VREFH TOUT TOUT IBIAS tia
 
 * demodulation
-XMIXI VDD VSS TOUT CLKI FILTI mixer
-XMIXQ VDD VSS TOUT CLKQ FILTQ mixer
-XBUFI VDD VSS FILTI OUTI OUTI IBIAS buffer
-XBUFQ VDD VSS FILTQ OUTQ OUTQ IBIAS buffer
+XMIX VDD VSS TOUT CLKI CLKQ FILTI FILTQ mixer
+XBUF VDD VSS FILTI OUTI OUTI FILTQ OUTQ OUTQ IBIAS buffer
 
 * search comparator and its input filter
 XRC1 TOUT CMPF VSS rppd w=0.5u l=1946u

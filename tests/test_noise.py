@@ -50,7 +50,7 @@ class KnownShares(unittest.TestCase):
         self.assertEqual(sorted(devices), ["n.xdut.xdac.xu0_0.nsg13_lv_pmos", "n.xdut.xtia.xrf.nr1"])
 
     def test_block_names(self):
-        self.assertEqual(noise.block_of("n.xdut.xbufi.xm1.nsg13_lv_nmos", "xdut"), "bufi")
+        self.assertEqual(noise.block_of("n.xdut.xbuf.xm1i.nsg13_lv_nmos", "xdut"), "buf")
         self.assertEqual(noise.block_of("n.xdut.xtia.xrf.nr1", "xdut"), "tia_rf")
         self.assertEqual(noise.block_of("n.xdut.xtia.xm1.nsg13_lv_nmos", "xdut"), "tia")
         self.assertEqual(noise.block_of("n.xpb1.nsg13_lv_pmos", "xdut"), "bench")
