@@ -137,9 +137,10 @@ def number(values, name, deck):
 
 # Transistors
 
-def channel(run, header, netlist, cells):
+def channel(run, header, netlist, cells, sensing=None):
     folder = run / "channel"
-    values = simulate("benches/channel.sp", folder, header, netlist, cells)
+    settings = [f".param sensing={sensing}"] if sensing else []
+    values = simulate("benches/channel.sp", folder, header, netlist, cells, settings)
     figures = {name: number(values, name, "channel.sp")
                for name in ("points_per_cycle", "power_uw", "vmid_offset_mv", "final_code", "residual_ua", "idac_ua")}
     # The deck states each sensing reading's applied phase in segments.txt.
@@ -297,11 +298,16 @@ def model_figures(run, header, netlist, cells, transistor_error, conditions, see
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--model-only", action="store_true", help="block runs and model, no transistor channel")
+    parser.add_argument("--transistors-only", action="store_true", help="the transistor channel alone, no model")
+    parser.add_argument("--sensing", type=int, choices=(1, 2, 3),
+                        help="sensing readings of the transistor run (default: the deck's 30, 60 and 90 degrees)")
     parser.add_argument("--seeds", type=int, default=PRECISION_SEEDS,
                         help=f"noisy model readings for model_precision_deg (default {PRECISION_SEEDS})")
     arguments = parser.parse_args()
     if arguments.seeds < 2:
         parser.error("--seeds needs two readings or more for a sigma")
+    if arguments.model_only and (arguments.transistors_only or arguments.sensing):
+        parser.error("--model-only runs no transistor channel")
     try:
         header = environment("SIGNOFF_HEADER")
         netlist = environment("SIGNOFF_NETLIST")
@@ -313,11 +319,13 @@ def main():
         figures = {}
         transistor_error = None
         if not arguments.model_only:
-            figures |= channel(run, header, netlist, cells)
+            figures |= channel(run, header, netlist, cells, arguments.sensing)
             transistor_error = figures["phase_err_deg"]
         # The model reads the base conditions and the LED driver's only, so a mismatch sample or
         # another changed condition skips it.
-        if os.environ.get("SIGNOFF_SEED") or changed:
+        if arguments.transistors_only:
+            print("channel: model not run (--transistors-only)", file=sys.stderr)
+        elif os.environ.get("SIGNOFF_SEED") or changed:
             print(f"channel: model not run at this point ({', '.join(changed) or 'mismatch sample'})", file=sys.stderr)
         else:
             figures |= model_figures(run, header, netlist, cells, transistor_error, conditions, arguments.seeds)
