@@ -1,5 +1,9 @@
 miclockin buffer: loop gain of the I output follower with its filter source and 10 pF load
 
+.include $ROOT/design/bias.spice
+.include $ROOT/design/mixer.spice
+.include $ROOT/design/buffer.spice
+
 * supplies and bias
 VDD vdd 0 {vdd}
 VDDB vddb 0 {vdd}

@@ -1,6 +1,9 @@
 miclockin hold: the sampled VREFH and reference sink gate on the front end at 4 kHz, their droop and step, and the ripple that reaches the TIA output
 
+.include $ROOT/design/bias.spice
+.include $ROOT/design/tia.spice
 .include $ROOT/design/dac.spice
+.include $ROOT/design/dac_array.spice
 
 * timing from the 4 kHz excitation
 * The droop run holds for the 40 ms of a whole 4 kHz run. Each ripple run measures four cycles

@@ -1,5 +1,9 @@
 miclockin mixer: time constant of each hold-type mixer while its clock is high, and its offset when clocked
 
+.include $ROOT/design/bias.spice
+.include $ROOT/design/mixer.spice
+.include $ROOT/design/buffer.spice
+
 .param fexc=150k
 .param tper={1/fexc}
 .param tstep=2u

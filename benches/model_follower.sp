@@ -1,5 +1,8 @@
 miclockin model follower: gain and offset of an output follower about VMID, with its 10 pF load
 
+.include $ROOT/design/bias.spice
+.include $ROOT/design/buffer.spice
+
 * supplies and bias
 VDD vdd 0 {vdd}
 VDDB vddb 0 {vdd}

@@ -1,6 +1,12 @@
 miclockin model front end: TIA output at each code, transimpedance, closed-loop poles, VMID and the comparator filter
 
+.include $ROOT/design/bias.spice
+.include $ROOT/design/tia.spice
 .include $ROOT/design/dac.spice
+.include $ROOT/design/dac_array.spice
+.include $ROOT/design/comparator.spice
+.include $ROOT/design/mixer.spice
+.include $ROOT/design/buffer.spice
 
 .param lsb=0.5u
 .param code=0

@@ -1,6 +1,12 @@
 miclockin tia: closed-loop bandwidth and loop gain with the photodiode, the DAC at full code and the real loads
 
+.include $ROOT/design/bias.spice
+.include $ROOT/design/tia.spice
 .include $ROOT/design/dac.spice
+.include $ROOT/design/dac_array.spice
+.include $ROOT/design/comparator.spice
+.include $ROOT/design/mixer.spice
+.include $ROOT/design/buffer.spice
 
 * supplies and bias
 VDD vdd 0 {vdd}
