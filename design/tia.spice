@@ -31,8 +31,17 @@ XRZ CZ OUT VSS rppd w=1u l=10u
 * 2.6 kOhm, about twice 1/gm of the second stage, puts the Miller zero in the left half plane near 70 MHz
 
 * feedback
-XRF INN FB VSS rppd w=1u l=389u
-* Rf 100 kOhm, the same strip as the VREF shift resistor
+XRF1 INN RF1 VSS rppd w=1u l=48.39u
+XRF2 RF1 RF2 VSS rppd w=1u l=48.39u
+XRF3 RF2 RF3 VSS rppd w=1u l=48.39u
+XRF4 RF3 RF4 VSS rppd w=1u l=48.39u
+XRF5 RF4 RF5 VSS rppd w=1u l=48.39u
+XRF6 RF5 RF6 VSS rppd w=1u l=48.39u
+XRF7 RF6 RF7 VSS rppd w=1u l=48.39u
+XRF8 RF7 FB VSS rppd w=1u l=48.39u
+* Rf 100 kOhm in eight straight legs of the VREF shift resistor's strip, drawn side by side
+* Each leg is 0.24 um shorter than an eighth of 389 um, which pays for the seven extra pairs of
+* 35 Ohm contact heads, so Rf still equals the single 389 um shift resistor.
 XCF INN FB cap_cmim w=28u l=28u
 * Cf 1.18 pF puts the Rf Cf pole at 1.35 MHz typical and 1.1 MHz with wcs passives, and the closed loop still reaches 1.4 MHz there
 * With 1.5 pF the bandwidth stayed near 1 MHz at wcs even with this amplifier.

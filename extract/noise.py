@@ -8,7 +8,10 @@ import re
 import sys
 
 # Splits out of their block, because the budget names them apart
+# Rf's legs are XRF1 to XRF8 in the schematic. The extracted TIA numbers its devices, so there
+# every rppd under the TIA counts as Rf, which takes Rz's small share in with it.
 SEPARATE = {"xtia.xrf": "tia_rf"}
+SEPARATE_RESISTORS = {"xtia": "tia_rf"}
 
 MINOR_SHARE = 1e-3
 
@@ -79,9 +82,11 @@ def block_of(device, top):
         parts = parts[1:]
     if parts[0] != top or len(parts) < 3:
         return "bench"
-    inner = ".".join(parts[1:3])
+    inner = ".".join(parts[1:3]).rstrip("0123456789")
     if inner in SEPARATE:
         return SEPARATE[inner]
+    if parts[-1] == "nr1" and parts[1] in SEPARATE_RESISTORS and not re.fullmatch(r"x[a-z]\w*", parts[2]):
+        return SEPARATE_RESISTORS[parts[1]]
     return parts[1].removeprefix("x")
 
 
