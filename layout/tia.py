@@ -126,136 +126,114 @@ def place_row(plan, y, gap=0.5, x_start=None):
     return row
 
 
-# Bias rows: the tail (XM5, T) and the second stage's sink (XM7, S), 1 to 2
-# Six T units and twelve S units of two 4 um fingers in three rows, T on a pattern
-# whose centroid is the array's in both axes. Dummies close every row.
-BIAS_PLAN = ["STSSTS", "SSTTSS", "STSSTS"]
-BIAS_PITCH = 8.4
-BIAS_UNIT = ("nmos", "8u", "8u", 2)
-BIAS_DUMMY = ("nmos", "4u", "8u", 1)
-bias_rows = []
-for index, pattern in enumerate(BIAS_PLAN):
-    plan = [("D",) + BIAS_DUMMY] + [(kind,) + BIAS_UNIT for kind in pattern] + [("D",) + BIAS_DUMMY]
-    bias_rows.append(place_row(plan, index * BIAS_PITCH))
-X_BIAS_LEFT = bias_rows[0][0][1].left
-X_BIAS_RIGHT = bias_rows[0][-1][1].right
+def unit(device, y_gate, y_source, y_drain):
+    """Gate bar with its contacts, sources to y_source, drains stacked up to a Metal3 line at y_drain"""
+    gate_bar(device, y_gate)
+    contacts = device.strips[1::2] if len(device.gates) > 1 else [sum(device.gates[0]) / 2]
+    for x in contacts:
+        poly_contact(x, y_gate)
+    for x in device.strips[0::2]:
+        rect("Metal1", x - 0.15, min(y_source, device.bottom), x + 0.15, max(y_source, device.top))
+    for x in device.strips[1::2]:
+        toward = 0.15 if y_drain > device.top else -0.15
+        rect("Metal1", x - 0.15, min(y_drain + toward, device.bottom), x + 0.15, max(y_drain + toward, device.top))
+        stack(x, y_drain, "Metal1", "Metal3")
+    return contacts
 
-# Each row: gates on a VBN bar below, sources down to a VSS line with substrate taps,
+
+def dummy(device, y_gate, y_rail):
+    # Gate, source and drain on one rail
+    gate_bar(device, y_gate)
+    x = sum(device.gates[0]) / 2
+    poly_contact(x, y_gate)
+    rect("Metal1", x - 0.155, min(y_rail, y_gate), x + 0.155, max(y_rail, y_gate))
+    for strip in range(2):
+        drop(device, strip, y_rail)
+
+
+# Bias row: the tail (XM5, T) and the second stage's sink (XM7, S), 1 to 2
+# Three T and six S fingers of 16 um in S T S S T S S T S share one centroid,
+# between two dummies.
+FINGER = 16.0
+Y_BIAS = 0.0
+bias = place_row([("D", "nmos", "16u", "8u", 1)] + [(kind, "nmos", "16u", "8u", 1) for kind in "STSSTSSTS"]
+                 + [("D", "nmos", "16u", "8u", 1)], Y_BIAS)
+X_BIAS_LEFT, X_BIAS_RIGHT = bias[0][1].left, bias[-1][1].right
+
+# Gates on a VBN bar below, sources down to a VSS line with substrate taps,
 # drains up to the TAIL and OUT lines on Metal3
 X_WEST, X_EAST = X_BIAS_LEFT - 2.0, X_BIAS_RIGHT + 2.0
 X_TAIL, X_OUT, X_VBN = X_WEST - 0.9, X_EAST + 0.9, X_WEST - 0.3
-for index, row in enumerate(bias_rows):
-    y = index * BIAS_PITCH
-    y_gate, y_vss, y_tail, y_out = y - 0.47, y - 1.6, y + 5.3, y + 5.9
-    contacts = []
-    for name, device in row:
-        gate_bar(device, y_gate)
-        if name == "D":
-            x = sum(device.gates[0]) / 2
-            poly_contact(x, y_gate)
-            rect("Metal1", x - 0.155, y_vss, x + 0.155, y_gate)
-            for strip in range(2):
-                drop(device, strip, y_vss)
-            continue
-        poly_contact(device.strips[1], y_gate)
-        contacts.append(device.strips[1])
-        via(device.strips[1], y_gate, "Metal1", "Metal2", vertical=False)
-        drop(device, 0, y_vss)
-        drop(device, 2, y_vss)
-        y_drain = y_tail if name == "T" else y_out
-        drop(device, 1, y_drain + 0.15)
-        stack(device.strips[1], y_drain, "Metal1", "Metal3")
-    wire("Metal2", [(X_VBN, y_gate), (contacts[-1], y_gate)])
-    rect("Metal1", X_WEST - 0.3, y_vss - 0.35, X_EAST + 0.3, y_vss + 0.35)
-    for x in range(int(X_BIAS_LEFT) + 2, int(X_BIAS_RIGHT) - 1, 6):
-        pcell("ptap1", {"w": "0.78u", "l": "0.78u"}, x - 0.39, y_vss - 0.39)
-    wire("Metal3", [(X_TAIL, y_tail), (X_EAST, y_tail)])
-    wire("Metal3", [(X_WEST, y_out), (X_OUT, y_out)])
+Y_BIAS_GATE, Y_BIAS_VSS = Y_BIAS - 0.47, Y_BIAS - 1.6
+Y_BIAS_TAIL, Y_BIAS_OUT = Y_BIAS + FINGER + 1.3, Y_BIAS + FINGER + 1.9
+contacts = []
+for name, device in bias:
+    if name == "D":
+        dummy(device, Y_BIAS_GATE, Y_BIAS_VSS)
+        continue
+    for x in unit(device, Y_BIAS_GATE, Y_BIAS_VSS, Y_BIAS_TAIL if name == "T" else Y_BIAS_OUT):
+        via(x, Y_BIAS_GATE, "Metal1", "Metal2", vertical=False)
+        contacts.append(x)
+wire("Metal2", [(X_VBN, Y_BIAS_GATE), (contacts[-1], Y_BIAS_GATE)])
+rect("Metal1", X_WEST - 0.3, Y_BIAS_VSS - 0.35, X_EAST + 0.3, Y_BIAS_VSS + 0.35)
+for x in range(int(X_BIAS_LEFT) + 2, int(X_BIAS_RIGHT) - 1, 6):
+    pcell("ptap1", {"w": "0.78u", "l": "0.78u"}, x - 0.39, Y_BIAS_VSS - 0.39)
+wire("Metal3", [(X_TAIL, Y_BIAS_TAIL), (X_EAST, Y_BIAS_TAIL)])
+wire("Metal3", [(X_WEST, Y_BIAS_OUT), (X_OUT, Y_BIAS_OUT)])
 
 # Input pair, interdigitated: A is XM1 (INN, D1), B is XM2 (INP, D2)
-# Sixteen units of two 4 um fingers in ABBA order share one centroid; dummies on
+# Four units of two 16 um fingers in ABBA order share one centroid; dummies on
 # TAIL close the row.
-Y_PAIR = 27.4
-PAIR_UNIT = ("nmos", "8u", "1u", 2)
-PAIR_DUMMY = ("nmos", "4u", "1u", 1)
-pair = place_row([("D",) + PAIR_DUMMY] + [(kind,) + PAIR_UNIT for kind in "ABBA" * 4] + [("D",) + PAIR_DUMMY], Y_PAIR)
+Y_PAIR = Y_BIAS_OUT + 4.7
+pair = place_row([("D", "nmos", "16u", "1u", 1)] + [(kind, "nmos", "32u", "1u", 2) for kind in "ABBA"]
+                 + [("D", "nmos", "16u", "1u", 1)], Y_PAIR)
 Y_PAIR_GATE, Y_INN, Y_INP, Y_TAIL, Y_PAIR_VSS = Y_PAIR - 0.47, Y_PAIR - 1.3, Y_PAIR - 1.9, Y_PAIR - 2.6, Y_PAIR - 3.8
-Y_D1, Y_D2, Y_OUT = Y_PAIR + 5.3, Y_PAIR + 6.05, Y_PAIR + 6.8
+Y_D1, Y_D2, Y_OUT = Y_PAIR + FINGER + 1.3, Y_PAIR + FINGER + 2.05, Y_PAIR + FINGER + 2.8
 X_PAIR_LEFT, X_PAIR_RIGHT = pair[0][1].left, pair[-1][1].right
 for name, device in pair:
-    gate_bar(device, Y_PAIR_GATE)
     if name == "D":
-        x = sum(device.gates[0]) / 2
-        poly_contact(x, Y_PAIR_GATE)
-        rect("Metal1", x - 0.155, Y_TAIL, x + 0.155, Y_PAIR_GATE)
-        for strip in range(2):
-            drop(device, strip, Y_TAIL)
+        dummy(device, Y_PAIR_GATE, Y_TAIL)
         continue
-    x = device.strips[1]
-    poly_contact(x, Y_PAIR_GATE)
-    via(x, Y_PAIR_GATE, "Metal1", "Metal2")
     y_input = Y_INN if name == "A" else Y_INP
-    wire("Metal2", [(x, Y_PAIR_GATE), (x, y_input)], 0.2)
-    square("Metal2", x, y_input, 0.2, 0.29)
-    via(x, y_input, "Metal2", "Metal3")
-    drop(device, 0, Y_TAIL)
-    drop(device, 2, Y_TAIL)
-    y_drain = Y_D1 if name == "A" else Y_D2
-    drop(device, 1, y_drain + 0.15)
-    stack(x, y_drain, "Metal1", "Metal3")
+    for x in unit(device, Y_PAIR_GATE, Y_TAIL, Y_D1 if name == "A" else Y_D2):
+        via(x, Y_PAIR_GATE, "Metal1", "Metal2")
+        wire("Metal2", [(x, Y_PAIR_GATE), (x, y_input)], 0.2)
+        square("Metal2", x, y_input, 0.2, 0.29)
+        via(x, y_input, "Metal2", "Metal3")
 rect("Metal1", X_TAIL - 0.3, Y_TAIL - 0.22, X_PAIR_RIGHT + 0.5, Y_TAIL + 0.22)
 rect("Metal1", X_PAIR_LEFT - 0.5, Y_PAIR_VSS - 0.35, X_EAST + 0.3, Y_PAIR_VSS + 0.35)
-for x in range(int(X_PAIR_LEFT) + 2, int(X_PAIR_RIGHT) - 1, 6):
+for x in range(int(X_PAIR_LEFT) + 1, int(X_PAIR_RIGHT), 5):
     pcell("ptap1", {"w": "0.78u", "l": "0.78u"}, x - 0.39, Y_PAIR_VSS - 0.39)
 
-# Mirror, interdigitated beside the pair: A is XM3 (diode, D1), B is XM4 (D2)
+# Mirror, interdigitated above the pair: A is XM3 (diode, D1), B is XM4 (D2)
 # The second stage XM6 follows on the same row, its gate on D2.
-Y_MIRROR = Y_PAIR + 8.5
-MIRROR_UNIT = ("pmos", "16u", "2u", 2)
-MIRROR_DUMMY = ("pmos", "8u", "2u", 1)
-mirror = place_row([("D",) + MIRROR_DUMMY] + [(kind,) + MIRROR_UNIT for kind in "ABBA"] + [("D",) + MIRROR_DUMMY],
-                   Y_MIRROR)
+Y_MIRROR = Y_OUT + 1.7
+mirror = place_row([("D", "pmos", "16u", "2u", 1)] + [(kind, "pmos", "16u", "2u", 1) for kind in "ABBA"]
+                   + [("D", "pmos", "16u", "2u", 1)], Y_MIRROR)
 X_MIRROR_LEFT, X_MIRROR_RIGHT = mirror[0][1].left, mirror[-1][1].right
-stage = Device("pmos", "64u", "1u", 8, round(X_MIRROR_RIGHT + 1.6, 3), Y_MIRROR)
-Y_PMOS_GATE, Y_VDD = Y_MIRROR + 8.47, Y_MIRROR + 9.6
+stage = Device("pmos", "64u", "1u", 4, round(X_MIRROR_RIGHT + 1.6, 3), Y_MIRROR)
+Y_PMOS_GATE, Y_VDD = Y_MIRROR + FINGER + 0.47, Y_MIRROR + FINGER + 1.6
+mirror_gates = []
 for name, device in mirror:
-    gate_bar(device, Y_PMOS_GATE)
     if name == "D":
-        x = sum(device.gates[0]) / 2
-        poly_contact(x, Y_PMOS_GATE)
-        rect("Metal1", x - 0.155, Y_PMOS_GATE, x + 0.155, Y_VDD)
-        for strip in range(2):
-            drop(device, strip, Y_VDD)
+        dummy(device, Y_PMOS_GATE, Y_VDD)
         continue
-    x = device.strips[1]
-    poly_contact(x, Y_PMOS_GATE)
+    for x in unit(device, Y_PMOS_GATE, Y_VDD, Y_D1 if name == "A" else Y_D2):
+        via(x, Y_PMOS_GATE, "Metal1", "Metal2", vertical=False)
+        mirror_gates.append(x)
+for x in unit(stage, Y_PMOS_GATE, Y_VDD, Y_OUT):
     via(x, Y_PMOS_GATE, "Metal1", "Metal2", vertical=False)
-    drop(device, 0, Y_VDD)
-    drop(device, 2, Y_VDD)
-    y_drain = Y_D1 if name == "A" else Y_D2
-    drop(device, 1, y_drain - 0.15)
-    stack(x, y_drain, "Metal1", "Metal3")
-gate_bar(stage, Y_PMOS_GATE)
-for strip in range(0, 9, 2):
-    drop(stage, strip, Y_VDD)
-for strip in range(1, 9, 2):
-    x = stage.strips[strip]
-    poly_contact(x, Y_PMOS_GATE)
-    via(x, Y_PMOS_GATE, "Metal1", "Metal2", vertical=False)
-    drop(stage, strip, Y_OUT - 0.15)
-    stack(x, Y_OUT, "Metal1", "Metal3")
 
 # D1 and D2 between the pair and the mirror, each also to its gate bar above the row
 X_D1_RISER = X_MIRROR_LEFT - 0.9
 X_D2_RISER = round((X_MIRROR_RIGHT + stage.left) / 2, 3)
-mirror_gates = [device.strips[1] for name, device in mirror if name != "D"]
 wire("Metal2", [(X_D1_RISER, Y_PMOS_GATE), (mirror_gates[-1], Y_PMOS_GATE)])
 wire("Metal2", [(X_D2_RISER, Y_PMOS_GATE), (stage.strips[-2], Y_PMOS_GATE)])
 for x, y in ((X_D1_RISER, Y_D1), (X_D2_RISER, Y_D2)):
     wire("Metal2", [(x, Y_PMOS_GATE), (x, y)])
     via(x, y, "Metal2", "Metal3")
-wire("Metal3", [(min(X_PAIR_LEFT, X_D1_RISER), Y_D1), (X_PAIR_RIGHT, Y_D1)])
-wire("Metal3", [(X_PAIR_LEFT, Y_D2), (X_PAIR_RIGHT, Y_D2)])
+for y in (Y_D1, Y_D2):
+    wire("Metal3", [(min(X_PAIR_LEFT, X_D1_RISER), y), (max(X_PAIR_RIGHT, X_D2_RISER), y)])
 wire("Metal3", [(stage.left, Y_OUT), (X_OUT, Y_OUT)])
 
 # Supplies: VDD over the PMOS row with its well taps, VSS joined on the east side
@@ -263,21 +241,17 @@ rect("Metal1", X_MIRROR_LEFT - 0.5, Y_VDD - 0.22, stage.right + 0.5, Y_VDD + 1.2
 for x in range(int(X_MIRROR_LEFT) + 1, int(stage.right), 5):
     pcell("ntap1", {"w": "1u", "l": "1u"}, x - 0.5, Y_VDD + 0.2)
 rect("NWell", X_MIRROR_LEFT - 0.6, Y_MIRROR - 0.6, stage.right + 0.6, Y_VDD + 1.7)
-rect("pSD", X_MIRROR_LEFT - 0.3, Y_MIRROR - 0.3, stage.right + 0.3, Y_MIRROR + 8.3)
-X_VSS = X_EAST
-for y in [index * BIAS_PITCH - 1.6 for index in range(len(bias_rows))] + [Y_PAIR_VSS]:
-    via(X_VSS, y, "Metal1", "Metal2")
-wire("Metal2", [(X_VSS, -1.6), (X_VSS, Y_PAIR_VSS)])
+rect("pSD", X_MIRROR_LEFT - 0.3, Y_MIRROR - 0.3, stage.right + 0.3, Y_MIRROR + FINGER + 0.3)
+via(X_EAST, Y_BIAS_VSS, "Metal1", "Metal2")
+via(X_EAST, Y_PAIR_VSS, "Metal1", "Metal2")
+wire("Metal2", [(X_EAST, Y_BIAS_VSS), (X_EAST, Y_PAIR_VSS)])
 
-# TAIL and OUT up the west and east sides on Metal4, VBN on Metal2
-for index in range(len(bias_rows)):
-    y = index * BIAS_PITCH
-    stack(X_TAIL, y + 5.3, "Metal3", "Metal4")
-    stack(X_OUT, y + 5.9, "Metal3", "Metal4")
+# TAIL and OUT up the west and east sides on Metal4
+stack(X_TAIL, Y_BIAS_TAIL, "Metal3", "Metal4")
 stack(X_TAIL, Y_TAIL, "Metal1", "Metal4")
-wire("Metal4", [(X_TAIL, 5.3), (X_TAIL, Y_TAIL)])
+wire("Metal4", [(X_TAIL, Y_BIAS_TAIL), (X_TAIL, Y_TAIL)])
+stack(X_OUT, Y_BIAS_OUT, "Metal3", "Metal4")
 stack(X_OUT, Y_OUT, "Metal3", "Metal4")
-wire("Metal2", [(X_VBN, -0.47), (X_VBN, 2 * BIAS_PITCH - 0.47)])
 
 # Passives on top: Rf in eight legs, Cf, Cc and Rz
 # Rf's legs run in series from INN at the first leg's foot to FB at the last one's.
@@ -345,13 +319,13 @@ X_CC_BOTTOM = X_CC + CC - 2.0
 rect("Metal5", X_CC_BOTTOM - 0.5, Y_PASSIVE + 3.0, X_RZ + 0.5 + 0.5, Y_PASSIVE + 10.28 + 0.5)
 stack(X_RZ + 0.5, Y_PASSIVE + 10.28, "Metal1", "Metal5")
 stack(X_RZ + 0.5, Y_PASSIVE - 0.28, "Metal1", "Metal4")
-wire("Metal4", [(X_RZ + 0.5, Y_PASSIVE - 0.28), (X_OUT, Y_PASSIVE - 0.28), (X_OUT, 5.9)])
+wire("Metal4", [(X_RZ + 0.5, Y_PASSIVE - 0.28), (X_OUT, Y_PASSIVE - 0.28), (X_OUT, Y_BIAS_OUT)])
 
 # Ports
-for name, text, x, y in (("Metal1", "VDD", stage.right, Y_VDD), ("Metal1", "VSS", X_EAST, -1.6),
+for name, text, x, y in (("Metal1", "VDD", stage.right, Y_VDD), ("Metal1", "VSS", X_EAST, Y_BIAS_VSS),
                          ("Metal3", "INN", X_PAIR_RIGHT, Y_INN), ("Metal3", "INP", X_WEST, Y_INP),
                          ("Metal4", "OUT", X_OUT, Y_OUT), ("Metal3", "FB", X_FB_FOOT, Y_FB),
-                         ("Metal2", "VBN", X_VBN, -0.47)):
+                         ("Metal2", "VBN", X_VBN, Y_BIAS_GATE)):
     label(name, text, x, y)
 
 # GDS
