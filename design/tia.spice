@@ -14,15 +14,15 @@ XM4 D2 D1 VDD VDD sg13_lv_pmos w=32u l=2u ng=2
 * L 3u would lower their 1/f noise further, but the pole at D1 then costs about 3 degrees of phase margin.
 
 * tail
-XM5 TAIL VBN VSS VSS sg13_lv_nmos w=48u l=8u ng=3
-* three bias fingers, 30 uA
+XM5 TAIL VBN VSS VSS sg13_lv_nmos w=48u l=8u ng=12
+* twelve bias fingers, 30 uA
 
 * second stage
 XM6 OUT D2 VDD VDD sg13_lv_pmos w=64u l=1u ng=4
 * the mirror's Vsg at 60 uA, so D2 sits at D1 and the stage adds almost no systematic offset, gm 630 to 800 uS
 * Against L 2u at the same W/L, L 1u has a quarter of the gate area and half the drain area, which keeps the output pole far above crossover.
-XM7 OUT VBN VSS VSS sg13_lv_nmos w=96u l=8u ng=6
-* six bias fingers, 60 uA
+XM7 OUT VBN VSS VSS sg13_lv_nmos w=96u l=8u ng=24
+* twenty-four bias fingers, 60 uA
 
 * compensation
 XCC D2 CZ cap_cmim w=36u l=36u

@@ -151,39 +151,57 @@ def dummy(device, y_gate, y_rail):
         drop(device, strip, y_rail)
 
 
-# Bias row: the tail (XM5, T) and the second stage's sink (XM7, S), 1 to 2
-# Three T and six S fingers of 16 um in S T S S T S S T S share one centroid,
-# between two dummies.
-FINGER = 16.0
-Y_BIAS = 0.0
-bias = place_row([("D", "nmos", "16u", "8u", 1)] + [(kind, "nmos", "16u", "8u", 1) for kind in "STSSTSSTS"]
-                 + [("D", "nmos", "16u", "8u", 1)], Y_BIAS)
-X_BIAS_LEFT, X_BIAS_RIGHT = bias[0][1].left, bias[-1][1].right
+# Bias rows: the tail (XM5, T) and the second stage's sink (XM7, S), 1 to 2
+# Six T and twelve S units of two 4 um fingers in three rows, T on a pattern whose
+# centroid is the array's in both axes, and dummies at every row end. The fingers
+# stay 4 um wide like those of the bias diode, because this kit's models give a
+# 16 um finger about a third more current than four 4 um fingers at the same gate
+# voltage, which would move every mirror ratio.
+BIAS_PLAN = ["STSSTS", "SSTTSS", "STSSTS"]
+BIAS_PITCH = 8.4
+BIAS_FINGER = 4.0
+bias_rows = []
+for index, pattern in enumerate(BIAS_PLAN):
+    plan = ([("D", "nmos", "4u", "8u", 1)] + [(kind, "nmos", "8u", "8u", 2) for kind in pattern]
+            + [("D", "nmos", "4u", "8u", 1)])
+    bias_rows.append(place_row(plan, index * BIAS_PITCH))
+X_BIAS_LEFT, X_BIAS_RIGHT = bias_rows[0][0][1].left, bias_rows[0][-1][1].right
 
-# Gates on a VBN bar below, sources down to a VSS line with substrate taps,
+# Each row: gates on a VBN bar below, sources down to a VSS line with substrate taps,
 # drains up to the TAIL and OUT lines on Metal3
 X_WEST, X_EAST = X_BIAS_LEFT - 2.0, X_BIAS_RIGHT + 2.0
 X_TAIL, X_OUT, X_VBN = X_WEST - 0.9, X_EAST + 0.9, X_WEST - 0.3
-Y_BIAS_GATE, Y_BIAS_VSS = Y_BIAS - 0.47, Y_BIAS - 1.6
-Y_BIAS_TAIL, Y_BIAS_OUT = Y_BIAS + FINGER + 1.3, Y_BIAS + FINGER + 1.9
-contacts = []
-for name, device in bias:
-    if name == "D":
-        dummy(device, Y_BIAS_GATE, Y_BIAS_VSS)
-        continue
-    for x in unit(device, Y_BIAS_GATE, Y_BIAS_VSS, Y_BIAS_TAIL if name == "T" else Y_BIAS_OUT):
-        via(x, Y_BIAS_GATE, "Metal1", "Metal2", vertical=False)
-        contacts.append(x)
-wire("Metal2", [(X_VBN, Y_BIAS_GATE), (contacts[-1], Y_BIAS_GATE)])
-rect("Metal1", X_WEST - 0.3, Y_BIAS_VSS - 0.35, X_EAST + 0.3, Y_BIAS_VSS + 0.35)
-for x in range(int(X_BIAS_LEFT) + 2, int(X_BIAS_RIGHT) - 1, 6):
-    pcell("ptap1", {"w": "0.78u", "l": "0.78u"}, x - 0.39, Y_BIAS_VSS - 0.39)
-wire("Metal3", [(X_TAIL, Y_BIAS_TAIL), (X_EAST, Y_BIAS_TAIL)])
-wire("Metal3", [(X_WEST, Y_BIAS_OUT), (X_OUT, Y_BIAS_OUT)])
+bias_lines = []
+for index, row in enumerate(bias_rows):
+    y = index * BIAS_PITCH
+    y_gate, y_vss = y - 0.47, y - 1.6
+    y_tail, y_out = y + BIAS_FINGER + 1.3, y + BIAS_FINGER + 1.9
+    bias_lines.append((y_gate, y_vss, y_tail, y_out))
+    contacts = []
+    for name, device in row:
+        if name == "D":
+            dummy(device, y_gate, y_vss)
+            continue
+        for x in unit(device, y_gate, y_vss, y_tail if name == "T" else y_out):
+            via(x, y_gate, "Metal1", "Metal2", vertical=False)
+            contacts.append(x)
+    wire("Metal2", [(X_VBN, y_gate), (contacts[-1], y_gate)])
+    rect("Metal1", X_WEST - 0.3, y_vss - 0.35, X_EAST + 0.3, y_vss + 0.35)
+    for x in range(int(X_BIAS_LEFT) + 2, int(X_BIAS_RIGHT) - 1, 6):
+        pcell("ptap1", {"w": "0.78u", "l": "0.78u"}, x - 0.39, y_vss - 0.39)
+    wire("Metal3", [(X_TAIL, y_tail), (X_EAST, y_tail)])
+    wire("Metal3", [(X_WEST, y_out), (X_OUT, y_out)])
+Y_BIAS_GATE, Y_BIAS_VSS = bias_lines[0][:2]
+Y_BIAS_TAIL, Y_BIAS_OUT = bias_lines[-1][2:]
+wire("Metal2", [(X_VBN, bias_lines[0][0]), (X_VBN, bias_lines[-1][0])])
 
 # Input pair, interdigitated: A is XM1 (INN, D1), B is XM2 (INP, D2)
+# The pair, the mirror and the second stage have 16 um fingers, so that the
+# extracted TIA has few devices. The mirror and the second stage keep one finger
+# width, because their ratio sets D2's systematic offset.
 # Four units of two 16 um fingers in ABBA order share one centroid; dummies on
 # TAIL close the row.
+FINGER = 16.0
 Y_PAIR = Y_BIAS_OUT + 4.7
 pair = place_row([("D", "nmos", "16u", "1u", 1)] + [(kind, "nmos", "32u", "1u", 2) for kind in "ABBA"]
                  + [("D", "nmos", "16u", "1u", 1)], Y_PAIR)
@@ -242,15 +260,16 @@ for x in range(int(X_MIRROR_LEFT) + 1, int(stage.right), 5):
     pcell("ntap1", {"w": "1u", "l": "1u"}, x - 0.5, Y_VDD + 0.2)
 rect("NWell", X_MIRROR_LEFT - 0.6, Y_MIRROR - 0.6, stage.right + 0.6, Y_VDD + 1.7)
 rect("pSD", X_MIRROR_LEFT - 0.3, Y_MIRROR - 0.3, stage.right + 0.3, Y_MIRROR + FINGER + 0.3)
-via(X_EAST, Y_BIAS_VSS, "Metal1", "Metal2")
-via(X_EAST, Y_PAIR_VSS, "Metal1", "Metal2")
+for y in [lines[1] for lines in bias_lines] + [Y_PAIR_VSS]:
+    via(X_EAST, y, "Metal1", "Metal2")
 wire("Metal2", [(X_EAST, Y_BIAS_VSS), (X_EAST, Y_PAIR_VSS)])
 
 # TAIL and OUT up the west and east sides on Metal4
-stack(X_TAIL, Y_BIAS_TAIL, "Metal3", "Metal4")
+for _, _, y_tail, y_out in bias_lines:
+    stack(X_TAIL, y_tail, "Metal3", "Metal4")
+    stack(X_OUT, y_out, "Metal3", "Metal4")
 stack(X_TAIL, Y_TAIL, "Metal1", "Metal4")
-wire("Metal4", [(X_TAIL, Y_BIAS_TAIL), (X_TAIL, Y_TAIL)])
-stack(X_OUT, Y_BIAS_OUT, "Metal3", "Metal4")
+wire("Metal4", [(X_TAIL, bias_lines[0][2]), (X_TAIL, Y_TAIL)])
 stack(X_OUT, Y_OUT, "Metal3", "Metal4")
 
 # Passives on top: Rf in eight legs, Cf, Cc and Rz
@@ -319,7 +338,7 @@ X_CC_BOTTOM = X_CC + CC - 2.0
 rect("Metal5", X_CC_BOTTOM - 0.5, Y_PASSIVE + 3.0, X_RZ + 0.5 + 0.5, Y_PASSIVE + 10.28 + 0.5)
 stack(X_RZ + 0.5, Y_PASSIVE + 10.28, "Metal1", "Metal5")
 stack(X_RZ + 0.5, Y_PASSIVE - 0.28, "Metal1", "Metal4")
-wire("Metal4", [(X_RZ + 0.5, Y_PASSIVE - 0.28), (X_OUT, Y_PASSIVE - 0.28), (X_OUT, Y_BIAS_OUT)])
+wire("Metal4", [(X_RZ + 0.5, Y_PASSIVE - 0.28), (X_OUT, Y_PASSIVE - 0.28), (X_OUT, bias_lines[0][3])])
 
 # Ports
 for name, text, x, y in (("Metal1", "VDD", stage.right, Y_VDD), ("Metal1", "VSS", X_EAST, Y_BIAS_VSS),
