@@ -1,0 +1,331 @@
+#!/usr/bin/env python3
+"""miclockin output followers: the I and Q OTAs mirrored about x = 0; writes the GDS and doc/buffer_layout.png."""
+
+import collections
+import os
+import sys
+
+import klayout.db as db
+import klayout.lay as lay
+
+KIT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2")
+KLAYOUT_TECH = os.path.join(KIT, "libs.tech/klayout")
+sys.path += [os.path.join(KLAYOUT_TECH, "python"),
+             os.path.join(KLAYOUT_TECH, "python/pycell4klayout-api/source/python")]
+import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev library)
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+PICTURE = os.path.join(ROOT, "doc/buffer_layout.png")
+
+LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
+          "pSD": (14, 0), "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0)}
+TEXT = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25)}
+METALS = ["Metal1", "Metal2", "Metal3"]
+
+layout = db.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+top = layout.create_cell("buffer")
+
+
+def layer(name):
+    return layout.layer(*LAYERS[name])
+
+
+# Drawing helpers, in um
+def rect(name, x1, y1, x2, y2):
+    top.shapes(layer(name)).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def square(name, x, y, width, height=None):
+    height = width if height is None else height
+    rect(name, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+
+def via(x, y, lower, upper, vertical=True):
+    # One cut with its upper pad, 0.29 um along the wire and 0.2 across
+    cut = ["Via1", "Via2"][METALS.index(lower)]
+    square(cut, x, y, 0.19)
+    square(upper, x, y, *((0.2, 0.29) if vertical else (0.29, 0.2)))
+
+
+def poly_contact(x, y):
+    square("Cont", x, y, 0.16)
+    square("GatPoly", x, y, 0.3)
+    square("Metal1", x, y, 0.31)
+
+
+def label(name, text, x, y):
+    top.shapes(layout.layer(*TEXT[name])).insert(db.DText(text, x, y))
+
+
+# Floor plan
+# Each follower is a column of rows, its local u running outwards from the axis:
+# I at x = -u, Q at x = +u. A row's gates and drains leave on its gate side, its
+# sources on the other side, into the channel between two rows. In a channel the
+# tracks of the row below lie under those of the row above, so Metal1 stubs from
+# the two rows never meet. Where both rows use one track (TAIL over the tail rows,
+# D1 and OUT under the mirror load) their strips must line up net for net, which is
+# why the upper pair row and the lower mirror row share pitch, offset and order.
+U_ROW = 0.6
+TRACK_PITCH = 0.6
+RAIL_GAP = 0.7
+BAR = 0.47            # gate bar centre beyond the active edge
+STUB = 0.3
+
+# Rows from the bottom, each with its gate side facing up or down
+# Input pair A is XM1 (gate IN, drain D1) and B is XM2 (gate FB, drain OUT), mirror
+# load A is XM3 and B is XM4. Both run ABBA and BAAB in turn, so each device of a
+# pair has its centroid at the middle of its block, and every row ends in a dummy.
+RowSpec = collections.namedtuple("RowSpec", "kind finger length pattern source drain gate_up")
+PAIR = {"A": ("IN", "D1"), "B": ("FB", "OUT")}
+MIRROR = {"A": ("D1", "D1"), "B": ("D1", "OUT")}
+ROWS = [RowSpec("nmos", 4.0, "8u", None, "VSS", "TAIL", True),
+        RowSpec("nmos", 4.0, "8u", None, "VSS", "TAIL", True),
+        RowSpec("nmos", 4.0, "4u", "ABBA", "TAIL", PAIR, True),
+        RowSpec("nmos", 4.0, "4u", "BAAB", "TAIL", PAIR, True),
+        RowSpec("nmos", 4.0, "4u", "ABBA", "TAIL", PAIR, True),
+        RowSpec("pmos", 8.0, "4u", "ABBA", "VDD", MIRROR, False),
+        RowSpec("pmos", 8.0, "4u", "BAAB", "VDD", MIRROR, False)]
+
+# Channels from the bottom: what each holds, lower row's tracks first, and rails of
+# Metal1 over a substrate or well tie
+# A rail fits only between the two rows' tracks, where no stub crosses. The one
+# between the upper input pair rows keeps every NMOS within 20 um of a tie (LU.b).
+CHANNELS = [[("VSS", "rail")],
+            [("VBN", "track"), ("TAIL", "track"), ("VSS", "rail")],
+            [("VBN", "track"), ("TAIL", "track")],
+            [("IN", "track"), ("FB", "track"), ("D1", "track"), ("OUT", "track"), ("TAIL", "track")],
+            [("IN", "track"), ("FB", "track"), ("D1", "track"), ("OUT", "track"), ("VSS", "rail"),
+             ("TAIL", "track")],
+            [("IN", "track"), ("FB", "track"), ("D1", "track"), ("OUT", "track")],
+            [("VDD", "rail"), ("D1", "track"), ("OUT", "track")],
+            [("VDD", "rail")]]
+
+SPINES = ["TAIL", "IN", "FB", "D1", "OUT"]
+PORTS = ["IN", "FB", "OUT"]
+
+
+def stack_heights():
+    # Row bottoms and the level of each channel item, bottom up
+    y, rows, channels = 0.0, [], []
+    for index, items in enumerate(CHANNELS):
+        gate_below = index > 0 and ROWS[index - 1].gate_up
+        levels, previous = {}, None
+        for net, kind in items:
+            if previous is None and index == 0:
+                gap = 0.0
+            elif previous is None:
+                gap = (RAIL_GAP if kind == "rail" else TRACK_PITCH) + (BAR if gate_below else 0.0)
+            else:
+                gap = RAIL_GAP if "rail" in (kind, previous) else TRACK_PITCH
+            y += gap
+            levels[net] = (y, kind)
+            previous = kind
+        channels.append(levels)
+        if index < len(ROWS):
+            spec = ROWS[index]
+            y += (RAIL_GAP if previous == "rail" else TRACK_PITCH) + (0.0 if spec.gate_up else BAR)
+            rows.append(y)
+            y += spec.finger
+    return rows, channels
+
+
+ROW_BOTTOMS, CHANNEL_LEVELS = stack_heights()
+
+
+class Row:
+    """One kit MOS row of a follower, its fingers and strips in local u."""
+
+    def __init__(self, side, spec, bottom):
+        self.side, self.gate_up = side, spec.gate_up
+        source, drain = spec.source, spec.drain
+        if spec.pattern is None:
+            # Tail: four fingers on VBN, drains between sources, no dummies
+            self.gates = ["VBN"] * 4
+            self.strips = [(source, False), (drain, True)] * 2 + [(source, False)]
+        else:
+            self.gates = [None]
+            self.strips = [(source, False), (source, False)]
+            for unit in spec.pattern:
+                gate, unit_drain = drain[unit]
+                self.gates += [gate, gate]
+                self.strips += [(unit_drain, True), (source, False)]
+            self.gates.append(None)
+            self.strips.append((source, False))
+        fingers = len(self.gates)
+        parameters = {"w": "%gu" % (spec.finger * fingers), "l": spec.length, "ng": str(fingers)}
+        cell = layout.create_cell(spec.kind, "SG13_dev", parameters)
+        trans = (db.DTrans(U_ROW, bottom) if side.sign > 0
+                 else db.DTrans(db.DTrans.M90, db.DVector(-U_ROW, bottom)))
+        top.insert(db.DCellInstArray(cell.cell_index(), trans))
+
+        def boxes(name):
+            return [s.dbox for s in cell.each_shape(layer(name)) if s.is_box()]
+
+        activ = max(boxes("Activ"), key=lambda box: box.area())
+        self.bottom, self.top = bottom + activ.bottom, bottom + activ.top
+        self.width = activ.width()
+        self.strip_u = sorted({round(U_ROW + box.center().x, 3) for box in boxes("Metal1")})
+        self.gate_u = sorted({(round(U_ROW + box.left, 3), round(U_ROW + box.right, 3))
+                              for box in boxes("GatPoly")})
+        assert len(self.strip_u) == len(self.strips) and len(self.gate_u) == fingers
+
+    def route(self, gate_levels, source_levels):
+        side = self.side
+        edge_gate = self.top if self.gate_up else self.bottom
+        edge_source = self.bottom if self.gate_up else self.top
+        out = 1 if self.gate_up else -1
+        bar = edge_gate + out * BAR
+
+        # Gate fingers to bars, one bar for each run of one net
+        runs = []
+        for index, net in enumerate(self.gates):
+            if runs and net is not None and runs[-1][0] == net:
+                runs[-1][2] = index
+            else:
+                runs.append([net, index, index])
+        for index, (u1, u2) in enumerate(self.gate_u):
+            side.rect("GatPoly", u1, edge_gate + out * 0.18, u2, bar)
+        for net, first, last in runs:
+            side.rect("GatPoly", self.gate_u[first][0], bar - 0.15, self.gate_u[last][1], bar + 0.15)
+
+        # Gate contacts, one a finger
+        # A dummy's gate goes to its outer strip, so all its terminals are on the source net.
+        for index, net in enumerate(self.gates):
+            u = sum(self.gate_u[index]) / 2
+            side.poly_contact(u, bar)
+            if net is None:
+                outer = self.strip_u[0 if index == 0 else -1]
+                side.rect("Metal1", outer, bar - 0.155, u, bar + 0.155)
+                side.rect("Metal1", outer - STUB / 2, edge_gate, outer + STUB / 2, bar)
+            else:
+                side.stub(u, bar, gate_levels[net], net)
+
+        # Drains to the gate side, sources to the other
+        for u, (net, to_gate) in zip(self.strip_u, self.strips):
+            if to_gate:
+                side.stub(u, edge_gate, gate_levels[net], net)
+            else:
+                side.stub(u, edge_source, source_levels[net], net)
+
+
+class Follower:
+    """One follower column: sign -1 draws the I follower at x < 0, +1 the Q follower."""
+
+    def __init__(self, sign, suffix):
+        self.sign, self.suffix = sign, suffix
+        self.reach = {}
+
+    def x(self, u):
+        return self.sign * u
+
+    def rect(self, name, u1, y1, u2, y2):
+        rect(name, self.x(u1), y1, self.x(u2), y2)
+
+    def poly_contact(self, u, y):
+        poly_contact(self.x(u), y)
+
+    def stub(self, u, y_from, level, net):
+        # Metal1 from y_from to a track or rail, with its via onto a track
+        y, kind = level
+        end = y + 0.15 if y > y_from else y - 0.15
+        self.rect("Metal1", u - STUB / 2, y_from, u + STUB / 2, end)
+        if kind == "track":
+            via(self.x(u), y, "Metal1", "Metal2")
+        span = self.reach.setdefault((y, net, kind), [u, u])
+        span[0], span[1] = min(span[0], u), max(span[1], u)
+
+    def draw(self):
+        self.rows = [Row(self, spec, bottom) for spec, bottom in zip(ROWS, ROW_BOTTOMS)]
+        for index, row in enumerate(self.rows):
+            below, above = CHANNEL_LEVELS[index], CHANNEL_LEVELS[index + 1]
+            if row.gate_up:
+                row.route(above, below)
+            else:
+                row.route(below, above)
+        self.row_end = max(U_ROW + row.width for row in self.rows)
+        self.spine_u = {net: self.row_end + 0.9 + TRACK_PITCH * index for index, net in enumerate(SPINES)}
+        self.edge_u = self.spine_u[SPINES[-1]] + 0.8
+
+        # Tracks out to their spines; VBN meets the other follower's on the axis
+        spans = {}
+        for (y, net, kind), (u1, u2) in self.reach.items():
+            if kind != "track":
+                continue
+            if net == "VBN":
+                u1 = 0.0
+            else:
+                u2 = self.spine_u[net]
+                spans.setdefault(net, []).append(y)
+            self.rect("Metal2", u1 - 0.15, y - 0.15, u2 + 0.15, y + 0.15)
+
+        # Spines on Metal3, one a net
+        for net, levels in spans.items():
+            u = self.spine_u[net]
+            for y in levels:
+                via(self.x(u), y, "Metal2", "Metal3")
+            self.rect("Metal3", u - 0.15, min(levels) - 0.15, u + 0.15, max(levels) + 0.15)
+            if net in PORTS:
+                label("Metal3", net + self.suffix, self.x(u), (min(levels) + max(levels)) / 2)
+
+
+followers = [Follower(-1, "I"), Follower(1, "Q")]
+for follower in followers:
+    follower.draw()
+EDGE = followers[0].edge_u
+ROW_END = followers[0].row_end
+
+# VBN spine on the axis
+vbn = [levels["VBN"][0] for levels in CHANNEL_LEVELS if "VBN" in levels]
+for y in vbn:
+    via(0.0, y, "Metal2", "Metal3")
+rect("Metal3", -0.15, min(vbn) - 0.15, 0.15, max(vbn) + 0.15)
+label("Metal3", "VBN", 0.0, (min(vbn) + max(vbn)) / 2)
+
+# Rails over their ties, joined at both outer edges
+rails = {"VSS": [], "VDD": []}
+for levels in CHANNEL_LEVELS:
+    for net, (y, kind) in levels.items():
+        if kind == "rail":
+            rails[net].append(y)
+TIE = ROW_END + 0.6
+for net, levels in rails.items():
+    for y in levels:
+        rect("Metal1", -EDGE - 0.2, y - 0.25, EDGE + 0.2, y + 0.25)
+        rect("Activ", -TIE, y - 0.15, TIE, y + 0.15)
+        count = int((2 * TIE - 0.4) / 0.5)
+        for n in range(count + 1):
+            square("Cont", -count * 0.25 + 0.5 * n, y, 0.16)
+        if net == "VSS":
+            rect("pSD", -TIE - 0.1, y - 0.25, TIE + 0.1, y + 0.25)
+    for x in (-EDGE, EDGE):
+        rect("Metal1", x - 0.2, min(levels) - 0.25, x + 0.2, max(levels) + 0.25)
+
+# One well over both mirror loads and their ties
+mirror_bottom = min(row.bottom for row in followers[0].rows if not row.gate_up)
+rect("NWell", -TIE - 0.5, mirror_bottom - 1.0, TIE + 0.5, max(rails["VDD"]) + 0.6)
+
+label("Metal1", "VSS", 0.0, min(rails["VSS"]))
+label("Metal1", "VDD", 0.0, max(rails["VDD"]))
+
+# GDS
+gds = sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "build/gds/buffer.gds")
+os.makedirs(os.path.dirname(os.path.abspath(gds)), exist_ok=True)
+layout.write(gds)
+box = top.dbbox()
+print("buffer: %.2f x %.2f um, %s" % (box.width(), box.height(), gds))
+
+# Picture, with a caption that is not in the GDS
+caption = "buffer (%.1f x %.1f um), generated by layout/buffer.py" % (box.width(), box.height())
+top.shapes(layout.layer(63, 0)).insert(db.DText(caption, box.left, box.bottom - 1.5))
+view = lay.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-color", "#000000")
+view.set_config("default-text-size", "1.5")
+view.show_layout(layout, False)
+view.load_layer_props(os.path.join(KLAYOUT_TECH, "tech/sg13g2.lyp"))
+view.max_hier()
+view.zoom_box(box.enlarged(1.0, 3.0))
+view.save_image(PICTURE, 1200, 760)
