@@ -267,7 +267,9 @@ class Follower:
                 via(self.x(u), y, "Metal2", "Metal3")
             self.rect("Metal3", u - 0.15, min(levels) - 0.15, u + 0.15, max(levels) + 0.15)
             if net in PORTS:
-                label("Metal3", net + self.suffix, self.x(u), (min(levels) + max(levels)) / 2)
+                # staggered, so that the picture's port names do not overlap
+                y = min(levels) + (max(levels) - min(levels)) * PORTS.index(net) / len(PORTS)
+                label("Metal3", net + self.suffix, self.x(u), y)
 
 
 followers = [Follower(-1, "I"), Follower(1, "Q")]
