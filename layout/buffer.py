@@ -64,46 +64,40 @@ def label(name, text, x, y):
 # I at x = -u, Q at x = +u. A row's gates and drains leave on its gate side, its
 # sources on the other side, into the channel between two rows. In a channel the
 # tracks of the row below lie under those of the row above, so Metal1 stubs from
-# the two rows never meet. Where both rows use one track (TAIL over the tail rows,
-# D1 and OUT under the mirror load) their strips must line up net for net, which is
-# why the upper pair row and the lower mirror row share pitch, offset and order.
+# the two rows never meet.
 U_ROW = 0.6
+UNIT_SPACE = 0.6
 TRACK_PITCH = 0.6
 RAIL_GAP = 0.7
 BAR = 0.47            # gate bar centre beyond the active edge
 STUB = 0.3
 
 # Rows from the bottom, each with its gate side facing up or down
-# Input pair A is XM1 (gate IN, drain D1) and B is XM2 (gate FB, drain OUT), mirror
-# load A is XM3 and B is XM4. Both run ABBA and BAAB in turn, so each device of a
-# pair has its centroid at the middle of its block, and every row ends in a dummy.
+# Every unit is a single-finger PCell with its source on the inner side, so the
+# units of a row match without mirrored neighbours. Input pair A is XM1 (gate IN,
+# drain D1) and B is XM2 (gate FB, drain OUT), mirror load A is XM3 and B is XM4,
+# in ABBA order with a dummy at each end.
 RowSpec = collections.namedtuple("RowSpec", "kind finger length pattern source drain gate_up")
 PAIR = {"A": ("IN", "D1"), "B": ("FB", "OUT")}
 MIRROR = {"A": ("D1", "D1"), "B": ("D1", "OUT")}
-ROWS = [RowSpec("nmos", 4.0, "8u", None, "VSS", "TAIL", True),
-        RowSpec("nmos", 4.0, "8u", None, "VSS", "TAIL", True),
-        RowSpec("nmos", 4.0, "4u", "ABBA", "TAIL", PAIR, True),
-        RowSpec("nmos", 4.0, "4u", "BAAB", "TAIL", PAIR, True),
-        RowSpec("nmos", 4.0, "4u", "ABBA", "TAIL", PAIR, True),
-        RowSpec("pmos", 8.0, "4u", "ABBA", "VDD", MIRROR, False),
-        RowSpec("pmos", 8.0, "4u", "BAAB", "VDD", MIRROR, False)]
+ROWS = [RowSpec("nmos", 32.0, "8u", None, "VSS", "TAIL", False),
+        RowSpec("nmos", 24.0, "4u", "ABBA", "TAIL", PAIR, True),
+        RowSpec("pmos", 32.0, "4u", "ABBA", "VDD", MIRROR, True)]
 
 # Channels from the bottom: what each holds, lower row's tracks first, and rails of
 # Metal1 over a substrate or well tie
-# A rail fits only between the two rows' tracks, where no stub crosses. The one
-# between the upper input pair rows keeps every NMOS within 20 um of a tie (LU.b).
-CHANNELS = [[("VSS", "rail")],
-            [("VBN", "track"), ("TAIL", "track"), ("VSS", "rail")],
-            [("VBN", "track"), ("TAIL", "track")],
-            [("IN", "track"), ("FB", "track"), ("D1", "track"), ("OUT", "track"), ("TAIL", "track")],
-            [("IN", "track"), ("FB", "track"), ("D1", "track"), ("OUT", "track"), ("VSS", "rail"),
-             ("TAIL", "track")],
-            [("IN", "track"), ("FB", "track"), ("D1", "track"), ("OUT", "track")],
-            [("VDD", "rail"), ("D1", "track"), ("OUT", "track")],
-            [("VDD", "rail")]]
+# The VSS rail between the tail and the input pair keeps both rows within 20 um
+# of a tie (LU.b), since the deck passes an active area that reaches a tie in part.
+# LU.a wants every part of the mirror load within 20 um of a well tie, so its
+# 32 um units get a VDD rail on both sides.
+CHANNELS = [[("VBN", "track"), ("TAIL", "track")],
+            [("VSS", "rail"), ("TAIL", "track")],
+            [("IN", "track"), ("FB", "track"), ("D1", "track"), ("OUT", "track"), ("VDD", "rail")],
+            [("D1", "track"), ("OUT", "track"), ("VDD", "rail")]]
 
 SPINES = ["TAIL", "IN", "FB", "D1", "OUT"]
 PORTS = ["IN", "FB", "OUT"]
+SPINE_LENGTH = 4.0    # least Metal3 for a port on one track, room for its name
 
 
 def stack_heights():
@@ -135,41 +129,49 @@ ROW_BOTTOMS, CHANNEL_LEVELS = stack_heights()
 
 
 class Row:
-    """One kit MOS row of a follower, its fingers and strips in local u."""
+    """One row of single-finger kit MOS units of a follower, in local u."""
 
     def __init__(self, side, spec, bottom):
-        self.side, self.gate_up = side, spec.gate_up
+        self.side, self.kind, self.gate_up = side, spec.kind, spec.gate_up
         source, drain = spec.source, spec.drain
         if spec.pattern is None:
-            # Tail: four fingers on VBN, drains between sources, no dummies
-            self.gates = ["VBN"] * 4
-            self.strips = [(source, False), (drain, True)] * 2 + [(source, False)]
+            units = [("VBN", drain)]
         else:
-            self.gates = [None]
-            self.strips = [(source, False), (source, False)]
-            for unit in spec.pattern:
-                gate, unit_drain = drain[unit]
-                self.gates += [gate, gate]
-                self.strips += [(unit_drain, True), (source, False)]
-            self.gates.append(None)
-            self.strips.append((source, False))
-        fingers = len(self.gates)
-        parameters = {"w": "%gu" % (spec.finger * fingers), "l": spec.length, "ng": str(fingers)}
+            units = [(None, source)] + [drain[unit] for unit in spec.pattern] + [(None, source)]
+        self.gates = [gate for gate, _ in units]
+        self.strips = []
+        for gate, unit_drain in units:
+            self.strips += [(source, False), (unit_drain, gate is not None)]
+
+        parameters = {"w": "%gu" % spec.finger, "l": spec.length, "ng": "1"}
         cell = layout.create_cell(spec.kind, "SG13_dev", parameters)
-        trans = (db.DTrans(U_ROW, bottom) if side.sign > 0
-                 else db.DTrans(db.DTrans.M90, db.DVector(-U_ROW, bottom)))
-        top.insert(db.DCellInstArray(cell.cell_index(), trans))
 
         def boxes(name):
             return [s.dbox for s in cell.each_shape(layer(name)) if s.is_box()]
 
         activ = max(boxes("Activ"), key=lambda box: box.area())
+        pitch = activ.width() + UNIT_SPACE
+        start = U_ROW - activ.left
+        for index in range(len(units)):
+            u = start + index * pitch
+            trans = (db.DTrans(u, bottom) if side.sign > 0
+                     else db.DTrans(db.DTrans.M90, db.DVector(-u, bottom)))
+            top.insert(db.DCellInstArray(cell.cell_index(), trans))
+
+        # Unit geometry repeated along the row
         self.bottom, self.top = bottom + activ.bottom, bottom + activ.top
-        self.width = activ.width()
-        self.strip_u = sorted({round(U_ROW + box.center().x, 3) for box in boxes("Metal1")})
-        self.gate_u = sorted({(round(U_ROW + box.left, 3), round(U_ROW + box.right, 3))
-                              for box in boxes("GatPoly")})
-        assert len(self.strip_u) == len(self.strips) and len(self.gate_u) == fingers
+        self.width = len(units) * pitch - UNIT_SPACE
+        strips = sorted({round(box.center().x, 3) for box in boxes("Metal1")})
+        gates = sorted({(round(box.left, 3), round(box.right, 3)) for box in boxes("GatPoly")})
+        assert len(strips) == 2 and len(gates) == 1
+        self.strip_u = [round(start + index * pitch + x, 3) for index in range(len(units)) for x in strips]
+        self.gate_u = [(round(start + index * pitch + gates[0][0], 3), round(start + index * pitch + gates[0][1], 3))
+                       for index in range(len(units))]
+        self.activ_u = (U_ROW, U_ROW + self.width)
+
+        # One pSD over the row, as each unit's own leaves notches between them (pSD.b)
+        if spec.kind == "pmos":
+            side.rect("pSD", U_ROW - 0.3, self.bottom - 0.3, U_ROW + self.width + 0.3, self.top + 0.3)
 
     def route(self, gate_levels, source_levels):
         side = self.side
@@ -178,7 +180,7 @@ class Row:
         out = 1 if self.gate_up else -1
         bar = edge_gate + out * BAR
 
-        # Gate fingers to bars, one bar for each run of one net
+        # Gates to bars, one bar for each run of one net
         runs = []
         for index, net in enumerate(self.gates):
             if runs and net is not None and runs[-1][0] == net:
@@ -190,7 +192,7 @@ class Row:
         for net, first, last in runs:
             side.rect("GatPoly", self.gate_u[first][0], bar - 0.15, self.gate_u[last][1], bar + 0.15)
 
-        # Gate contacts, one a finger
+        # Gate contacts, one a unit
         # A dummy's gate goes to its outer strip, so all its terminals are on the source net.
         for index, net in enumerate(self.gates):
             u = sum(self.gate_u[index]) / 2
@@ -261,14 +263,20 @@ class Follower:
             self.rect("Metal2", u1 - 0.15, y - 0.15, u2 + 0.15, y + 0.15)
 
         # Spines on Metal3, one a net
+        # A net on one track needs no spine, but a port still gets one to carry its label.
         for net, levels in spans.items():
+            if len(levels) == 1 and net not in PORTS:
+                continue
             u = self.spine_u[net]
             for y in levels:
                 via(self.x(u), y, "Metal2", "Metal3")
-            self.rect("Metal3", u - 0.15, min(levels) - 0.15, u + 0.15, max(levels) + 0.15)
+            low, high = min(levels), max(levels)
+            if net in PORTS:
+                low = min(low, high - SPINE_LENGTH)
+            self.rect("Metal3", u - 0.15, low - 0.15, u + 0.15, high + 0.15)
             if net in PORTS:
                 # staggered, so that the picture's port names do not overlap
-                y = min(levels) + (max(levels) - min(levels)) * PORTS.index(net) / len(PORTS)
+                y = low + (high - low) * PORTS.index(net) / len(PORTS)
                 label("Metal3", net + self.suffix, self.x(u), y)
 
 
@@ -282,10 +290,10 @@ ROW_END = followers[0].row_end
 vbn = [levels["VBN"][0] for levels in CHANNEL_LEVELS if "VBN" in levels]
 for y in vbn:
     via(0.0, y, "Metal2", "Metal3")
-rect("Metal3", -0.15, min(vbn) - 0.15, 0.15, max(vbn) + 0.15)
-label("Metal3", "VBN", 0.0, (min(vbn) + max(vbn)) / 2)
+rect("Metal3", -0.15, min(vbn) - 0.15, 0.15, max(max(vbn), min(vbn) + SPINE_LENGTH) + 0.15)
+label("Metal3", "VBN", 0.0, min(vbn) + SPINE_LENGTH / 2)
 
-# Rails over their ties, joined at both outer edges
+# Rails over their ties
 rails = {"VSS": [], "VDD": []}
 for levels in CHANNEL_LEVELS:
     for net, (y, kind) in levels.items():
@@ -301,12 +309,12 @@ for net, levels in rails.items():
             square("Cont", -count * 0.25 + 0.5 * n, y, 0.16)
         if net == "VSS":
             rect("pSD", -TIE - 0.1, y - 0.25, TIE + 0.1, y + 0.25)
-    for x in (-EDGE, EDGE):
-        rect("Metal1", x - 0.2, min(levels) - 0.25, x + 0.2, max(levels) + 0.25)
+    if len(levels) > 1:
+        for x in (-EDGE, EDGE):
+            rect("Metal1", x - 0.2, min(levels) - 0.25, x + 0.2, max(levels) + 0.25)
 
 # One well over both mirror loads and their ties
-mirror_bottom = min(row.bottom for row in followers[0].rows if not row.gate_up)
-rect("NWell", -TIE - 0.5, mirror_bottom - 1.0, TIE + 0.5, max(rails["VDD"]) + 0.6)
+rect("NWell", -TIE - 0.5, min(rails["VDD"]) - 0.6, TIE + 0.5, max(rails["VDD"]) + 0.6)
 
 label("Metal1", "VSS", 0.0, min(rails["VSS"]))
 label("Metal1", "VDD", 0.0, max(rails["VDD"]))
