@@ -66,6 +66,7 @@ def label(name, text, x, y):
 # tracks of the row below lie under those of the row above, so Metal1 stubs from
 # the two rows never meet.
 U_ROW = 0.6
+U_TAIL = 0.9          # room for the tail's gate contact on the axis side
 UNIT_SPACE = 0.6
 TRACK_PITCH = 0.6
 RAIL_GAP = 0.7
@@ -80,18 +81,18 @@ STUB = 0.3
 RowSpec = collections.namedtuple("RowSpec", "kind finger length pattern source drain gate_up")
 PAIR = {"A": ("IN", "D1"), "B": ("FB", "OUT")}
 MIRROR = {"A": ("D1", "D1"), "B": ("D1", "OUT")}
-ROWS = [RowSpec("nmos", 32.0, "8u", None, "VSS", "TAIL", False),
+# The tail is one unit on its side, so its 32 um run along the row.
+ROWS = [RowSpec("nmos", 32.0, "8u", None, "VSS", "TAIL", True),
         RowSpec("nmos", 24.0, "4u", "ABBA", "TAIL", PAIR, True),
         RowSpec("pmos", 32.0, "4u", "ABBA", "VDD", MIRROR, True)]
 
 # Channels from the bottom: what each holds, lower row's tracks first, and rails of
 # Metal1 over a substrate or well tie
-# The VSS rail between the tail and the input pair keeps both rows within 20 um
-# of a tie (LU.b), since the deck passes an active area that reaches a tie in part.
-# LU.a wants every part of the mirror load within 20 um of a well tie, so its
+# The VSS rail under the tail keeps the input pair within 20 um of a tie (LU.b),
+# since the deck passes an active area that reaches a tie in part. LU.a wants every part of the mirror load within 20 um of a well tie, so its
 # 32 um units get a VDD rail on both sides.
-CHANNELS = [[("VBN", "track"), ("TAIL", "track")],
-            [("VSS", "rail"), ("TAIL", "track")],
+CHANNELS = [[("VSS", "rail")],
+            [("TAIL", "track")],
             [("IN", "track"), ("FB", "track"), ("D1", "track"), ("OUT", "track"), ("VDD", "rail")],
             [("D1", "track"), ("OUT", "track"), ("VDD", "rail")]]
 
@@ -100,11 +101,20 @@ PORTS = ["IN", "FB", "OUT"]
 SPINE_LENGTH = 4.0    # least Metal3 for a port on one track, room for its name
 
 
+def unit(spec):
+    # One kit unit of a row and its active area
+    parameters = {"w": "%gu" % spec.finger, "l": spec.length, "ng": "1"}
+    cell = layout.create_cell(spec.kind, "SG13_dev", parameters)
+    activ = max((s.dbox for s in cell.each_shape(layer("Activ")) if s.is_box()), key=lambda box: box.area())
+    return cell, activ
+
+
 def stack_heights():
     # Row bottoms and the level of each channel item, bottom up
+    # The tail has no gate bar, and lies on its side.
     y, rows, channels = 0.0, [], []
     for index, items in enumerate(CHANNELS):
-        gate_below = index > 0 and ROWS[index - 1].gate_up
+        gate_below = index > 0 and ROWS[index - 1].gate_up and ROWS[index - 1].pattern is not None
         levels, previous = {}, None
         for net, kind in items:
             if previous is None and index == 0:
@@ -119,9 +129,10 @@ def stack_heights():
         channels.append(levels)
         if index < len(ROWS):
             spec = ROWS[index]
-            y += (RAIL_GAP if previous == "rail" else TRACK_PITCH) + (0.0 if spec.gate_up else BAR)
+            bar = 0.0 if spec.gate_up or spec.pattern is None else BAR
+            y += (RAIL_GAP if previous == "rail" else TRACK_PITCH) + bar
             rows.append(y)
-            y += spec.finger
+            y += spec.finger if spec.pattern is not None else unit(spec)[1].width()
     return rows, channels
 
 
@@ -143,13 +154,11 @@ class Row:
         for gate, unit_drain in units:
             self.strips += [(source, False), (unit_drain, gate is not None)]
 
-        parameters = {"w": "%gu" % spec.finger, "l": spec.length, "ng": "1"}
-        cell = layout.create_cell(spec.kind, "SG13_dev", parameters)
+        cell, activ = unit(spec)
 
         def boxes(name):
             return [s.dbox for s in cell.each_shape(layer(name)) if s.is_box()]
 
-        activ = max(boxes("Activ"), key=lambda box: box.area())
         pitch = activ.width() + UNIT_SPACE
         start = U_ROW - activ.left
         for index in range(len(units)):
@@ -212,6 +221,44 @@ class Row:
                 side.stub(u, edge_source, source_levels[net], net)
 
 
+class Tail:
+    """The tail of a follower: one kit unit turned on its side, source strip down and drain strip up."""
+
+    def __init__(self, side, spec, bottom):
+        self.side, self.kind, self.gate_up = side, spec.kind, spec.gate_up
+        cell, activ = unit(spec)
+        length = activ.height()
+        start = U_TAIL - activ.bottom
+        # Q: R90 puts the unit's left strip at the bottom; I: its mirror image
+        trans = (db.DTrans(db.DTrans.R90, db.DVector(start + length, bottom - activ.left)) if side.sign > 0
+                 else db.DTrans(db.DTrans.M45, db.DVector(-start - length, bottom - activ.left)))
+        top.insert(db.DCellInstArray(cell.cell_index(), trans))
+        self.bottom, self.top = bottom, bottom + activ.width()
+        self.gate_y = (self.bottom + self.top) / 2
+        self.width = U_TAIL + length - U_ROW
+        self.span = (U_TAIL, U_TAIL + length)
+
+        # Stubs where the input pair's gates are, clear of its source stubs
+        _, pair = unit(ROWS[1])
+        pitch = pair.width() + UNIT_SPACE
+        self.stub_u = [U_ROW + index * pitch + pair.width() / 2 for index in range(len(ROWS[1].pattern) + 2)]
+
+    def route(self, drain_levels, source_levels):
+        side = self.side
+
+        # Gate contact beyond the axis end, and its line to the axis
+        contact = U_TAIL - 0.5
+        side.rect("GatPoly", contact - 0.15, self.gate_y - 0.5, U_TAIL - 0.1, self.gate_y + 0.5)
+        side.poly_contact(contact, self.gate_y)
+        via(side.x(contact), self.gate_y, "Metal1", "Metal2", vertical=False)
+        side.rect("Metal2", -0.15, self.gate_y - 0.15, contact + 0.15, self.gate_y + 0.15)
+
+        # Drain strip up to TAIL, source strip down to the VSS rail
+        for u in self.stub_u:
+            side.stub(u, self.top - 0.23, drain_levels["TAIL"], "TAIL")
+            side.stub(u, self.bottom + 0.23, source_levels["VSS"], "VSS")
+
+
 class Follower:
     """One follower column: sign -1 draws the I follower at x < 0, +1 the Q follower."""
 
@@ -239,7 +286,7 @@ class Follower:
         span[0], span[1] = min(span[0], u), max(span[1], u)
 
     def draw(self):
-        self.rows = [Row(self, spec, bottom) for spec, bottom in zip(ROWS, ROW_BOTTOMS)]
+        self.rows = [(Row if spec.pattern else Tail)(self, spec, bottom) for spec, bottom in zip(ROWS, ROW_BOTTOMS)]
         for index, row in enumerate(self.rows):
             below, above = CHANNEL_LEVELS[index], CHANNEL_LEVELS[index + 1]
             if row.gate_up:
@@ -286,12 +333,11 @@ for follower in followers:
 EDGE = followers[0].edge_u
 ROW_END = followers[0].row_end
 
-# VBN spine on the axis
-vbn = [levels["VBN"][0] for levels in CHANNEL_LEVELS if "VBN" in levels]
-for y in vbn:
-    via(0.0, y, "Metal2", "Metal3")
-rect("Metal3", -0.15, min(vbn) - 0.15, 0.15, max(max(vbn), min(vbn) + SPINE_LENGTH) + 0.15)
-label("Metal3", "VBN", 0.0, min(vbn) + SPINE_LENGTH / 2)
+# VBN on the axis, where the two tails' gate lines meet
+vbn = followers[0].rows[0].gate_y
+via(0.0, vbn, "Metal2", "Metal3")
+rect("Metal3", -0.15, vbn - SPINE_LENGTH / 2, 0.15, vbn + SPINE_LENGTH / 2)
+label("Metal3", "VBN", 0.0, vbn)
 
 # Rails over their ties
 rails = {"VSS": [], "VDD": []}
