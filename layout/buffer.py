@@ -89,8 +89,9 @@ ROWS = [RowSpec("nmos", 32.0, "8u", None, "VSS", "TAIL", True),
 # Channels from the bottom: what each holds, lower row's tracks first, and rails of
 # Metal1 over a substrate or well tie
 # The VSS rail under the tail keeps the input pair within 20 um of a tie (LU.b),
-# since the deck passes an active area that reaches a tie in part. LU.a wants every part of the mirror load within 20 um of a well tie, so its
-# 32 um units get a VDD rail on both sides.
+# since the deck passes an active area that reaches a tie in part. LU.a wants
+# every part of the mirror load within 20 um of a well tie, so its 32 um units
+# get a VDD rail on both sides.
 CHANNELS = [[("VSS", "rail")],
             [("TAIL", "track")],
             [("IN", "track"), ("FB", "track"), ("D1", "track"), ("OUT", "track"), ("VDD", "rail")],
