@@ -2,14 +2,14 @@
 .subckt tia VDD VSS INN INP OUT FB VBN
 
 * input pair
-XM1 D1 INN TAIL VSS sg13_lv_nmos w=64u l=1u ng=4
-XM2 D2 INP TAIL VSS sg13_lv_nmos w=64u l=1u ng=4
+XM1 D1 INN TAIL VSS sg13_lv_nmos w=64u l=1u ng=8
+XM2 D2 INP TAIL VSS sg13_lv_nmos w=64u l=1u ng=8
 * 15 uA each in weak inversion, gm 320 to 450 uS over the corners
 * The width keeps Vgs low, so the tail stays saturated at slow, -20 C and 1.08 V, and 64 um2 of gate keeps the 1/f noise down.
 
 * mirror load
-XM3 D1 D1 VDD VDD sg13_lv_pmos w=32u l=2u ng=2
-XM4 D2 D1 VDD VDD sg13_lv_pmos w=32u l=2u ng=2
+XM3 D1 D1 VDD VDD sg13_lv_pmos w=32u l=2u ng=4
+XM4 D2 D1 VDD VDD sg13_lv_pmos w=32u l=2u ng=4
 * W/L of 16 holds Vsg near 0.5 V, which leaves the pair 0.12 V above its saturation voltage at slow, 85 C and 1.08 V
 * L 3u would lower their 1/f noise further, but the pole at D1 then costs about 3 degrees of phase margin.
 
@@ -18,7 +18,7 @@ XM5 TAIL VBN VSS VSS sg13_lv_nmos w=48u l=8u ng=12
 * twelve bias fingers, 30 uA
 
 * second stage
-XM6 OUT D2 VDD VDD sg13_lv_pmos w=64u l=1u ng=4
+XM6 OUT D2 VDD VDD sg13_lv_pmos w=64u l=1u ng=8
 * the mirror's Vsg at 60 uA, so D2 sits at D1 and the stage adds almost no systematic offset, gm 630 to 800 uS
 * Against L 2u at the same W/L, L 1u has a quarter of the gate area and half the drain area, which keeps the output pole far above crossover.
 XM7 OUT VBN VSS VSS sg13_lv_nmos w=96u l=8u ng=24

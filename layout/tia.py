@@ -196,15 +196,15 @@ Y_BIAS_TAIL, Y_BIAS_OUT = bias_lines[-1][2:]
 wire("Metal2", [(X_VBN, bias_lines[0][0]), (X_VBN, bias_lines[-1][0])])
 
 # Input pair, interdigitated: A is XM1 (INN, D1), B is XM2 (INP, D2)
-# The pair, the mirror and the second stage have 16 um fingers, so that the
-# extracted TIA has few devices. The mirror and the second stage keep one finger
-# width, because their ratio sets D2's systematic offset.
-# Four units of two 16 um fingers in ABBA order share one centroid; dummies on
-# TAIL close the row.
-FINGER = 16.0
+# The pair, the mirror and the second stage have 8 um fingers, within the
+# models' 10 um, so that the extracted TIA keeps few devices. The mirror and the
+# second stage share that finger, because their ratio sets D2's systematic offset.
+# Eight units of two fingers in ABBA order share one centroid; dummies on TAIL
+# close the row.
+FINGER = 8.0
 Y_PAIR = Y_BIAS_OUT + 4.7
-pair = place_row([("D", "nmos", "16u", "1u", 1)] + [(kind, "nmos", "32u", "1u", 2) for kind in "ABBA"]
-                 + [("D", "nmos", "16u", "1u", 1)], Y_PAIR)
+pair = place_row([("D", "nmos", "8u", "1u", 1)] + [(kind, "nmos", "16u", "1u", 2) for kind in "ABBA" * 2]
+                 + [("D", "nmos", "8u", "1u", 1)], Y_PAIR)
 Y_PAIR_GATE, Y_INN, Y_INP, Y_TAIL, Y_PAIR_VSS = Y_PAIR - 0.47, Y_PAIR - 1.3, Y_PAIR - 1.9, Y_PAIR - 2.6, Y_PAIR - 3.8
 Y_D1, Y_D2, Y_OUT = Y_PAIR + FINGER + 1.3, Y_PAIR + FINGER + 2.05, Y_PAIR + FINGER + 2.8
 X_PAIR_LEFT, X_PAIR_RIGHT = pair[0][1].left, pair[-1][1].right
@@ -226,10 +226,10 @@ for x in range(int(X_PAIR_LEFT) + 1, int(X_PAIR_RIGHT), 5):
 # Mirror, interdigitated above the pair: A is XM3 (diode, D1), B is XM4 (D2)
 # The second stage XM6 follows on the same row, its gate on D2.
 Y_MIRROR = Y_OUT + 1.7
-mirror = place_row([("D", "pmos", "16u", "2u", 1)] + [(kind, "pmos", "16u", "2u", 1) for kind in "ABBA"]
-                   + [("D", "pmos", "16u", "2u", 1)], Y_MIRROR)
+mirror = place_row([("D", "pmos", "8u", "2u", 1)] + [(kind, "pmos", "16u", "2u", 2) for kind in "ABBA"]
+                   + [("D", "pmos", "8u", "2u", 1)], Y_MIRROR)
 X_MIRROR_LEFT, X_MIRROR_RIGHT = mirror[0][1].left, mirror[-1][1].right
-stage = Device("pmos", "64u", "1u", 4, round(X_MIRROR_RIGHT + 1.6, 3), Y_MIRROR)
+stage = Device("pmos", "64u", "1u", 8, round(X_MIRROR_RIGHT + 1.6, 3), Y_MIRROR)
 Y_PMOS_GATE, Y_VDD = Y_MIRROR + FINGER + 0.47, Y_MIRROR + FINGER + 1.6
 mirror_gates = []
 for name, device in mirror:
