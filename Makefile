@@ -75,7 +75,7 @@ flow:
 # The model's figures with and without the planted mixer fault, at typical, outside CI
 # Each tree is a copy of this one, so the fault's patch never touches the sources here.
 FAULT_DIR := build/model-fault
-MODEL_FAULT := tests/faults/mixer_rm_tenfold.patch
+MODEL_FAULT := tests/faults/mixer_rm_rhigh.patch
 
 model-fault: logic gds
 	rm -rf $(FAULT_DIR); mkdir -p $(FAULT_DIR)
@@ -86,7 +86,7 @@ model-fault: logic gds
 	  sed -e 's|^command = "python3 benches/channel.py"|command = "python3 benches/channel.py --model-only"|' \
 	    -e '/^\[\[fault\]\]/,$$d' signoff/miclockin.toml > $(FAULT_DIR)/$$tree/build/model.toml || exit 1; \
 	done
-	cd $(FAULT_DIR)/patched && patch -p1 < $(MODEL_FAULT)
+	cd $(FAULT_DIR)/patched && patch -p1 < $(CURDIR)/$(MODEL_FAULT) && $(MAKE) -B build/gds/mixer.gds
 	for tree in clean patched; do \
 	  ( cd $(FAULT_DIR)/$$tree && $(SIGNOFF) sim build/model.toml channel --corner tt --samples 0 \
 	      --out build/out > ../$$tree.log 2>&1 ) & \
