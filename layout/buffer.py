@@ -64,9 +64,9 @@ def label(name, text, x, y):
 # I at x = -u, Q at x = +u. A row's gates and drains leave on its gate side, its
 # sources on the other side, into the channel between two rows. In a channel the
 # tracks of the row below lie under those of the row above, so Metal1 stubs from
-# the two rows never meet.
+# the two rows never meet. The two tail rows are the exception, since their strips
+# line up net for net and share both tracks.
 U_ROW = 0.6
-U_TAIL = 0.9          # room for the tail's gate contact on the axis side
 UNIT_SPACE = 0.6
 TRACK_PITCH = 0.6
 RAIL_GAP = 0.7
@@ -74,28 +74,40 @@ BAR = 0.47            # gate bar centre beyond the active edge
 STUB = 0.3
 
 # Rows from the bottom, each with its gate side facing up or down
-# Every unit is a single-finger PCell with its source on the inner side, so the
-# units of a row match without mirrored neighbours. Input pair A is XM1 (gate IN,
-# drain D1) and B is XM2 (gate FB, drain OUT), mirror load A is XM3 and B is XM4,
-# in ABBA order with a dummy at each end.
-RowSpec = collections.namedtuple("RowSpec", "kind finger length pattern source drain gate_up")
+# Every unit is a kit PCell with its source on the inner side, so the units of a
+# row match without mirrored neighbours. Input pair A is XM1 (gate IN, drain D1)
+# and B is XM2 (gate FB, drain OUT), mirror load A is XM3 and B is XM4. Each pair
+# runs ABBA over two rows, the upper row with A and B swapped, so both devices
+# share one centroid, and a dummy (-) ends every row. The tail units have two
+# fingers each, source, drain, source.
+RowSpec = collections.namedtuple("RowSpec", "kind finger length fingers pattern source units gate_up")
+TAIL = {"T": ("VBN", "TAIL")}
 PAIR = {"A": ("IN", "D1"), "B": ("FB", "OUT")}
 MIRROR = {"A": ("D1", "D1"), "B": ("D1", "OUT")}
-# The tail is one unit on its side, so its 32 um run along the row.
-ROWS = [RowSpec("nmos", 32.0, "8u", None, "VSS", "TAIL", True),
-        RowSpec("nmos", 24.0, "4u", "ABBA", "TAIL", PAIR, True),
-        RowSpec("pmos", 32.0, "4u", "ABBA", "VDD", MIRROR, True)]
+ROWS = [RowSpec("nmos", 4.0, "8u", 2, "TT", "VSS", TAIL, True),
+        RowSpec("nmos", 4.0, "8u", 2, "TT", "VSS", TAIL, False),
+        RowSpec("nmos", 8.0, "4u", 1, "-ABBAAB-", "TAIL", PAIR, True),
+        RowSpec("nmos", 8.0, "4u", 1, "-BAABBA-", "TAIL", PAIR, False),
+        RowSpec("pmos", 8.0, "4u", 1, "-ABBAABBA-", "VDD", MIRROR, False),
+        RowSpec("pmos", 8.0, "4u", 1, "-BAABBAAB-", "VDD", MIRROR, True)]
 
-# Channels from the bottom: what each holds, lower row's tracks first, and rails of
-# Metal1 over a substrate or well tie
-# The VSS rail under the tail keeps the input pair within 20 um of a tie (LU.b),
-# since the deck passes an active area that reaches a tie in part. LU.a wants
-# every part of the mirror load within 20 um of a well tie, so its 32 um units
-# get a VDD rail on both sides.
-CHANNELS = [[("VSS", "rail")],
-            [("TAIL", "track")],
-            [("IN", "track"), ("FB", "track"), ("D1", "track"), ("OUT", "track"), ("VDD", "rail")],
-            [("D1", "track"), ("OUT", "track"), ("VDD", "rail")]]
+# Channels from the bottom: each item with the rows it serves (lower, upper or
+# both), lower row's tracks first, and rails of Metal1 over a substrate or well tie
+# A rail fits only between the two rows' tracks, where no stub crosses. With a VSS
+# rail on each side of the lower input pair row and a VDD rail between the mirror
+# rows, every part of every device is within 20 um of a tie (LU.a, LU.b). The kit's
+# LU.b check would pass the upper pair row without the middle rail, because it
+# flags only an active area that no tie reaches at all.
+CHANNELS = [[("VSS", "rail", "both")],
+            [("VBN", "track", "both"), ("TAIL", "track", "both")],
+            [("VSS", "rail", "both"), ("TAIL", "track", "upper")],
+            [("IN", "track", "lower"), ("FB", "track", "lower"), ("D1", "track", "lower"),
+             ("OUT", "track", "lower"), ("VSS", "rail", "both"),
+             ("IN", "track", "upper"), ("FB", "track", "upper"), ("D1", "track", "upper"),
+             ("OUT", "track", "upper")],
+            [("TAIL", "track", "lower"), ("D1", "track", "upper"), ("OUT", "track", "upper")],
+            [("VDD", "rail", "both")],
+            [("D1", "track", "lower"), ("OUT", "track", "lower")]]
 
 SPINES = ["TAIL", "IN", "FB", "D1", "OUT"]
 PORTS = ["IN", "FB", "OUT"]
@@ -104,20 +116,19 @@ SPINE_LENGTH = 4.0    # least Metal3 for a port on one track, room for its name
 
 def unit(spec):
     # One kit unit of a row and its active area
-    parameters = {"w": "%gu" % spec.finger, "l": spec.length, "ng": "1"}
+    parameters = {"w": "%gu" % (spec.finger * spec.fingers), "l": spec.length, "ng": str(spec.fingers)}
     cell = layout.create_cell(spec.kind, "SG13_dev", parameters)
     activ = max((s.dbox for s in cell.each_shape(layer("Activ")) if s.is_box()), key=lambda box: box.area())
     return cell, activ
 
 
 def stack_heights():
-    # Row bottoms and the level of each channel item, bottom up
-    # The tail has no gate bar, and lies on its side.
+    # Row bottoms, and each channel's levels as the row below and the row above see them
     y, rows, channels = 0.0, [], []
     for index, items in enumerate(CHANNELS):
-        gate_below = index > 0 and ROWS[index - 1].gate_up and ROWS[index - 1].pattern is not None
-        levels, previous = {}, None
-        for net, kind in items:
+        gate_below = index > 0 and ROWS[index - 1].gate_up
+        lower, upper, previous = {}, {}, None
+        for net, kind, served in items:
             if previous is None and index == 0:
                 gap = 0.0
             elif previous is None:
@@ -125,15 +136,17 @@ def stack_heights():
             else:
                 gap = RAIL_GAP if "rail" in (kind, previous) else TRACK_PITCH
             y += gap
-            levels[net] = (y, kind)
+            if served != "upper":
+                lower[net] = (y, kind)
+            if served != "lower":
+                upper[net] = (y, kind)
             previous = kind
-        channels.append(levels)
+        channels.append((lower, upper))
         if index < len(ROWS):
             spec = ROWS[index]
-            bar = 0.0 if spec.gate_up or spec.pattern is None else BAR
-            y += (RAIL_GAP if previous == "rail" else TRACK_PITCH) + bar
+            y += (RAIL_GAP if previous == "rail" else TRACK_PITCH) + (0.0 if spec.gate_up else BAR)
             rows.append(y)
-            y += spec.finger if spec.pattern is not None else unit(spec)[1].width()
+            y += spec.finger
     return rows, channels
 
 
@@ -141,19 +154,17 @@ ROW_BOTTOMS, CHANNEL_LEVELS = stack_heights()
 
 
 class Row:
-    """One row of single-finger kit MOS units of a follower, in local u."""
+    """One row of kit MOS units of a follower, in local u."""
 
     def __init__(self, side, spec, bottom):
         self.side, self.kind, self.gate_up = side, spec.kind, spec.gate_up
-        source, drain = spec.source, spec.drain
-        if spec.pattern is None:
-            units = [("VBN", drain)]
-        else:
-            units = [(None, source)] + [drain[unit] for unit in spec.pattern] + [(None, source)]
-        self.gates = [gate for gate, _ in units]
-        self.strips = []
-        for gate, unit_drain in units:
-            self.strips += [(source, False), (unit_drain, gate is not None)]
+        source = spec.source
+        units = [(None, source) if letter == "-" else spec.units[letter] for letter in spec.pattern]
+        self.gates, self.strips = [], []
+        for gate, drain in units:
+            self.gates += [gate] * spec.fingers
+            for strip in range(spec.fingers + 1):
+                self.strips.append((drain, gate is not None) if strip % 2 else (source, False))
 
         cell, activ = unit(spec)
 
@@ -173,11 +184,10 @@ class Row:
         self.width = len(units) * pitch - UNIT_SPACE
         strips = sorted({round(box.center().x, 3) for box in boxes("Metal1")})
         gates = sorted({(round(box.left, 3), round(box.right, 3)) for box in boxes("GatPoly")})
-        assert len(strips) == 2 and len(gates) == 1
+        assert len(strips) == spec.fingers + 1 and len(gates) == spec.fingers
         self.strip_u = [round(start + index * pitch + x, 3) for index in range(len(units)) for x in strips]
-        self.gate_u = [(round(start + index * pitch + gates[0][0], 3), round(start + index * pitch + gates[0][1], 3))
-                       for index in range(len(units))]
-        self.activ_u = (U_ROW, U_ROW + self.width)
+        self.gate_u = [(round(start + index * pitch + left, 3), round(start + index * pitch + right, 3))
+                       for index in range(len(units)) for left, right in gates]
 
         # One pSD over the row, as each unit's own leaves notches between them (pSD.b)
         if spec.kind == "pmos":
@@ -202,7 +212,7 @@ class Row:
         for net, first, last in runs:
             side.rect("GatPoly", self.gate_u[first][0], bar - 0.15, self.gate_u[last][1], bar + 0.15)
 
-        # Gate contacts, one a unit
+        # Gate contacts, one a finger
         # A dummy's gate goes to its outer strip, so all its terminals are on the source net.
         for index, net in enumerate(self.gates):
             u = sum(self.gate_u[index]) / 2
@@ -220,44 +230,6 @@ class Row:
                 side.stub(u, edge_gate, gate_levels[net], net)
             else:
                 side.stub(u, edge_source, source_levels[net], net)
-
-
-class Tail:
-    """The tail of a follower: one kit unit turned on its side, source strip down and drain strip up."""
-
-    def __init__(self, side, spec, bottom):
-        self.side, self.kind, self.gate_up = side, spec.kind, spec.gate_up
-        cell, activ = unit(spec)
-        length = activ.height()
-        start = U_TAIL - activ.bottom
-        # Q: R90 puts the unit's left strip at the bottom; I: its mirror image
-        trans = (db.DTrans(db.DTrans.R90, db.DVector(start + length, bottom - activ.left)) if side.sign > 0
-                 else db.DTrans(db.DTrans.M45, db.DVector(-start - length, bottom - activ.left)))
-        top.insert(db.DCellInstArray(cell.cell_index(), trans))
-        self.bottom, self.top = bottom, bottom + activ.width()
-        self.gate_y = (self.bottom + self.top) / 2
-        self.width = U_TAIL + length - U_ROW
-        self.span = (U_TAIL, U_TAIL + length)
-
-        # Stubs where the input pair's gates are, clear of its source stubs
-        _, pair = unit(ROWS[1])
-        pitch = pair.width() + UNIT_SPACE
-        self.stub_u = [U_ROW + index * pitch + pair.width() / 2 for index in range(len(ROWS[1].pattern) + 2)]
-
-    def route(self, drain_levels, source_levels):
-        side = self.side
-
-        # Gate contact beyond the axis end, and its line to the axis
-        contact = U_TAIL - 0.5
-        side.rect("GatPoly", contact - 0.15, self.gate_y - 0.5, U_TAIL - 0.1, self.gate_y + 0.5)
-        side.poly_contact(contact, self.gate_y)
-        via(side.x(contact), self.gate_y, "Metal1", "Metal2", vertical=False)
-        side.rect("Metal2", -0.15, self.gate_y - 0.15, contact + 0.15, self.gate_y + 0.15)
-
-        # Drain strip up to TAIL, source strip down to the VSS rail
-        for u in self.stub_u:
-            side.stub(u, self.top - 0.23, drain_levels["TAIL"], "TAIL")
-            side.stub(u, self.bottom + 0.23, source_levels["VSS"], "VSS")
 
 
 class Follower:
@@ -287,9 +259,9 @@ class Follower:
         span[0], span[1] = min(span[0], u), max(span[1], u)
 
     def draw(self):
-        self.rows = [(Row if spec.pattern else Tail)(self, spec, bottom) for spec, bottom in zip(ROWS, ROW_BOTTOMS)]
+        self.rows = [Row(self, spec, bottom) for spec, bottom in zip(ROWS, ROW_BOTTOMS)]
         for index, row in enumerate(self.rows):
-            below, above = CHANNEL_LEVELS[index], CHANNEL_LEVELS[index + 1]
+            below, above = CHANNEL_LEVELS[index][1], CHANNEL_LEVELS[index + 1][0]
             if row.gate_up:
                 row.route(above, below)
             else:
@@ -334,16 +306,16 @@ for follower in followers:
 EDGE = followers[0].edge_u
 ROW_END = followers[0].row_end
 
-# VBN on the axis, where the two tails' gate lines meet
-vbn = followers[0].rows[0].gate_y
+# VBN on the axis, where the two tails' tracks meet
+vbn = CHANNEL_LEVELS[1][0]["VBN"][0]
 via(0.0, vbn, "Metal2", "Metal3")
 rect("Metal3", -0.15, vbn - SPINE_LENGTH / 2, 0.15, vbn + SPINE_LENGTH / 2)
 label("Metal3", "VBN", 0.0, vbn)
 
 # Rails over their ties
 rails = {"VSS": [], "VDD": []}
-for levels in CHANNEL_LEVELS:
-    for net, (y, kind) in levels.items():
+for lower, _ in CHANNEL_LEVELS:
+    for net, (y, kind) in lower.items():
         if kind == "rail":
             rails[net].append(y)
 TIE = ROW_END + 0.6
@@ -360,8 +332,10 @@ for net, levels in rails.items():
         for x in (-EDGE, EDGE):
             rect("Metal1", x - 0.2, min(levels) - 0.25, x + 0.2, max(levels) + 0.25)
 
-# One well over both mirror loads and their ties
-rect("NWell", -TIE - 0.5, min(rails["VDD"]) - 0.6, TIE + 0.5, max(rails["VDD"]) + 0.6)
+# One well over both mirror loads and their tie
+mirror = [row for row in followers[0].rows if row.kind == "pmos"]
+rect("NWell", -TIE - 0.5, min(row.bottom for row in mirror) - 0.31,
+     TIE + 0.5, max(row.top for row in mirror) + 0.31)
 
 label("Metal1", "VSS", 0.0, min(rails["VSS"]))
 label("Metal1", "VDD", 0.0, max(rails["VDD"]))
