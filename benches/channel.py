@@ -12,6 +12,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "extract"))
+import fingers  # noqa: E402
 import phase  # noqa: E402
 
 # Corner conditions, which the model's block runs take too; any other deck parameter set by a row
@@ -77,6 +78,18 @@ def driver(name):
 
 def own_cells(netlist):
     return {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", Path(netlist).read_text())}
+
+
+def merged_netlist(netlist, run):
+    """The sign-off tool's netlist with each drawn device's parallel fingers as one device of ng fingers."""
+    # Magic writes every finger as a device of its own, which made a channel run with the drawn
+    # signal path take 1.5 times as long. Merged, the extracted cells keep every capacitance.
+    path = run / "cells_merged.spice"
+    try:
+        path.write_text(fingers.reduce(Path(netlist).read_text()))
+    except (OSError, fingers.FingerError) as error:
+        raise BenchError(f"merging the fingers of {netlist}: {error}") from None
+    return str(path)
 
 
 def deck_body(deck, cells):
@@ -301,6 +314,8 @@ def main():
     parser.add_argument("--transistors-only", action="store_true", help="the transistor channel alone, no model")
     parser.add_argument("--sensing", type=int, choices=(1, 2, 3),
                         help="sensing readings of the transistor run (default: the deck's 30, 60 and 90 degrees)")
+    parser.add_argument("--per-finger", action="store_true",
+                        help="simulate the extracted netlist as written, every finger a device of its own")
     parser.add_argument("--seeds", type=int, default=PRECISION_SEEDS,
                         help=f"noisy model readings for model_precision_deg (default {PRECISION_SEEDS})")
     arguments = parser.parse_args()
@@ -313,6 +328,8 @@ def main():
         netlist = environment("SIGNOFF_NETLIST")
         run = Path(environment("SIGNOFF_DIR"))
         cells = own_cells(netlist)
+        if not arguments.per_finger:
+            netlist = merged_netlist(netlist, run)
         taken = set(CORNER_PARAMETERS) | set(DRIVER_PARAMETERS)
         changed = sorted(name for name in deck_parameters() - taken if os.environ.get(f"SIGNOFF_{name.upper()}"))
         conditions = {name: driver(name) for name in DRIVER_PARAMETERS}

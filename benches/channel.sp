@@ -131,10 +131,23 @@ XDUT vdd 0 iin ibias clki clkq clks hold d0 d1 d2 d3 cmp outi outq channel
 CLI outi 0 10p
 CLQ outq 0 10p
 
+* Rf at this corner, temperature and die, from a replica of its eight legs at 20 mV
+* The extracted TIA numbers its devices, so Rf's own current cannot be probed by name. The
+* replica's mismatch adds about 0.75% of the residual, 0.01 uA at most.
+VRFR rfr 0 20m
+XRFR1 rfr rfr1 0 rppd w=1u l=48.39u
+XRFR2 rfr1 rfr2 0 rppd w=1u l=48.39u
+XRFR3 rfr2 rfr3 0 rppd w=1u l=48.39u
+XRFR4 rfr3 rfr4 0 rppd w=1u l=48.39u
+XRFR5 rfr4 rfr5 0 rppd w=1u l=48.39u
+XRFR6 rfr5 rfr6 0 rppd w=1u l=48.39u
+XRFR7 rfr6 rfr7 0 rppd w=1u l=48.39u
+XRFR8 rfr7 0 0 rppd w=1u l=48.39u
+
 .options method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7
 .control
 set num_threads=1
-save v(outi) v(outq) v(xdut.vmid) v(d0) v(d1) v(d2) v(d3) v(vdd) i(vdd) i(vddi) @n.xdut.xtia.xrf.nr1[ibody]
+save v(outi) v(outq) v(xdut.vmid) v(d0) v(d1) v(d2) v(d3) v(vdd) i(vdd) i(vddi) v(iin) v(xdut.tout) i(vrfr)
 * The co-simulated logic makes ngspice cut trtol from 7 to 1 for the whole circuit; xtrtol keeps the
 * default, which saves a third of the time points and moves the phase error by 0.002 degree or less.
 set xtrtol=7
@@ -237,7 +250,10 @@ else
   echo "final_code = $&final_code"
 
   * DC current left at the input and the DAC current in the sensing reading, from Rf's current into the summing node
-  meas tran irf avg @n.xdut.xtia.xrf.nr1[ibody] from=$&tsens to=$&tstop
+  let rfdrop = v(xdut.tout) - v(iin)
+  meas tran vrf avg rfdrop from=$&tsens to=$&tstop
+  meas tran irfr avg i(vrfr) from=$&tsens to=$&tstop
+  let irf = -vrf*irfr/0.02
   let residual_ua = 1e6*irf
   let idac_ua = 1e6*(ipd - irf)
   echo "residual_ua = $&residual_ua"

@@ -66,10 +66,23 @@ XDUT vdd 0 iin ibias clki clkq clks hold d0 d1 d2 d3 cmp outi outq channel
 CLI outi 0 10p
 CLQ outq 0 10p
 
+* Rf at this corner, temperature and die, from a replica of its eight legs at 20 mV
+* The extracted TIA numbers its devices, so Rf's own current cannot be probed by name. The
+* replica's mismatch adds about 0.75% of the residual, 0.01 uA at most.
+VRFR rfr 0 20m
+XRFR1 rfr rfr1 0 rppd w=1u l=48.39u
+XRFR2 rfr1 rfr2 0 rppd w=1u l=48.39u
+XRFR3 rfr2 rfr3 0 rppd w=1u l=48.39u
+XRFR4 rfr3 rfr4 0 rppd w=1u l=48.39u
+XRFR5 rfr4 rfr5 0 rppd w=1u l=48.39u
+XRFR6 rfr5 rfr6 0 rppd w=1u l=48.39u
+XRFR7 rfr6 rfr7 0 rppd w=1u l=48.39u
+XRFR8 rfr7 0 0 rppd w=1u l=48.39u
+
 .options method=gear reltol=1e-4 abstol=1e-11
 .control
 set num_threads=1
-save v(iin) v(xdut.tout) v(xdut.cmpin) v(d0) v(d1) v(d2) v(d3) v(done) v(vdd) @n.xdut.xtia.xrf.nr1[ibody]
+save v(iin) v(xdut.tout) v(xdut.cmpin) v(d0) v(d1) v(d2) v(d3) v(done) v(vdd) i(vrfr)
 * steps from the period with the light modulated, 50 ns at 150 kHz, and from the strobes with it held
 let tmax = tper*0.0075
 if held gt 0
@@ -128,8 +141,11 @@ else
   echo "cmp_ripple_mv = $&cmp_ripple_mv"
 
   * DC current left at the input
-  * ibody is Rf's current from the TIA output into the summing node, which is the photodiode current less the DAC's.
-  meas tran irf avg @n.xdut.xtia.xrf.nr1[ibody] from=$&tavg to=$&tstop
+  * Rf's current from the TIA output into the summing node is the photodiode current less the DAC's.
+  let rfdrop = v(xdut.tout) - v(iin)
+  meas tran vrf avg rfdrop from=$&tavg to=$&tstop
+  meas tran irfr avg i(vrfr) from=$&tavg to=$&tstop
+  let irf = -vrf*irfr/0.02
   let residual_ua = 1e6*irf
   let idac_ua = 1e6*(ipd - irf)
   echo "residual_ua = $&residual_ua"

@@ -9,23 +9,27 @@ from collections import defaultdict
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIGURATIONS = ("miclockin", "comparator", "dac")
+CONFIGURATIONS = ("miclockin", "comparator", "dac", "tia", "mixer", "buffer")
 
-# The view that each bench simulates
+# The view that each bench simulates in signoff/miclockin.toml
+DRAWN = "extracted TIA, mixers, followers, comparator and DAC array, schematic bias"
 VIEWS = {
-    "channel": "schematic, extracted comparator and DAC array",
-    "search": "schematic, extracted comparator and DAC array",
-    "tia": "schematic, extracted comparator and DAC array",
-    "noise": "schematic, extracted comparator and DAC array; .noise estimate",
-    "buffer": "schematic",
-    "mixer": "schematic",
+    "channel": DRAWN,
+    "search": DRAWN,
+    "tia": DRAWN,
+    "noise": DRAWN + "; .noise estimate",
+    "buffer": "extracted mixers and followers, schematic bias",
+    "mixer": "extracted mixers and followers, schematic bias",
     "comparator": "extracted comparator",
     "logic": "RTL in Icarus, on the model",
     "flow": "routed layout from the stock flow",
-    "hold": "schematic, extracted DAC array",
+    "hold": "extracted TIA and DAC array, schematic bias",
 }
-# signoff/dac.toml draws only the DAC array, so its search bench has the comparator's schematic
-OWN_VIEWS = {("dac", "search"): "schematic, extracted DAC array"}
+# Each configuration of one drawn leaf simulates that leaf alone from its layout
+OWN_VIEWS = {("dac", "search"): "extracted DAC array, schematic elsewhere",
+             ("tia", "tia"): "extracted TIA, schematic elsewhere",
+             ("mixer", "channel"): "extracted mixers, schematic elsewhere",
+             ("buffer", "buffer"): "extracted followers, schematic elsewhere"}
 MODEL_ROWS = {"model_agreement": "model against the channel bench's transistors",
               "model_agreement_4k": "model against the channel bench's transistors",
               "model_nonlinearity": "model", "model_precision": "model", "model_precision_4k": "model"}
