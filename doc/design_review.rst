@@ -5,9 +5,11 @@ The plan was reviewed before any circuit was drawn, by reading the specification
 working concrete cases through them by hand. Each finding below is a case that was shown to fail,
 with its fix as built and the run that now covers it. A second reading of the plan added the second
 table, a review of the first complete channel, run with the project's own benches, the third, and
-a review of its inputs off nominal the fourth.
+a review of its inputs off nominal the fourth, the excitation from 4 to 150 kHz the fifth, and the
+drawing of the signal path the sixth.
 Figures name the bench, corner and view that produced them. They are from the schematic unless they
-say extracted; the DAC unit array is simulated from its extracted layout wherever the channel is.
+say extracted; before the sixth table only the comparator and the DAC unit array were drawn, and
+since then the TIA, the mixer pair and the follower pair are too.
 
 Findings on the plan
 --------------------
@@ -395,12 +397,97 @@ the datasheet.
        each reading (note on the restart that cut the last Q window short).
      - own rows phase_4k_corners, phase60_4k_corners and phase90_4k_corners at every corner
 
+Findings on the drawn signal path
+--------------------------------
+
+Drawing the TIA, the I and Q mixers as one matched pair and the two followers as one mirrored pair
+met the cases below. Each drawn block has its own configuration with one row on its extracted
+layout, and signoff/miclockin.toml simulates all five drawn blocks from their layouts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 30 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Test or run that covers it
+   * - 1
+     - Magic writes every finger as a device. With the signal path drawn a channel run at typical
+       with one sensing reading took 413 s of CPU against 275 s with those blocks as schematics
+       (scratch configurations, commit 7003f0d), so CI would have run far past 45 minutes.
+     - serious
+     - The channel's and search's commands merge parallel fingers (same gate, bulk, length and
+       finger width between the same nets) into one device of ng fingers before they simulate,
+       keeping every extracted capacitance and each junction area on its net. The same run then
+       read a phase error of 0.0042 degree against 0.0026 with every finger apart, in 142 s against
+       339 s (note on parallel fingers merged).
+     - tests/test_fingers.py; every channel and search run of signoff/miclockin.toml
+   * - 2
+     - The TIA's tail and second-stage sink first drawn in 16 um fingers, to keep the extracted
+       netlist small: the channel's power at typical went from 199.9 to 243.2 uW, because the kit's
+       models give a 16 um finger about a third more current than four 4 um fingers at the bias
+       diode's gate voltage.
+     - serious
+     - Every NMOS current source on the IBIAS line keeps the diode's 4 um finger; only the input
+       pair and the mirror with its second stage, which match nothing else, have 8 um fingers
+       (note on finger width and mirror ratios).
+     - power (tt), tia_bandwidth, tia_stability and tia_bandwidth_extracted at every corner
+   * - 3
+     - The followers redrawn with 24 and 32 um fingers, beyond the 10 um that the kit's models are
+       specified for; the 32 um tail carried 32.7 uA instead of 20.
+     - moderate
+     - 8 um fingers in the pairs and mirrors, the tail in the diode's 4 um fingers (note on the
+       followers' finger widths).
+     - buffer_stability and buffer_stability_extracted at every corner
+   * - 4
+     - Rf split into eight legs, and numbered in the extraction: the decks' probe of Rf's current
+       by device name read zero with no error, so residual_dc printed 0 uA at every sample.
+     - serious
+     - The channel and search decks read Rf's current as the voltage across it over a replica of
+       its eight legs at the same corner and temperature (note on the residual read as zero).
+     - residual_dc, residual_dc_extracted, residual_ibias_low and residual_4k
+   * - 5
+     - The mixers' C_m split into four units of 81.5 um for common centroid: each is 6642 um2 of
+       MIM, above the 5625 um2 that rule MIM.g allows for one device.
+     - moderate
+     - Six units of 66.5 um for each C_m, the twelve in a checkerboard (note on the mixer's MIM
+       units).
+     - DRC of signoff/mixer.toml; mixer_settling
+   * - 6
+     - The checkerboard puts every I unit beside Q units: the first mixer layout had 63 fF between
+       OUTI and OUTQ, and read -0.0038 degree against +0.0032 with the schematic mixers (channel,
+       tt, one reading).
+     - minor
+     - The far Metal4 tracks moved out, 41 fF left, -0.0005 degree (note on the coupling between
+       OUTI and OUTQ).
+     - phase_typical_extracted in signoff/mixer.toml
+   * - 7
+     - The planted TIA and mixer faults edited the schematics only, which no longer reach a channel
+       simulated from the layouts.
+     - moderate
+     - Each fault patch now edits the schematic and the layout script alike, Cf drawn at a tenth
+       and R_m drawn in rhigh, and the fault rebuilds the block's GDS. The tia bench then reads a
+       phase margin of 11.7 degrees at fast and the mixer bench a time constant of 6.9 us
+       (scratch configuration, commit 7f64280).
+     - signoff/miclockin.toml's faults
+   * - 8
+     - The whole channel with MIM in units is estimated at about 0.30 mm2 side by side, against the
+       plan's 0.25 mm2; most of it is the undrawn bias block's MIM (datasheet, Layout and area).
+     - moderate
+     - None yet. The bias block is drawn next, where its gate-line and reference capacitors can sit
+       over the transistor blocks; the estimate stands on the pending list.
+     - pending row channel_area
+
 Planted circuit fault
 ---------------------
 
 The planted fault draws the TIA's Cf at about a tenth of its value (0.12 pF for 1.18 pF), a slip of
-one typed dimension. The tia bench then gives a phase margin of 14.3 degrees at typical, 16.2 at
-slow and 12.6 at fast, and tia_stability catches it. Cc at a tenth was tried first, on the first
+one typed dimension, in the schematic and in the layout script alike, since the channel is
+simulated from the drawn TIA. On the schematic TIA the tia bench gave a phase margin of 14.3
+degrees at typical, 16.2 at slow and 12.6 at fast; on the drawn TIA it gives 11.7 degrees at fast
+(scratch configuration, commit 7f64280), and tia_stability catches it. Cc at a tenth was tried first, on the first
 TIA, and is not a useful fault there: the loop still kept 56 degrees at typical and 59 at fast,
 because the feedback zero of Rf and Cf sets the crossover and the second stage's pole lies far
 above it.

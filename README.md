@@ -34,9 +34,10 @@ with both inverted, and the difference of the two kinds removes every static err
 
 ## Results
 
-The comparator and the DAC unit array are drawn; wherever a bench uses them, signoff simulates
-their extracted layout (capacitance only). Every other block is the schematic with estimated wire
-loads. The run column names the bench of `signoff/miclockin.toml` and the corner. Every figure is
+The TIA, the I and Q mixer pair, the follower pair, the comparator and the DAC unit array are
+drawn; wherever a bench uses them, signoff simulates their extracted layout (capacitance only). The
+bias block and the wiring between the blocks are schematic with estimated wire loads, and are
+drawn next. The run column names the bench of `signoff/miclockin.toml` and the corner. Every figure is
 from one run of `.ci/run` on a clean clone of commit de0f42f, which took 40 minutes on 8 cores and
 ended SIGNOFF PASS for signoff/miclockin.toml, signoff/comparator.toml and signoff/dac.toml, with
 the five planted faults caught. Later commits change documents and plot scripts only. The datasheet
@@ -96,7 +97,7 @@ ripple or the two signs of frequency error, run apart.
 |---|---|
 | channel at 150 kHz, tt, slow and fast, readings at 30, 60 and 90 degrees, with the model | phase_typical, phase_corners, phase60_corners, phase90_corners, power (tt), model_agreement, model_nonlinearity, model_precision |
 | channel at 4 kHz, tt, slow and fast, the same readings, with the model | phase_4k_corners, phase60_4k_corners, phase90_4k_corners, model_agreement_4k, model_precision_4k |
-| channel at 150 kHz, tt, ten mismatch samples | phase_mismatch, phase_mismatch_90 |
+| channel at 150 kHz, tt, ten mismatch samples, each with the 30 and 90-degree readings only (`phase2 = 90, sensing = 2`) | phase_mismatch, phase_mismatch_90 |
 | channel at 150 kHz, tt, one run a case, 30 degrees only | phase_supply_ripple, phase_ibias_ripple, phase_own_paths, phase_ferr_plus, phase_ferr_minus |
 | channel at 4 kHz, tt, one run a case, 30 degrees only | phase_supply_ripple_4k, phase_ibias_ripple_4k, phase_ferr_plus_4k, phase_ferr_minus_4k |
 | search at every corner, at 150 kHz with the light modulated and at 4 kHz with it held | search_ripple, search_ripple_4k |
@@ -106,7 +107,9 @@ ripple or the two signs of frequency error, run apart.
 
 Every channel run carries the reference reading and sensing readings at 30, 60 and 90 degrees,
 except the cases with changed conditions, which need only the 30-degree reading
-(`sensing = 1`). The channel bench also records a VMID offset of +1.48 mV from mid-supply at
+(`sensing = 1`), and the mismatch samples, which read 30 and 90 degrees. The channel and the
+search run as commands (benches/channel.py and benches/deck.py), which merge the extracted cells'
+parallel fingers before they simulate. The channel bench also records a VMID offset of +1.48 mV from mid-supply at
 typical, and the final code and DAC current of the sensing reading.
 
 The DAC's reference sink is a thick-oxide NMOS whose gate is sampled while HOLD is high, fed while
@@ -188,24 +191,24 @@ that it is a deliberate test bug.
 
 | Fault | Caught by |
 |---|---|
-| TIA feedback capacitor at a tenth of its value (tia_cf_tenth) | tia_stability |
-| mixer filter resistor R_m ten times too long (mixer_rm_tenfold) | mixer_settling |
+| TIA feedback capacitor at a tenth of its value, in the schematic and the layout (tia_cf_tenth) | tia_stability |
+| mixer filter resistors R_m in rhigh instead of rppd, in the schematic and the layout (mixer_rm_rhigh) | mixer_settling |
 | a DAC unit's drain on another bit's line in the layout script (dac_array_swapped_drain) | LVS of signoff/dac.toml |
 | a trial bit kept when the comparator drops it (sar_search_trial_kept) | logic_bench |
 | the sequencer's segments two cycles long instead of four (quadrature_short_segments) | logic_bench |
 
 The mixer fault also moves the model's figures. `make model-fault` runs the model at typical on a
-copy of the tree with and without the patch. On commit 29ec877 it gave:
+copy of the tree with and without the patch, each copy with its own GDS. On commit 7f64280 it gave:
 
 | Figure | Without the fault | With it |
 |---|---|---|
-| model phase error at 30 degrees | 0.0008 deg | 1.98 deg |
-| model_nonlinearity_deg | 0.0017 deg | 2.75 deg |
-| model_precision_deg | 0.177 deg | 0.795 deg |
-| noise in the readings, rms | 1.74 nA | 13.0 nA |
+| model phase error at 30 degrees | -0.0020 deg | 0.797 deg |
+| model_nonlinearity_deg | 0.0039 deg | 1.52 deg |
+| model_precision_deg | 0.236 deg | 0.367 deg |
+| noise in the readings, rms | 1.84 nA | 7.60 nA |
 
-With R_m at 500 kOhm each mixer settles with 20 us instead of 2 us, so a segment's discarded first
-cycle no longer settles it, and R_m's own noise grows by the square root of ten.
+With R_m in rhigh each mixer settles about five times slower, so a segment's discarded first cycle
+no longer settles it, and R_m's own noise grows with its resistance.
 
 ## Ports
 
@@ -319,12 +322,29 @@ repeats the comparison's 1e-5 side for a later change of the deck.
 ## Layout
 
 Each drawn block is one KLayout script in layout/, which places the kit's PCells one at a time and
-draws its own wires. The GDS is built, never committed.
+draws its own wires. The GDS is built, never committed. Every block has its own configuration in
+signoff/ with one row on its extracted layout, and signoff/miclockin.toml simulates all five from
+their layouts.
 
 | Block | Arrangement | Size |
 |---|---|---|
+| tia | input pair as eight units of two 8 um fingers in ABBA order between dummies; mirror load in ABBA beside the second stage; tail and second-stage sink as 36 fingers of 4 um in three rows of a common-centroid pattern with dummies, the bias diode's finger; Rf as eight straight rppd legs; Cf and Cc on MIM, Rz on rppd | 129.5 by 104.3 um |
+| mixer | the I and Q mixers as one cell: each C_m as six MIM units of 66.5 um in a checkerboard of twelve, each R_m as four rppd segments interleaved I Q Q I Q I I Q between two dummies, switches and clock inverters mirrored about the axis | 420.4 by 152.7 um |
+| buffer | the I and Q followers mirrored about the axis; each input pair as twelve 8 um single-finger units and each mirror load as sixteen, both in two common-centroid rows with dummies; tails as eight 4 um fingers | 114.2 by 58.9 um |
 | comparator | input pair as a cross-quad of 1 um fingers with dummies at the row ends; latch, reset switches and output buffers mirrored about the axis; kit standard cells for the clock buffer, isolation buffers and SR latch | 17.1 by 24.6 um |
 | dac_array | 32 unit positions and the reference diode's 30 fingers on the two colours of an 8 by 8 checkerboard, point-symmetric about its centre, inside a ring of dummies; every unit and finger is two W 0.4u L 8u devices in series | 99.6 by 32.8 um |
+
+Every NMOS current source on the IBIAS line keeps the bias diode's 4 um finger, because the kit's
+models give a wider finger more current at the same gate voltage (note on finger width and mirror
+ratios), and no finger is wider than the models' 10 um. Magic writes each finger as a device of its
+own; the channel's and search's commands merge parallel fingers before they simulate, which keeps
+every extracted capacitance and halves their run time (note on parallel fingers merged).
+
+![TIA layout](doc/tia_layout.png)
+
+![mixer pair layout](doc/mixer_layout.png)
+
+![follower pair layout](doc/buffer_layout.png)
 
 ![comparator layout](doc/comparator_layout.png)
 
@@ -334,13 +354,13 @@ draws its own wires. The GDS is built, never committed.
 
 | Folder | Contents |
 |---|---|
-| design/ | one SPICE subcircuit a block: bias, tia, dac (drivers and switches) with its drawn leaf dac_array, comparator, mixer, buffer, and the top, channel |
+| design/ | one SPICE subcircuit a block: bias, tia, dac (drivers and switches) with its drawn leaf dac_array, comparator, mixer (the I and Q mixers), buffer (both followers), and the top, channel |
 | layout/ | the KLayout scripts of the drawn blocks, each of which also writes its picture in doc/ |
 | rtl/ | sar_search.sv, the clock sequencer quadrature.sv, their top channel_logic.sv, and the d_cosim wrappers sar_cosim.sv and channel_cosim.sv |
 | model/ | the channel's real-number model, miclockin.sv, and the plan's design values that the logic bench runs on |
 | flow/ | the OpenROAD flow's design configuration, constraints and driver script |
-| benches/ | the ngspice decks that signoff runs, the search stimulus that the channel and search decks share, the channel's command with the model's block benches, and the model's and logic's testbenches |
-| extract/ | phase extraction and the noise summary, which the benches' post scripts call |
-| signoff/ | the locked limits, the configurations and the pending list |
+| benches/ | the ngspice decks that signoff runs, the search stimulus that the channel and search decks share, the channel's command with the model's block benches, the command that runs the search deck, and the model's and logic's testbenches |
+| extract/ | phase extraction, the noise summary and the merging of extracted fingers, which the benches call |
+| signoff/ | the locked limits, the configurations (miclockin, and one for each drawn block: comparator, dac, tia, mixer, buffer) and the pending list |
 | tests/ | the extraction's and the model's tests, the logic's co-simulation deck, test inputs in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | the datasheet with its curves and their scripts (doc/plots/), the design review, the crossings table, the layout pictures and a note on each design failure met so far |

@@ -391,6 +391,41 @@ allow about 0.4 V either side of mid-supply at 1.08 V, and that shaped every blo
   DAC's reference sink are sampled through the readings, so supply and IBIAS ripple at the
   excitation frequency stay out at 4 kHz, where no on-chip RC could filter them.
 
+## Layout and area
+
+The signal path is drawn: the TIA, the I and Q mixers as one matched pair, the two followers as one
+mirrored pair, the comparator and the DAC unit array, each by its own KLayout script and each
+signed off on its own (DRC of the kit's deck, LVS, and one row on its extracted layout). Every
+figure of the channel above comes from these extracted layouts, with the bias block and the wiring
+between the blocks still schematic with estimated loads. Sizes are the drawn cells' bounding
+boxes; the area is signoff's figure for each cell.
+
+| Block | Size | Area | MIM in it |
+|---|---|---|---|
+| tia | 129.5 by 104.3 um | 0.0135 mm2 | Cc and Cf, 0.002 mm2 |
+| mixer (I and Q) | 420.4 by 152.7 um | 0.0642 mm2 | twelve C_m units, 0.053 mm2 |
+| buffer (I and Q) | 114.2 by 58.9 um | 0.0067 mm2 | none |
+| comparator | 17.1 by 24.6 um | 0.0004 mm2 | none |
+| dac_array | 99.6 by 32.8 um | 0.0033 mm2 | none |
+| drawn in all | | 0.088 mm2 | 0.055 mm2 |
+
+The rest of the channel is not drawn yet. Its MIM is 0.176 mm2 in the schematics: the bias block's
+gate-line filter (0.080 mm2), VREF's and VMID's decoupling (0.053 mm2), the two 25 pF hold
+capacitors (0.033 mm2), the IBIAS line's 5 pF and the comparator's input filter (0.009 mm2). Drawn
+in units under the kit's 5625 um2 limit for one MIM, with gaps as in the mixer pair, that is about
+0.20 mm2, and its resistors and transistors add about 0.01 mm2. The whole channel is then about
+0.30 mm2 with every block side by side, or about 0.26 mm2 with the MIM over the transistor blocks,
+against the plan's budget of 0.25 mm2 for the assembled block. MIM alone is 0.231 mm2 of
+schematic capacitance (347 pF) against the plan's first estimate of 0.16 mm2; the gate-line filter
+and the held references have grown it since. The estimate stands on the pending list until the
+channel is assembled.
+
+![TIA layout](tia_layout.png)
+
+![mixer pair layout](mixer_layout.png)
+
+![follower pair layout](buffer_layout.png)
+
 ## Supply ripple, crossings and design failures
 
 With 1 mV peak of supply ripple at 45 degrees from the excitation, the phase error at typical is
@@ -452,3 +487,14 @@ The design failures met, each with its note in doc/notes/:
 | the restart cut each reading's last Q window short | RESTART in the lead-in's second cycle | restart-after-reading |
 | no restart in the first frequency-error runs | B-source multiplies by a parenthesised brace | bench-brace-division |
 | sequencer bench cases ended before their reading, Icarus and control-script traps | bench fixes | logic-bench-early-idle, logic-bench-tool-traps |
+| silent zero residual once Rf was split into legs | Rf's current read from a replica of its legs in the decks | rf-probe-by-name |
+| first TIA layout failed pSD, Metal1 and Metal2 spacing and a Via2 end cap | one pSD over the PMOS row, wider supply lines over the taps, lines further apart, pads on stub ends | tia-layout-drc |
+| Rf of eight straight legs carried extra contact heads | legs 0.24 um shorter, so Rf equals the 389 um shift resistor | tia-rf-legs |
+| wide sink fingers moved the mirror ratios (power 199.9 to 243.2 uW) | every IBIAS-line sink keeps the diode's 4 um finger | finger-width-mirror-ratio |
+| mixer C_m units over the kit's largest MIM | six units of 66.5 um for each C_m | mixer-layout-mim-area |
+| OUTI shorted to OUTQ where the mixer tracks cross the axis | one bridge for each net, on Metal3 | mixer-layout-track-short |
+| 63 fF between OUTI and OUTQ in the first mixer layout | far tracks moved out, 41 fF left | mixer-layout-iq-coupling |
+| follower rows out of the latch-up distance, Metal1 notch | a third VSS rail, links from the strip centre | buffer-layout-first-drc, buffer-layout-well-tie |
+| follower bench without the bias and mixer subcircuits in its own configuration | every block bench includes the schematics it instantiates | buffer-bench-subcircuits |
+| follower fingers beyond the models' 10 um and a wide tail finger at 32.7 uA | 8 um fingers, tail in the diode's 4 um fingers | buffer-finger-count |
+| channel runs half as long again with every finger a device | the channel's and search's commands merge parallel fingers | extraction-fingers-merged |

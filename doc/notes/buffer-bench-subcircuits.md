@@ -4,4 +4,4 @@ The first `signoff run signoff/buffer.toml` gave no phase margin at any corner. 
 
 **Cause.** An analog configuration supplies only the cells it lists, here the follower pair. The buffer bench also instantiates the bias generator for IBIAS and the mixers as the followers' filter sources, and it includes neither, since in the channel configuration every block of the chip is listed.
 
-**Fix.** The follower configuration names the schematics of the bias generator and the mixers, and the kit's standard cell netlist for their inverters, in its [spice] include list. The bench itself is unchanged, and the follower is the only extracted block in it.
+**Fix.** Every block bench now includes the schematic of each block it instantiates, as the channel and search decks always did. signoff drops the include of a cell that it supplies, so in the follower configuration only the follower pair comes from its layout, and it supplies the kit's standard cells for the mixers' inverters.
