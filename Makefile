@@ -19,9 +19,12 @@ all: logic gds
 # Each script writes its GDS and the layout picture in doc/.
 gds: $(LAYOUTS)
 
+# The kit's PCell library writes and deletes a preprocessed module under the temporary folder,
+# so two builds at once (faults built side by side) race on it: each build gets its own.
 build/gds/%.gds: layout/%.py
 	mkdir -p build/gds
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) $< $@
+	tmp=$$(mktemp -d) && TMPDIR=$$tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
+	  $(PYTHON_EXE) $< $@; status=$$?; rm -rf $$tmp; exit $$status
 
 # Logic for d_cosim
 # vlnggen names its output after the last source ending in .v and falls back
