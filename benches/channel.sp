@@ -151,6 +151,12 @@ save v(outi) v(outq) v(xdut.vmid) v(d0) v(d1) v(d2) v(d3) v(vdd) i(vdd) i(vddi) 
 * The co-simulated logic makes ngspice cut trtol from 7 to 1 for the whole circuit; xtrtol keeps the
 * default, which saves a third of the time points and moves the phase error by 0.002 degree or less.
 set xtrtol=7
+* reltol 1e-5 below 100 kHz: at 4 kHz, 1e-4 let the phase error wander by up to 0.1 degree
+* (note on the channel deck's reltol)
+if fexc lt 100e3
+  option reltol=1e-5
+end
+
 * steps from the period, 50 ns and 5 ns at 150 kHz
 let tmax = tper*0.0075
 let tprint = tper*0.00075

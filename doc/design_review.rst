@@ -480,6 +480,43 @@ layout, and signoff/miclockin.toml simulates all five drawn blocks from their la
        over the transistor blocks; the estimate stands on the pending list.
      - pending row channel_area
 
+Phase with the signal path extracted
+------------------------------------
+
+A drawn mismatch between the I and Q paths would show first in the mismatch samples and in the
+90-degree readings. The table compares the channel with every block as a schematic (`signoff sim`
+of the channel bench with ``--schematic``, a scratch configuration, commit 7f64280) with the
+channel simulated from the five drawn layouts (clean-clone CI run of commit 8901318). Both ran at
+150 kHz with reltol 1e-4, the mismatch samples with the 30 and 90-degree readings and seeds 1 to
+10.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Figure
+     - Schematic
+     - Extracted signal path
+   * - phase_mismatch, 30 degrees, mean plus and minus 3 sigma
+     - -0.020 to +0.042 deg (mean 0.011, sigma 0.010)
+     - -0.060 to +0.062 deg (mean 0.001, sigma 0.020)
+   * - phase_mismatch_90, 90 degrees
+     - -0.029 to +0.107 deg (mean 0.039, sigma 0.023)
+     - -0.139 to +0.125 deg (mean -0.007, sigma 0.044)
+   * - 30 degrees, nominal die, tt, slow, fast
+     - 0.0019, 0.0045, 0.0007 deg
+     - 0.0044, 0.0054, -0.0040 deg
+   * - 90 degrees, nominal die, tt, slow, fast
+     - 0.0167, 0.0167, 0.0232 deg
+     - -0.0077, -0.0037, 0.0018 deg
+
+On the nominal die the extraction moves no reading by more than 0.025 degree. Under mismatch the
+extracted channel spreads about twice as wide at both phases; with ten samples on each side a
+ratio of two in sigma is at the edge of chance (an F test of the variances gives about 3%), and
+the spread stays within a third of the 0.5 degree limit. The samples of the two views draw
+different devices (the extraction's merged fingers and MIM units against the schematic's
+devices), so they are not paired die by die, and we have not looked further into the difference.
+
 Planted circuit fault
 ---------------------
 

@@ -296,16 +296,21 @@ signed off. SIGNOFF OPEN means that everything that failed is on the pending lis
 
 `.ci/run` installs what is missing and calls `make test`.
 
-The channel deck runs at reltol 1e-4. At each corner, runs at 1e-5 and 1e-4 of the deck with
-three sensing readings moved no phase error by more than 0.0018 degree and no residual at all, with
-37% fewer time points at 1e-4 (see the note on the channel deck's reltol). `make reltol-check`
-repeats the comparison's 1e-5 side for a later change of the deck.
+The channel deck runs at reltol 1e-4 at 150 kHz and 1e-5 below 100 kHz. At 150 kHz, runs at 1e-5
+and 1e-4 of the deck with three sensing readings moved no phase error by more than 0.0018 degree
+and no residual at all, with 37% fewer time points at 1e-4. At 4 kHz, 1e-4 let the phase error
+wander by up to 0.1 degree, and 1e-5 agrees with 3e-6 within 0.0001 (see the note on the channel
+deck's reltol). `make reltol-check` repeats the 150 kHz comparison's 1e-5 side for a later change
+of the deck.
 
 | Configuration | Kind | What it judges |
 |---|---|---|
 | signoff/miclockin.toml | models | every row of the specification on the whole channel, with the drawn leaves extracted |
 | signoff/comparator.toml | analog | the comparator's DRC, LVS and offset on its extracted layout |
 | signoff/dac.toml | analog | the DAC unit array's DRC, LVS and the search's residual on its extracted layout, and the planted layout fault |
+| signoff/tia.toml | analog | the TIA's DRC, LVS and bandwidth on its extracted layout |
+| signoff/mixer.toml | analog | the mixer pair's DRC, LVS and the channel's phase at typical with the extracted pair (one sensing reading, no model) |
+| signoff/buffer.toml | analog | the follower pair's DRC, LVS and phase margin on its extracted layout |
 
 | Bench | What it runs | CPU time, one thread |
 |---|---|---|

@@ -26,5 +26,22 @@ comparison on it (`signoff sim` of the search bench, one run a corner) gave resi
 against -0.04135 uA at typical, 0.20823 against 0.20759 at slow and 0.29661 against 0.29668 at fast
 (1e-4 first), so it keeps 1e-4.
 
+## Below 100 kHz
+
+With the signal path drawn, the 4 kHz case with 1 mV of supply ripple read 0.109 degree in CI
+(commit 8901318), past its 0.1 degree row, against -0.024 without the ripple. Runs of that case at
+typical with one sensing reading (`signoff sim` of the channel bench, scratch configuration, commit
+8901318 with reltol changed in a copy of the tree) showed that most of it was the simulator's:
+
+| reltol | Points a cycle | Without ripple | With 1 mV of ripple |
+|---|---|---|---|
+| 1e-4 | 457 | -0.0238 deg | 0.1093 deg |
+| 1e-5 | 725 | 0.0020 deg | 0.0148 deg |
+| 3e-6 | 950 | 0.0020 deg | 0.0148 deg |
+
+At 4 kHz a period is 37 times as long, and 1e-4 lets the error of each step add up over it. The
+deck therefore sets reltol to 1e-5 whenever the excitation is below 100 kHz, at the cost of 60%
+more time points in the 4 kHz runs, and keeps 1e-4 at 150 kHz, where the table above holds.
+
 `make reltol-check` runs the channel at the three corners with reltol at 1e-5 on a copy of the tree,
 outside CI, for a later change of the deck.
