@@ -124,8 +124,8 @@ reltol-check: logic gds
 	rm -rf $(RELTOL_DIR); mkdir -p $(RELTOL_DIR)/tree
 	tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C $(RELTOL_DIR)/tree
 	mkdir -p $(RELTOL_DIR)/tree/build && cp -r build/gds build/logic $(RELTOL_DIR)/tree/build/
-	sed -i 's/reltol=1e-4 /reltol=1e-5 /' $(RELTOL_DIR)/tree/benches/channel.sp
-	grep -q 'reltol=1e-5 ' $(RELTOL_DIR)/tree/benches/channel.sp
+	sed -i 's/reltol=1e-5 /reltol=1e-6 /' $(RELTOL_DIR)/tree/benches/channel.sp
+	grep -q 'reltol=1e-6 ' $(RELTOL_DIR)/tree/benches/channel.sp
 	sed -e '/^\[\[fault\]\]/,$$d' -e '/^\[\[spec\]\]/,/^$$/d' signoff/miclockin.toml > $(RELTOL_DIR)/tree/build/check.toml
 	-cd $(RELTOL_DIR)/tree && $(SIGNOFF) sim build/check.toml channel --corner tt,slow,fast --samples 0 \
 	  --out build/out > ../sim.log 2>&1

@@ -144,19 +144,15 @@ XRFR6 rfr5 rfr6 0 rppd w=1u l=48.39u
 XRFR7 rfr6 rfr7 0 rppd w=1u l=48.39u
 XRFR8 rfr7 0 0 rppd w=1u l=48.39u
 
-.options method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7
+* reltol 1e-5: with the drawn signal path, 1e-4 moved the phase by up to 0.012 degree at 150 kHz
+* and 0.1 at 4 kHz (note on the channel deck's reltol)
+.options method=gear reltol=1e-5 abstol=1e-13 vntol=1e-7
 .control
 set num_threads=1
 save v(outi) v(outq) v(xdut.vmid) v(d0) v(d1) v(d2) v(d3) v(vdd) i(vdd) i(vddi) v(iin) v(xdut.tout) i(vrfr)
 * The co-simulated logic makes ngspice cut trtol from 7 to 1 for the whole circuit; xtrtol keeps the
 * default, which saves a third of the time points and moves the phase error by 0.002 degree or less.
 set xtrtol=7
-* reltol 1e-5 below 100 kHz: at 4 kHz, 1e-4 let the phase error wander by up to 0.1 degree
-* (note on the channel deck's reltol)
-if fexc lt 100e3
-  option reltol=1e-5
-end
-
 * steps from the period, 50 ns and 5 ns at 150 kHz
 let tmax = tper*0.0075
 let tprint = tper*0.00075

@@ -487,8 +487,10 @@ A drawn mismatch between the I and Q paths would show first in the mismatch samp
 90-degree readings. The table compares the channel with every block as a schematic (`signoff sim`
 of the channel bench with ``--schematic``, a scratch configuration, commit 7f64280) with the
 channel simulated from the five drawn layouts (clean-clone CI run of commit 8901318). Both ran at
-150 kHz with reltol 1e-4, the mismatch samples with the 30 and 90-degree readings and seeds 1 to
-10.
+150 kHz with the deck's reltol of 1e-4 at the time, the mismatch samples with the 30 and
+90-degree readings and seeds 1 to 10. With reltol 1e-5 the extracted channel's nominal readings
+move by up to 0.012 degree (note on the channel deck's reltol); CI's figures at 1e-5 are in the
+datasheet.
 
 .. list-table::
    :header-rows: 1

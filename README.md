@@ -290,18 +290,16 @@ signed off. SIGNOFF OPEN means that everything that failed is on the pending lis
 | `make model-fault` | runs the model at typical on two copies of the tree, one with the planted mixer fault, outside CI |
 | `make datasheet-plots` | runs the benches behind the datasheet's transistor curves and draws them, outside CI (about an hour on two cores) |
 | `make crossings` | runs each block's shortest bench once at every crossing of the ranges, outside CI (about 15 minutes on 8 cores) |
-| `make reltol-check` | runs the channel at typical, slow and fast with reltol at 1e-5 instead of the deck's 1e-4, on a copy of the tree, outside CI |
+| `make reltol-check` | runs the channel at typical, slow and fast with reltol at 1e-6 instead of the deck's 1e-5, on a copy of the tree, outside CI |
 | `make precision` | runs the model alone at typical, slow and fast with 96 noisy readings a corner instead of CI's 24, outside CI (about 20 minutes on three cores) |
 | `make test` | builds everything from source, runs the logic's co-simulation test and the extraction's and model's tests, prints signoff/pending, then `signoff run` on every configuration in signoff/, side by side |
 
 `.ci/run` installs what is missing and calls `make test`.
 
-The channel deck runs at reltol 1e-4 at 150 kHz and 1e-5 below 100 kHz. At 150 kHz, runs at 1e-5
-and 1e-4 of the deck with three sensing readings moved no phase error by more than 0.0018 degree
-and no residual at all, with 37% fewer time points at 1e-4. At 4 kHz, 1e-4 let the phase error
-wander by up to 0.1 degree, and 1e-5 agrees with 3e-6 within 0.0001 (see the note on the channel
-deck's reltol). `make reltol-check` repeats the 150 kHz comparison's 1e-5 side for a later change
-of the deck.
+The channel deck runs at reltol 1e-5. With the drawn signal path, 1e-4 moved the phase error by up
+to 0.012 degree at 150 kHz and 0.1 degree at 4 kHz, while 1e-5 agrees with 3e-6 within 0.0001 at
+4 kHz (see the note on the channel deck's reltol). `make reltol-check` runs the channel at the three
+corners at 1e-6 for a later change of the deck.
 
 | Configuration | Kind | What it judges |
 |---|---|---|

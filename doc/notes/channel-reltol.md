@@ -26,7 +26,7 @@ comparison on it (`signoff sim` of the search bench, one run a corner) gave resi
 against -0.04135 uA at typical, 0.20823 against 0.20759 at slow and 0.29661 against 0.29668 at fast
 (1e-4 first), so it keeps 1e-4.
 
-## Below 100 kHz
+## With the signal path drawn
 
 With the signal path drawn, the 4 kHz case with 1 mV of supply ripple read 0.109 degree in CI
 (commit 8901318), past its 0.1 degree row, against -0.024 without the ripple. Runs of that case at
@@ -39,9 +39,20 @@ typical with one sensing reading (`signoff sim` of the channel bench, scratch co
 | 1e-5 | 725 | 0.0020 deg | 0.0148 deg |
 | 3e-6 | 950 | 0.0020 deg | 0.0148 deg |
 
-At 4 kHz a period is 37 times as long, and 1e-4 lets the error of each step add up over it. The
-deck therefore sets reltol to 1e-5 whenever the excitation is below 100 kHz, at the cost of 60%
-more time points in the 4 kHz runs, and keeps 1e-4 at 150 kHz, where the table above holds.
+At 150 kHz the same comparison as above, now on the drawn signal path (the three readings at each
+corner at 1e-5 through `signoff sim`, scratch configuration of commit a91ece9, against CI's figures
+at 1e-4 of commit 8901318), moved the phase error by up to 0.012 degree, past the 0.005 degree that
+we allow a looser tolerance:
 
-`make reltol-check` runs the channel at the three corners with reltol at 1e-5 on a copy of the tree,
+| Corner | 30 deg, 1e-4 / 1e-5 | 60 deg, 1e-4 / 1e-5 | 90 deg, 1e-4 / 1e-5 | Points a cycle at 1e-5 |
+|---|---|---|---|---|
+| tt | 0.0044 / 0.0021 | 0.0038 / -0.0009 | -0.0077 / -0.0034 | 549 |
+| slow | 0.0054 / -0.0031 | -0.0042 / -0.0103 | -0.0037 / -0.0157 | 528 |
+| fast | -0.0040 / 0.0024 | -0.0021 / 0.0050 | 0.0018 / 0.0034 | 565 |
+
+The channel deck therefore runs at reltol 1e-5 again at every frequency. The channel's and search's
+commands merge the drawn cells' parallel fingers, which more than pays for the extra time points
+(note on parallel fingers merged). The search deck keeps 1e-4.
+
+`make reltol-check` runs the channel at the three corners with reltol at 1e-6 on a copy of the tree,
 outside CI, for a later change of the deck.
