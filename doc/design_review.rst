@@ -479,18 +479,26 @@ layout, and signoff/miclockin.toml simulates all five drawn blocks from their la
      - None yet. The bias block is drawn next, where its gate-line and reference capacitors can sit
        over the transistor blocks; the estimate stands on the pending list.
      - pending row channel_area
+   * - 9
+     - With the signal path drawn, CI read 0.109 degree for 1 mV of supply ripple at 4 kHz, past
+       its 0.1 degree row (commit 8901318). At reltol 1e-5 the same case read 0.0148, and 3e-6
+       agreed within 0.0001; at 150 kHz 1e-4 moved the drawn channel's readings by up to 0.012
+       degree.
+     - serious
+     - The channel deck runs at reltol 1e-5 again at every frequency; the merged fingers pay for
+       the extra time points (note on the channel deck's reltol). CI read 0.0148 degree for the
+       4 kHz ripple case and took 39 minutes (commit 9ab7406).
+     - phase_supply_ripple_4k and every channel row
 
 Phase with the signal path extracted
 ------------------------------------
 
 A drawn mismatch between the I and Q paths would show first in the mismatch samples and in the
 90-degree readings. The table compares the channel with every block as a schematic (`signoff sim`
-of the channel bench with ``--schematic``, a scratch configuration, commit 7f64280) with the
-channel simulated from the five drawn layouts (clean-clone CI run of commit 8901318). Both ran at
-150 kHz with the deck's reltol of 1e-4 at the time, the mismatch samples with the 30 and
-90-degree readings and seeds 1 to 10. With reltol 1e-5 the extracted channel's nominal readings
-move by up to 0.012 degree (note on the channel deck's reltol); CI's figures at 1e-5 are in the
-datasheet.
+of the channel bench with ``--schematic``, a scratch configuration, commit 9ab7406) with the
+channel simulated from the five drawn layouts (clean-clone CI run of commit 9ab7406). Both ran at
+150 kHz with reltol 1e-5, the mismatch samples with the 30 and 90-degree readings and seeds 1 to
+10.
 
 .. list-table::
    :header-rows: 1
@@ -500,24 +508,26 @@ datasheet.
      - Schematic
      - Extracted signal path
    * - phase_mismatch, 30 degrees, mean plus and minus 3 sigma
-     - -0.020 to +0.042 deg (mean 0.011, sigma 0.010)
-     - -0.060 to +0.062 deg (mean 0.001, sigma 0.020)
+     - -0.017 to +0.040 deg (mean 0.012, sigma 0.010)
+     - -0.063 to +0.066 deg (mean 0.002, sigma 0.022)
    * - phase_mismatch_90, 90 degrees
-     - -0.029 to +0.107 deg (mean 0.039, sigma 0.023)
-     - -0.139 to +0.125 deg (mean -0.007, sigma 0.044)
+     - -0.027 to +0.104 deg (mean 0.038, sigma 0.022)
+     - -0.151 to +0.137 deg (mean -0.007, sigma 0.048)
    * - 30 degrees, nominal die, tt, slow, fast
-     - 0.0019, 0.0045, 0.0007 deg
-     - 0.0044, 0.0054, -0.0040 deg
+     - 0.0034, 0.0020, -0.0004 deg
+     - 0.0021, -0.0031, 0.0024 deg
    * - 90 degrees, nominal die, tt, slow, fast
-     - 0.0167, 0.0167, 0.0232 deg
-     - -0.0077, -0.0037, 0.0018 deg
+     - 0.0163, 0.0125, 0.0206 deg
+     - -0.0034, -0.0157, 0.0034 deg
 
-On the nominal die the extraction moves no reading by more than 0.025 degree. Under mismatch the
-extracted channel spreads about twice as wide at both phases; with ten samples on each side a
-ratio of two in sigma is at the edge of chance (an F test of the variances gives about 3%), and
-the spread stays within a third of the 0.5 degree limit. The samples of the two views draw
-different devices (the extraction's merged fingers and MIM units against the schematic's
-devices), so they are not paired die by die, and we have not looked further into the difference.
+On the nominal die the extraction moves the 30-degree reading by 0.005 degree or less and the
+90-degree reading by 0.017 to 0.028 degree, always the same way. Under mismatch the extracted
+channel spreads about 2.2 times as wide at both phases; with ten samples on each side an F test of
+the variances puts that ratio at about 1% chance, so it is most likely real. It stays within a
+third of the 0.5 degree limit. The two views draw their mismatch on different devices (the
+extraction's merged fingers, its MIM units and the drawn comparator and DAC array against the
+schematics'), so the samples are not paired die by die, and we have not traced the difference to a
+block yet.
 
 Planted circuit fault
 ---------------------

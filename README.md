@@ -37,26 +37,28 @@ with both inverted, and the difference of the two kinds removes every static err
 The TIA, the I and Q mixer pair, the follower pair, the comparator and the DAC unit array are
 drawn; wherever a bench uses them, signoff simulates their extracted layout (capacitance only). The
 bias block and the wiring between the blocks are schematic with estimated wire loads, and are
-drawn next. The run column names the bench of `signoff/miclockin.toml` and the corner. Every figure is
-from one run of `.ci/run` on a clean clone of commit de0f42f, which took 40 minutes on 8 cores and
-ended SIGNOFF PASS for signoff/miclockin.toml, signoff/comparator.toml and signoff/dac.toml, with
-the five planted faults caught. Later commits change documents and plot scripts only. The datasheet
-(doc/datasheet.md) gives every figure at every corner.
+drawn next. "Extracted signal path" below means all five drawn blocks from their layouts and the
+bias block as a schematic. The run column names the bench of `signoff/miclockin.toml` and the
+corner. Every figure is from one run of `.ci/run` on a clean clone of commit 9ab7406, which took
+39 minutes on 8 cores and ended SIGNOFF PASS for all six configurations (miclockin, comparator,
+dac, tia, mixer and buffer), with the five planted faults caught. Later commits change documents
+only. The datasheet (doc/datasheet.md) gives every figure at every corner.
 
 | Row | Limit | Figure | View | Run |
 |---|---|---|---|---|
-| Phase error at typical (phase_typical) | within 0.3 deg | 0.0038 deg | schematic, extracted comparator and DAC array | channel, tt |
-| Phase error at every corner (phase_corners) | within 0.5 deg | 0.0076 deg worst (slow); 0.0038 at tt, 0.0037 at fast | schematic, extracted comparator and DAC array | channel, tt, slow and fast |
-| Residual DC current after the search (residual_dc, residual_dc_extracted) | within 1.0 uA at mean plus and minus 3 sigma | -0.65 to +0.81 uA in signoff/miclockin.toml, -0.67 to +0.67 in signoff/dac.toml (see the held sink below) | schematic, extracted comparator and DAC array | search, slow, -20 and 85 C, 20 mismatch samples each, in signoff/miclockin.toml and signoff/dac.toml |
+| Phase error at typical (phase_typical) | within 0.3 deg | 0.0021 deg | extracted signal path | channel, tt |
+| Phase error at every corner (phase_corners) | within 0.5 deg | -0.0031 deg worst (slow); 0.0021 at tt, 0.0024 at fast | extracted signal path | channel, tt, slow and fast |
+| Residual DC current after the search (residual_dc, residual_dc_extracted) | within 1.0 uA at mean plus and minus 3 sigma | -0.66 to +0.83 uA in signoff/miclockin.toml, -0.64 to +0.89 in signoff/dac.toml | extracted signal path (signoff/dac.toml: extracted DAC array only) | search, slow, -20 and 85 C, 20 mismatch samples each, in signoff/miclockin.toml and signoff/dac.toml |
 | Comparator offset (comparator_offset, comparator_offset_extracted) | within 30 mV at mean plus and minus 3 sigma | -9.2 to +13.1 mV | extracted comparator | comparator, slow, -20 and 85 C, 30 mismatch samples each, signoff/comparator.toml |
-| TIA bandwidth (tia_bandwidth) | at least 1 MHz | 1.449 MHz worst (slow); 1.441 at slow and 85 C | schematic, extracted comparator and DAC array | tia, every corner |
-| TIA phase margin (tia_stability) | at least 45 deg | 58.9 deg worst (fast) | schematic, extracted comparator and DAC array | tia, every corner |
-| Follower phase margin (buffer_stability) | at least 45 deg | 78.1 deg worst (slow) | schematic | buffer, every corner |
-| Input noise at 100 kHz (input_noise) | at most 1.5 pA/rtHz | 1.276 pA/rtHz | schematic, extracted comparator and DAC array | noise, tt, 85 C, .noise estimate |
-| Power (power) | at most 600 uW | 199.9 uW | schematic, extracted comparator and DAC array | channel, tt, from the transient |
-| Model against transistors (model_agreement) | within 0.15 deg | 0.0120 deg worst (slow); 0.0058 at tt, 0.0044 at fast | model, parameters from block runs of each corner | channel, tt, slow and fast |
-| Phase nonlinearity over 0 to 90 deg, stretch (model_nonlinearity) | at most 0.3 deg | 0.0075 deg worst (slow) | model | channel, tt, slow and fast |
-| Phase precision at 100 nA peak, stretch (model_precision) | at most 0.2 deg sigma | 0.236 deg at tt, 0.203 at slow, 0.271 at fast (unmet, on the pending list; the .noise estimate counts the held sink's copy chain) | model, noise from each corner's .noise | channel, tt, slow and fast, 24 seeded readings |
+| TIA bandwidth (tia_bandwidth, tia_bandwidth_extracted) | at least 1 MHz | 1.463 MHz worst (slow); 1.455 at slow and 85 C | extracted signal path; signoff/tia.toml: 1.462 MHz with the extracted TIA alone | tia, every corner |
+| TIA phase margin (tia_stability) | at least 45 deg | 58.3 deg worst (fast) | extracted signal path | tia, every corner |
+| Follower phase margin (buffer_stability, buffer_stability_extracted) | at least 45 deg | 77.96 deg worst (slow), the same in signoff/buffer.toml | extracted mixers and followers | buffer, every corner |
+| Phase error with the extracted mixers (phase_typical_extracted) | within 0.3 deg | 0.0037 deg | extracted mixer pair, other blocks schematic | channel in signoff/mixer.toml, tt, one sensing reading |
+| Input noise at 100 kHz (input_noise) | at most 1.5 pA/rtHz | 1.276 pA/rtHz | extracted signal path | noise, tt, 85 C, .noise estimate |
+| Power (power) | at most 600 uW | 200.1 uW | extracted signal path | channel, tt, from the transient |
+| Model against transistors (model_agreement) | within 0.15 deg | 0.0041 deg worst (tt); 0.0014 at slow, 0.0031 at fast | model, parameters from block runs of each corner | channel, tt, slow and fast |
+| Phase nonlinearity over 0 to 90 deg, stretch (model_nonlinearity) | at most 0.3 deg | 0.0078 deg worst (slow) | model | channel, tt, slow and fast |
+| Phase precision at 100 nA peak, stretch (model_precision) | at most 0.2 deg sigma | 0.236 deg at tt, 0.202 at slow, 0.270 at fast (unmet, on the pending list; the .noise estimate counts the held sink's copy chain) | model, noise from each corner's .noise | channel, tt, slow and fast, 24 seeded readings |
 | Logic bench (logic_bench) and reset test (logic_reset) | 0 failures, 0 unknowns | 0 failures in 641 cases (316 of the search, 325 of the sequencer), 0 unknowns | RTL in Icarus, on the model | logic |
 | Flow (flow_violations, flow_setup_slack, flow_hold_slack) | 0 violations, slack of 0 or more | 0 violations, setup slack 5.01 ns at slow, hold slack 0.14 ns at fast, 20 ns clocks | routed layout of the stock OpenROAD flow | flow |
 
@@ -64,29 +66,29 @@ The project's own rows, for cases met at review and at the crossings of the rang
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| tia_bandwidth_slow_hot | at least 1.0 MHz | 1.441 MHz | tia, slow, 85 C |
+| tia_bandwidth_slow_hot | at least 1.0 MHz | 1.455 MHz | tia, slow, 85 C |
 | search_ripple | at most 2.5 mV | 1.80 mV at tt, 1.44 at slow, 2.27 at fast | search, every corner, light modulated through the search (held = 0) |
-| residual_ibias_low | within 1.0 uA at mean plus and minus 3 sigma | 0.30 to 0.77 uA | search, slow, -20 and 85 C, IBIAS 9 uA and 7.5 uA of photodiode DC, 10 mismatch samples each |
-| phase_supply_ripple | within 0.1 deg | 0.0085 deg | channel, tt, 1 mV peak on VDD at 150 kHz, 45 degrees from the excitation |
-| phase_ibias_ripple | within 0.05 deg | -0.0080 deg | channel, tt, 100 nA peak, 10 nA peak on IBIAS at 150 kHz, 45 degrees from the excitation |
-| phase_own_paths | within 0.5 deg | -0.0171 deg | channel, tt, each reading with its own search (reference 2.5 uA and 250 nA peak, sensing 5 uA and 400 nA) |
-| phase60_corners | within 0.5 deg | 0.0153 deg worst (slow); 0.0065 at tt, 0.0064 at fast | channel, every corner, the 60-degree reading |
-| phase90_corners | within 0.5 deg | 0.0212 deg worst (fast); 0.0139 at tt, 0.0161 at slow | channel, every corner, the 90-degree reading |
-| phase_mismatch | within 0.5 deg at mean plus and minus 3 sigma | -0.061 to +0.067 deg | channel, tt, 10 mismatch samples |
-| phase_mismatch_90 | within 0.5 deg at mean plus and minus 3 sigma | -0.125 to +0.158 deg | channel, tt, the same 10 samples at 90 degrees |
-| mixer_settling | at most 3 us | 2.04 us at tt, 2.48 at slow, 1.67 at fast | mixer, every corner |
-| phase_4k_corners, phase60_4k_corners, phase90_4k_corners | within 0.5 deg | 0.057 deg worst (slow, 30 deg); every other reading within 0.017 | channel, every corner, 4 kHz |
-| model_agreement_4k | at most 0.15 deg | 0.057 deg worst (slow); 0.0051 at tt, 0.0022 at fast | channel, every corner, 4 kHz |
+| residual_ibias_low | within 1.0 uA at mean plus and minus 3 sigma | 0.31 to 0.77 uA | search, slow, -20 and 85 C, IBIAS 9 uA and 7.5 uA of photodiode DC, 10 mismatch samples each |
+| phase_supply_ripple | within 0.1 deg | 0.0042 deg | channel, tt, 1 mV peak on VDD at 150 kHz, 45 degrees from the excitation |
+| phase_ibias_ripple | within 0.05 deg | 0.0072 deg | channel, tt, 100 nA peak, 10 nA peak on IBIAS at 150 kHz, 45 degrees from the excitation |
+| phase_own_paths | within 0.5 deg | -0.0097 deg | channel, tt, each reading with its own search (reference 2.5 uA and 250 nA peak, sensing 5 uA and 400 nA) |
+| phase60_corners | within 0.5 deg | -0.0103 deg worst (slow); -0.0009 at tt, 0.0050 at fast | channel, every corner, the 60-degree reading |
+| phase90_corners | within 0.5 deg | -0.0157 deg worst (slow); -0.0034 at tt, 0.0034 at fast | channel, every corner, the 90-degree reading |
+| phase_mismatch | within 0.5 deg at mean plus and minus 3 sigma | -0.063 to +0.066 deg | channel, tt, 10 mismatch samples |
+| phase_mismatch_90 | within 0.5 deg at mean plus and minus 3 sigma | -0.151 to +0.137 deg | channel, tt, the same 10 samples at 90 degrees |
+| mixer_settling | at most 3 us | 2.06 us at tt, 2.50 at slow, 1.69 at fast | mixer, every corner |
+| phase_4k_corners, phase60_4k_corners, phase90_4k_corners | within 0.5 deg | 0.022 deg worst (slow, 60 deg); every reading within 0.022 | channel, every corner, 4 kHz |
+| model_agreement_4k | at most 0.15 deg | 0.0044 deg worst (slow); 0.0020 at tt, 0.0006 at fast | channel, every corner, 4 kHz |
 | model_precision_4k, stretch | at most 0.2 deg | 0.190 at tt, 0.181 at slow, 0.195 at fast | channel, every corner, 4 kHz, 24 seeded readings |
-| phase_supply_ripple_4k | within 0.1 deg | 0.0160 deg | channel, tt, 4 kHz, 1 mV peak on VDD at 45 degrees |
-| phase_ibias_ripple_4k | within 0.05 deg | -0.0002 deg | channel, tt, 4 kHz, 100 nA peak, 10 nA peak on IBIAS at 45 degrees |
-| phase_ferr_plus, phase_ferr_minus | within 0.5 deg | -0.416 deg (1% fast), -0.240 (1% slow) | channel, tt, 150 kHz |
-| phase_ferr_plus_4k, phase_ferr_minus_4k | within 0.5 deg | +0.256 deg (1% fast), -0.388 (1% slow) | channel, tt, 4 kHz |
-| search_ripple_4k | at most 2.5 mV | 0.00003 mV or less | search, every corner, 4 kHz, light held |
-| residual_4k | within 1.0 uA at mean plus and minus 3 sigma | -0.67 to +0.86 uA | search, slow, 4 kHz, -20 and 85 C, 10 mismatch samples each |
-| vrefh_hold_step | within 500 uV | 37 uV at tt, 28 at slow, 54 at fast | hold, every corner |
-| vrefh_droop | within 30 mV over 40 ms | -6.1 mV at tt, -2.5 at slow, +13.3 at fast | hold, every corner |
-| supply_ripple_held | at most 1.0 nA | 0.27 nA | hold, tt, 1 mV at 4 kHz with the references held |
+| phase_supply_ripple_4k | within 0.1 deg | 0.0148 deg | channel, tt, 4 kHz, 1 mV peak on VDD at 45 degrees |
+| phase_ibias_ripple_4k | within 0.05 deg | -0.0008 deg | channel, tt, 4 kHz, 100 nA peak, 10 nA peak on IBIAS at 45 degrees |
+| phase_ferr_plus, phase_ferr_minus | within 0.5 deg | -0.407 deg (1% fast), -0.251 (1% slow) | channel, tt, 150 kHz |
+| phase_ferr_plus_4k, phase_ferr_minus_4k | within 0.5 deg | +0.241 deg (1% fast), -0.351 (1% slow) | channel, tt, 4 kHz |
+| search_ripple_4k | at most 2.5 mV | 0.00001 mV or less | search, every corner, 4 kHz, light held |
+| residual_4k | within 1.0 uA at mean plus and minus 3 sigma | -0.60 to +0.89 uA | search, slow, 4 kHz, -20 and 85 C, 10 mismatch samples each |
+| vrefh_hold_step | within 500 uV | 37 uV at tt, 28 at slow, 55 at fast | hold, every corner |
+| vrefh_droop | within 30 mV over 40 ms | -5.0 mV at tt, -2.1 at slow, +15.1 at fast | hold, every corner |
+| supply_ripple_held | at most 1.0 nA | 0.26 nA | hold, tt, 1 mV at 4 kHz with the references held |
 
 Each row runs where the table below says. Rows that share a point share its run, so the 60- and
 90-degree rows cost no run of their own, and each case with a changed condition runs only the
@@ -267,8 +269,9 @@ excitation frequency, which the DAC's gate line divides by about 40 before it re
 
 The supply may carry ripple at the excitation frequency from the LED driver. VMID and VREF are
 decoupled to VSS behind two poles near 30 kHz, and the TIA's reference is held through the
-readings, so 1 mV peak on VDD gives a phase error of 0.0085 degree at 150 kHz and 0.0160 at 4 kHz
-at typical, against 0.0038 and -0.0051 without (CI run of commit de0f42f).
+readings, so 1 mV peak on VDD gives a phase error of 0.0042 degree at 150 kHz and 0.0148 at 4 kHz
+at typical with the extracted signal path, one sensing reading each, against 0.0021 and 0.0020 for
+the nominal channel (CI run of commit 9ab7406).
 
 ## Using it
 
@@ -312,11 +315,11 @@ corners at 1e-6 for a later change of the deck.
 
 | Bench | What it runs | CPU time, one thread |
 |---|---|---|
-| channel | a command (benches/channel.py): the transistor channel's search, a reference reading and sensing readings of 30, 60 and 90 degrees with the logic co-simulated, then the model's block benches, its reading at 30 degrees, its sweep from 0 to 90 degrees and 24 noisy readings at 100 nA | about 15 min a corner with the model and three readings, 6 min a mismatch sample and 3 to 4 min for the cases with one sensing reading, with every core shared by the three configurations; 363 time points an excitation cycle at typical at 150 kHz and 446 at 4 kHz (CI run of commit de0f42f) |
+| channel | a command (benches/channel.py): the transistor channel's search, a reference reading and sensing readings of 30, 60 and 90 degrees with the logic co-simulated, then the model's block benches, its reading at 30 degrees, its sweep from 0 to 90 degrees and 24 noisy readings at 100 nA; the drawn cells' parallel fingers merged | about 16 min a corner at 150 kHz and 13 min at 4 kHz with the model and three readings, 6 min a mismatch sample and about 5 min for the cases with one sensing reading, with every core shared by the six configurations; 549 time points an excitation cycle at typical at 150 kHz and 689 at 4 kHz (CI run of commit 9ab7406) |
 | mixer | each mixer's time constant from a step with its clock high, and its offset when clocked | about 15 s |
 | logic | a command (benches/logic.sh): the self-checking search bench on the model, the sequencer's bench and the reset test, in Icarus | about 1 min |
 | flow | a command (flow/run.sh): channel_logic through the stock OpenROAD flow with slow and fast corners | about 1.5 min |
-| search | search on the whole front end, 20 mismatch samples at each temperature, and 10 at each with IBIAS 9 uA and 7.5 uA of photodiode DC (residual_ibias_low) | about 40 s a sample, up to 2.5 min with every core busy (CI run of commit fdb64e6); with the light held its steps follow the strobes, which took 6,848 time points instead of 11,253 for slow, -20 C, sample 1 (commits de0f42f and 3f93632) |
+| search | a command (benches/deck.py) that runs the search deck on the whole front end with the drawn cells' parallel fingers merged: 20 mismatch samples at each temperature, and 10 at each with IBIAS 9 uA and 7.5 uA of photodiode DC (residual_ibias_low) | 40 to 80 s a sample with every core busy (CI run of commit 9ab7406); with the light held its steps follow the strobes |
 | comparator | offset by bisection over fresh strobes, 30 mismatch samples at each temperature | 10 to 16 s a sample |
 | tia | closed-loop bandwidth and loop gain by double injection | seconds |
 | noise | .noise of the channel with the mixers held on, with each block's share and the precision estimate | seconds |

@@ -175,7 +175,7 @@ ripple phases is therefore 0.034 degree for 10 nA. Taking the move as proportion
 about 15 nA peak keeps it within 0.05 degree at any phase. Those runs came before the reference
 sink was held. With the held sink the ripple reaches the DAC only during the search, at any
 frequency. The rows phase_ibias_ripple (150 kHz) and phase_ibias_ripple_4k (4 kHz), each 10 nA peak
-at 45 degrees with 100 nA of signal, read -0.0080 and -0.0002 degree in the CI run named under
+at 45 degrees with 100 nA of signal, read 0.0072 and -0.0008 degree in the CI run named under
 Performance, and the hold bench puts 0.004 nA of the 10 nA at the TIA output at 4 kHz (note on
 holding the DAC reference sink). The tolerated IBIAS ripple is therefore 10 nA peak at every
 excitation frequency, with the phase moved by 0.01 degree or less.
@@ -201,15 +201,16 @@ follow for the user.
   white noise up to about 125 kHz as well as by the noise near 4 kHz (row model_precision_4k).
 
 In the CI run named under Performance the channel at 4 kHz reads its 30-, 60- and 90-degree phases
-within 0.057 degree at every corner, and the model agrees with it within 0.057 degree. With the LED
-driver 1% fast or slow the error stays within 0.42 degree at 150 and 4 kHz (rows phase_ferr_plus,
+within 0.022 degree at every corner, and the model agrees with it within 0.0044 degree. With the LED
+driver 1% fast or slow the error stays within 0.41 degree at 150 and 4 kHz (rows phase_ferr_plus,
 phase_ferr_minus, phase_ferr_plus_4k and phase_ferr_minus_4k). The same 1% at 150 kHz without the
 restarts moves the phase by -130.4 degree, as the plot below shows cycle by cycle.
 
 ![Phase with a frequency error](ferr_phase.png)
 
 The model's phase error and precision from 4 to 150 kHz, with its parameters from each corner's
-block runs and the transistor points of the same CI run:
+block runs and the transistor points of an earlier CI run, with the signal path as schematics
+(named below the pictures):
 
 ![Model phase error against frequency](frequency_phase.png)
 
@@ -219,71 +220,73 @@ block runs and the transistor points of the same CI run:
 
 | Configuration | Row | Limit | Figure | View | Bench |
 |---|---|---|---|---|---|
-| miclockin | phase_typical | -0.3 to 0.3 deg | 0.00384 (tt) | schematic, extracted comparator and DAC array | channel |
-| miclockin | phase_corners | -0.5 to 0.5 deg | 0.00384 (tt); 0.007621 (slow); 0.003726 (fast) | schematic, extracted comparator and DAC array | channel |
-| miclockin | residual_dc | -1 to 1 uA | -0.3696 (slow temp=-20, 3sigma of 20 samples); 0.2334 (slow temp=-20, 3sigma of 20 samples); -0.6549 (slow temp=85, 3sigma of 20 samples); 0.8081 (slow temp=85, 3sigma of 20 samples) | schematic, extracted comparator and DAC array | search |
+| miclockin | phase_typical | -0.3 to 0.3 deg | 0.00208 (tt) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias | channel |
+| miclockin | phase_corners | -0.5 to 0.5 deg | 0.00208 (tt); -0.003098 (slow); 0.002441 (fast) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias | channel |
+| miclockin | residual_dc | -1 to 1 uA | -0.4428 (slow temp=-20, 3sigma of 20 samples); 0.3651 (slow temp=-20, 3sigma of 20 samples); -0.6645 (slow temp=85, 3sigma of 20 samples); 0.8251 (slow temp=85, 3sigma of 20 samples) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias | search |
 | miclockin | comparator_offset | -30 to 30 mV | -8.472 (slow temp=-20, 3sigma of 30 samples); 11.94 (slow temp=-20, 3sigma of 30 samples); -9.234 (slow temp=85, 3sigma of 30 samples); 13.1 (slow temp=85, 3sigma of 30 samples) | extracted comparator | comparator |
-| miclockin | tia_bandwidth | at least 1 MHz | 1.799 (tt); 1.449 (slow); 2.178 (fast) | schematic, extracted comparator and DAC array | tia |
-| miclockin | tia_stability | at least 45 deg | 65.47 (tt); 71.31 (slow); 58.9 (fast) | schematic, extracted comparator and DAC array | tia |
-| miclockin | buffer_stability | at least 45 deg | 78.54 (tt); 78.09 (slow); 79.24 (fast) | schematic | buffer |
-| miclockin | input_noise | at most 1.5 pA/rtHz | 1.276 (tt temp=85) | schematic, extracted comparator and DAC array; .noise estimate | noise |
-| miclockin | power | at most 600 uW | 199.9 (tt) | schematic, extracted comparator and DAC array | channel |
-| miclockin | model_agreement | at most 0.15 deg | 0.005809 (tt); 0.01199 (slow); 0.004351 (fast) | model against the channel bench's transistors | channel |
-| miclockin | model_nonlinearity, stretch | at most 0.3 deg | 0.003763 (tt); 0.007516 (slow); 0.001337 (fast) | model | channel |
-| miclockin | model_precision, stretch | at most 0.2 deg | 0.2364 (tt); 0.2025 (slow); 0.2709 (fast) | model | channel |
+| miclockin | tia_bandwidth | at least 1 MHz | 1.818 (tt); 1.463 (slow); 2.198 (fast) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias | tia |
+| miclockin | tia_stability | at least 45 deg | 64.92 (tt); 70.83 (slow); 58.27 (fast) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias | tia |
+| miclockin | buffer_stability | at least 45 deg | 78.42 (tt); 77.96 (slow); 79.14 (fast) | extracted mixers and followers, schematic bias | buffer |
+| miclockin | input_noise | at most 1.5 pA/rtHz | 1.276 (tt temp=85) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias; .noise estimate | noise |
+| miclockin | power | at most 600 uW | 200.1 (tt) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias | channel |
+| miclockin | model_agreement | at most 0.15 deg | 0.004128 (tt); 0.001417 (slow); 0.003132 (fast) | model against the channel bench's transistors | channel |
+| miclockin | model_nonlinearity, stretch | at most 0.3 deg | 0.003907 (tt); 0.007758 (slow); 0.001508 (fast) | model | channel |
+| miclockin | model_precision, stretch | at most 0.2 deg | 0.2359 (tt); 0.2022 (slow); 0.2703 (fast) | model | channel |
 | miclockin | logic_bench | at most 0 count | 0 (tt) | RTL in Icarus, on the model | logic |
 | miclockin | logic_reset | at most 0 count | 0 (tt) | RTL in Icarus, on the model | logic |
 | miclockin | flow_violations | at most 0 count | 0 (tt) | routed layout from the stock flow | flow |
 | miclockin | flow_setup_slack | at least 0 ns | 5.007 (tt) | routed layout from the stock flow | flow |
 | miclockin | flow_hold_slack | at least 0 ns | 0.1446 (tt) | routed layout from the stock flow | flow |
-| miclockin | phase_4k_corners | -0.5 to 0.5 deg | -0.005105 (tt fexc=4000.0); 0.05671 (slow fexc=4000.0); -0.002236 (fast fexc=4000.0) | schematic, extracted comparator and DAC array | channel |
-| miclockin | phase60_4k_corners | -0.5 to 0.5 deg | 0.01672 (tt fexc=4000.0); 0.008588 (slow fexc=4000.0); 0.002318 (fast fexc=4000.0) | schematic, extracted comparator and DAC array | channel |
-| miclockin | phase90_4k_corners | -0.5 to 0.5 deg | 0.006909 (tt fexc=4000.0); 0.01631 (slow fexc=4000.0); -0.0112 (fast fexc=4000.0) | schematic, extracted comparator and DAC array | channel |
-| miclockin | model_agreement_4k | at most 0.15 deg | 0.005104 (tt fexc=4000.0); 0.05671 (slow fexc=4000.0); 0.002234 (fast fexc=4000.0) | model against the channel bench's transistors | channel |
-| miclockin | model_precision_4k, stretch | at most 0.2 deg | 0.1895 (tt fexc=4000.0); 0.1812 (slow fexc=4000.0); 0.1953 (fast fexc=4000.0) | model | channel |
-| miclockin | phase_mismatch | -0.5 to 0.5 deg | -0.06142 (tt, 3sigma of 10 samples); 0.06734 (tt, 3sigma of 10 samples) | schematic, extracted comparator and DAC array | channel |
-| miclockin | phase_mismatch_90 | -0.5 to 0.5 deg | -0.1248 (tt, 3sigma of 10 samples); 0.1575 (tt, 3sigma of 10 samples) | schematic, extracted comparator and DAC array | channel |
-| miclockin | phase_supply_ripple | -0.1 to 0.1 deg | 0.008523 (tt ripple=0.001 sensing=1) | schematic, extracted comparator and DAC array | channel |
-| miclockin | phase_ibias_ripple | -0.05 to 0.05 deg | -0.007962 (tt amp=1e-07 ibias_ripple=1e-08 sensing=1) | schematic, extracted comparator and DAC array | channel |
-| miclockin | phase_own_paths | -0.5 to 0.5 deg | -0.01714 (tt amp_ref=2.5e-07 ipd_ref=2.5e-06 paths=1 sensing=1) | schematic, extracted comparator and DAC array | channel |
-| miclockin | phase_ferr_plus | -0.5 to 0.5 deg | -0.4165 (tt ferr=0.01 sensing=1) | schematic, extracted comparator and DAC array | channel |
-| miclockin | phase_ferr_minus | -0.5 to 0.5 deg | -0.2405 (tt ferr=-0.01 sensing=1) | schematic, extracted comparator and DAC array | channel |
-| miclockin | phase_supply_ripple_4k | -0.1 to 0.1 deg | 0.01601 (tt fexc=4000.0 ripple=0.001 sensing=1) | schematic, extracted comparator and DAC array | channel |
-| miclockin | phase_ibias_ripple_4k | -0.05 to 0.05 deg | -0.000218 (tt amp=1e-07 fexc=4000.0 ibias_ripple=1e-08 sensing=1) | schematic, extracted comparator and DAC array | channel |
-| miclockin | phase_ferr_plus_4k | -0.5 to 0.5 deg | 0.2559 (tt ferr=0.01 fexc=4000.0 sensing=1) | schematic, extracted comparator and DAC array | channel |
-| miclockin | phase_ferr_minus_4k | -0.5 to 0.5 deg | -0.3878 (tt ferr=-0.01 fexc=4000.0 sensing=1) | schematic, extracted comparator and DAC array | channel |
-| miclockin | phase60_corners | -0.5 to 0.5 deg | 0.006518 (tt); 0.01527 (slow); 0.006372 (fast) | schematic, extracted comparator and DAC array | channel |
-| miclockin | phase90_corners | -0.5 to 0.5 deg | 0.01394 (tt); 0.0161 (slow); 0.02116 (fast) | schematic, extracted comparator and DAC array | channel |
-| miclockin | tia_bandwidth_slow_hot | at least 1 MHz | 1.44 (slow temp=85) | schematic, extracted comparator and DAC array | tia |
-| miclockin | search_ripple | at most 2.5 mV | 1.797 (tt held=0); 1.443 (slow held=0); 2.266 (fast held=0) | schematic, extracted comparator and DAC array | search |
-| miclockin | search_ripple_4k | at most 2.5 mV | 1.856e-06 (tt fexc=4000.0); 6.007e-06 (slow fexc=4000.0); 2.62e-05 (fast fexc=4000.0) | schematic, extracted comparator and DAC array | search |
-| miclockin | residual_ibias_low | -1 to 1 uA | 0.3729 (slow ibias=9e-06 ipd=7.5e-06 temp=-20, 3sigma of 10 samples); 0.772 (slow ibias=9e-06 ipd=7.5e-06 temp=-20, 3sigma of 10 samples); 0.3027 (slow ibias=9e-06 ipd=7.5e-06 temp=85, 3sigma of 10 samples); 0.6182 (slow ibias=9e-06 ipd=7.5e-06 temp=85, 3sigma of 10 samples) | schematic, extracted comparator and DAC array | search |
-| miclockin | residual_4k | -1 to 1 uA | -0.4776 (slow fexc=4000.0 temp=-20, 3sigma of 10 samples); 0.3611 (slow fexc=4000.0 temp=-20, 3sigma of 10 samples); -0.6731 (slow fexc=4000.0 temp=85, 3sigma of 10 samples); 0.8563 (slow fexc=4000.0 temp=85, 3sigma of 10 samples) | schematic, extracted comparator and DAC array | search |
-| miclockin | mixer_settling | at most 3 us | 2.04 (tt); 2.477 (slow); 1.67 (fast) | schematic | mixer |
-| miclockin | vrefh_hold_step | -500 to 500 uV | 37 (tt); 28.1 (slow); 54.2 (fast) | schematic, extracted DAC array | hold |
-| miclockin | vrefh_droop | -30000 to 30000 uV | -6063 (tt); -2529 (slow); 1.327e+04 (fast) | schematic, extracted DAC array | hold |
-| miclockin | supply_ripple_held | at most 1 nA | 0.2656 (tt) | schematic, extracted DAC array | hold |
+| miclockin | phase_4k_corners | -0.5 to 0.5 deg | 0.002011 (tt fexc=4000.0); 0.004367 (slow fexc=4000.0); 0.000643 (fast fexc=4000.0) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias | channel |
+| miclockin | phase60_4k_corners | -0.5 to 0.5 deg | 0.01748 (tt fexc=4000.0); 0.02162 (slow fexc=4000.0); 0.01356 (fast fexc=4000.0) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias | channel |
+| miclockin | phase90_4k_corners | -0.5 to 0.5 deg | 0.01654 (tt fexc=4000.0); 0.01567 (slow fexc=4000.0); 0.01744 (fast fexc=4000.0) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias | channel |
+| miclockin | model_agreement_4k | at most 0.15 deg | 0.002012 (tt fexc=4000.0); 0.004363 (slow fexc=4000.0); 0.000639 (fast fexc=4000.0) | model against the channel bench's transistors | channel |
+| miclockin | model_precision_4k, stretch | at most 0.2 deg | 0.1895 (tt fexc=4000.0); 0.1812 (slow fexc=4000.0); 0.1952 (fast fexc=4000.0) | model | channel |
+| miclockin | phase_mismatch | -0.5 to 0.5 deg | -0.06345 (tt phase2=90 sensing=2, 3sigma of 10 samples); 0.06647 (tt phase2=90 sensing=2, 3sigma of 10 samples) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias | channel |
+| miclockin | phase_mismatch_90 | -0.5 to 0.5 deg | -0.1505 (tt phase2=90 sensing=2, 3sigma of 10 samples); 0.1369 (tt phase2=90 sensing=2, 3sigma of 10 samples) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias | channel |
+| miclockin | phase_supply_ripple | -0.1 to 0.1 deg | 0.004172 (tt ripple=0.001 sensing=1) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias | channel |
+| miclockin | phase_ibias_ripple | -0.05 to 0.05 deg | 0.007246 (tt amp=1e-07 ibias_ripple=1e-08 sensing=1) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias | channel |
+| miclockin | phase_own_paths | -0.5 to 0.5 deg | -0.00974 (tt amp_ref=2.5e-07 ipd_ref=2.5e-06 paths=1 sensing=1) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias | channel |
+| miclockin | phase_ferr_plus | -0.5 to 0.5 deg | -0.4074 (tt ferr=0.01 sensing=1) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias | channel |
+| miclockin | phase_ferr_minus | -0.5 to 0.5 deg | -0.2514 (tt ferr=-0.01 sensing=1) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias | channel |
+| miclockin | phase_supply_ripple_4k | -0.1 to 0.1 deg | 0.01481 (tt fexc=4000.0 ripple=0.001 sensing=1) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias | channel |
+| miclockin | phase_ibias_ripple_4k | -0.05 to 0.05 deg | -0.000755 (tt amp=1e-07 fexc=4000.0 ibias_ripple=1e-08 sensing=1) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias | channel |
+| miclockin | phase_ferr_plus_4k | -0.5 to 0.5 deg | 0.241 (tt ferr=0.01 fexc=4000.0 sensing=1) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias | channel |
+| miclockin | phase_ferr_minus_4k | -0.5 to 0.5 deg | -0.3514 (tt ferr=-0.01 fexc=4000.0 sensing=1) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias | channel |
+| miclockin | phase60_corners | -0.5 to 0.5 deg | -0.000946 (tt); -0.01028 (slow); 0.005044 (fast) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias | channel |
+| miclockin | phase90_corners | -0.5 to 0.5 deg | -0.00338 (tt); -0.01569 (slow); 0.003411 (fast) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias | channel |
+| miclockin | tia_bandwidth_slow_hot | at least 1 MHz | 1.455 (slow temp=85) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias | tia |
+| miclockin | search_ripple | at most 2.5 mV | 1.797 (tt held=0); 1.444 (slow held=0); 2.267 (fast held=0) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias | search |
+| miclockin | search_ripple_4k | at most 2.5 mV | 9.975e-07 (tt fexc=4000.0); 4.732e-06 (slow fexc=4000.0); 7.192e-06 (fast fexc=4000.0) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias | search |
+| miclockin | residual_ibias_low | -1 to 1 uA | 0.3816 (slow ibias=9e-06 ipd=7.5e-06 temp=-20, 3sigma of 10 samples); 0.7698 (slow ibias=9e-06 ipd=7.5e-06 temp=-20, 3sigma of 10 samples); 0.3127 (slow ibias=9e-06 ipd=7.5e-06 temp=85, 3sigma of 10 samples); 0.6149 (slow ibias=9e-06 ipd=7.5e-06 temp=85, 3sigma of 10 samples) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias | search |
+| miclockin | residual_4k | -1 to 1 uA | -0.5566 (slow fexc=4000.0 temp=-20, 3sigma of 10 samples); 0.5468 (slow fexc=4000.0 temp=-20, 3sigma of 10 samples); -0.599 (slow fexc=4000.0 temp=85, 3sigma of 10 samples); 0.8904 (slow fexc=4000.0 temp=85, 3sigma of 10 samples) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias | search |
+| miclockin | mixer_settling | at most 3 us | 2.057 (tt); 2.496 (slow); 1.685 (fast) | extracted mixers and followers, schematic bias | mixer |
+| miclockin | vrefh_hold_step | -500 to 500 uV | 37.3 (tt); 28.2 (slow); 54.7 (fast) | extracted TIA and DAC array, schematic bias | hold |
+| miclockin | vrefh_droop | -30000 to 30000 uV | -4954 (tt); -2060 (slow); 1.506e+04 (fast) | extracted TIA and DAC array, schematic bias | hold |
+| miclockin | supply_ripple_held | at most 1 nA | 0.2633 (tt) | extracted TIA and DAC array, schematic bias | hold |
 | comparator | comparator_offset_extracted | -30 to 30 mV | -8.472 (slow temp=-20, 3sigma of 30 samples); 11.94 (slow temp=-20, 3sigma of 30 samples); -9.234 (slow temp=85, 3sigma of 30 samples); 13.1 (slow temp=85, 3sigma of 30 samples) | extracted comparator | comparator |
-| dac | residual_dc_extracted | -1 to 1 uA | -0.3696 (slow temp=-20, 3sigma of 20 samples); 0.2334 (slow temp=-20, 3sigma of 20 samples); -0.6715 (slow temp=85, 3sigma of 20 samples); 0.6718 (slow temp=85, 3sigma of 20 samples) | schematic, extracted DAC array | search |
+| dac | residual_dc_extracted | -1 to 1 uA | -0.3696 (slow temp=-20, 3sigma of 20 samples); 0.2334 (slow temp=-20, 3sigma of 20 samples); -0.6365 (slow temp=85, 3sigma of 20 samples); 0.8944 (slow temp=85, 3sigma of 20 samples) | extracted DAC array, schematic elsewhere | search |
+| tia | tia_bandwidth_extracted | at least 1 MHz | 1.818 (tt); 1.462 (slow); 2.203 (fast) | extracted TIA, schematic elsewhere | tia |
+| mixer | phase_typical_extracted | -0.3 to 0.3 deg | 0.003702 (tt) | extracted mixers, schematic elsewhere | channel |
+| buffer | buffer_stability_extracted | at least 45 deg | 78.43 (tt); 77.96 (slow); 79.14 (fast) | extracted followers, schematic elsewhere | buffer |
 
 The table is written by doc/datasheet_table.py from the values that `signoff run` left in
-build/signoff/ for each configuration. The run is `.ci/run` on a clean clone of commit de0f42f, which
-took 40 minutes on 8 cores and ended SIGNOFF PASS for signoff/miclockin.toml, signoff/comparator.toml
-and signoff/dac.toml, with the five planted faults caught. A figure "3sigma of N samples" is the mean minus and
-plus three sigma of N fixed-seed mismatch samples, and "schematic, extracted comparator and DAC
-array" means that every block is the schematic with estimated wire loads except the two drawn
-blocks, which are their extracted layouts (capacitance only). Model rows take the model's
-parameters from block runs of that corner.
+build/signoff/ for each configuration. The run is `.ci/run` on a clean clone of commit 9ab7406, which
+took 39 minutes on 8 cores and ended SIGNOFF PASS for all six configurations (miclockin,
+comparator, dac, tia, mixer and buffer), with the five planted faults caught. A figure "3sigma of
+N samples" is the mean minus and plus three sigma of N fixed-seed mismatch samples. "Extracted TIA,
+mixers, followers, comparator and DAC array" means that the five drawn blocks are their extracted
+layouts (capacitance only) and the bias block and the wiring between the blocks are schematics
+with estimated wire loads; the configuration of one drawn block simulates that block alone from
+its layout. Model rows take the model's parameters from block runs of that corner.
 
 The stretch rows, model_nonlinearity, model_precision and model_precision_4k, are printed and gate nothing. Rows
 that are not met or not yet built stand in signoff/pending, which reads at this run:
 
 | Key | Reason |
 |---|---|
-| model_precision | stretch row, unmet at every corner: sigma 0.236 deg at tt, 0.203 at slow and 0.271 at fast against 0.2 from CI's 24 seeded readings at 100 nA peak and 150 kHz (clean-clone CI run of commit de0f42f); the .noise spectrum behind it is taken with HOLD low, because a held node has no operating point in .noise, so it counts the noise of the DAC reference's copy chain, which the held sink gate freezes during the readings, and it overstates; before the held sink CI read 0.172, 0.149 and 0.2006 (clean-clone CI run of commit fdb64e6) |
-| tia_bandwidth_extracted | not built yet: the TIA is not drawn, so there is no extracted TIA to judge; the schematic TIA meets tia_bandwidth at every corner |
-| phase_typical_extracted | not built yet: the I and Q mixers are not drawn, so there is no extracted mixer pair to judge; the schematic channel meets phase_typical |
-| buffer_stability_extracted | not built yet: the output followers are not drawn, so there is no extracted follower to judge; the schematic follower meets buffer_stability at every corner |
+| model_precision | stretch row, unmet at every corner: sigma 0.236 deg at tt, 0.202 at slow and 0.270 at fast against 0.2 from CI's 24 seeded readings at 100 nA peak and 150 kHz (clean-clone CI run of commit 9ab7406); the .noise spectrum behind it is taken with HOLD low, because a held node has no operating point in .noise, so it counts the noise of the DAC reference's copy chain, which the held sink gate freezes during the readings, and it overstates; before the held sink CI read 0.172, 0.149 and 0.2006 (clean-clone CI run of commit fdb64e6) |
+| channel_area | the plan's area budget of 0.25 mm2 for the assembled block is not met by estimate: 0.088 mm2 drawn (TIA, mixer pair, follower pair, comparator, DAC array, signoff's area figures) and about 0.21 mm2 for the undrawn bias block and comparator filter, most of it MIM, so about 0.30 mm2 side by side or 0.26 mm2 with the MIM over the transistor blocks; no row of the specification limits the area, and the bias block and the assembly are still to be drawn |
 
 Every binding row is met. The precision row reads over 0.2 degree at every corner since the DAC's
 reference sink is held. Its .noise spectrum has to be taken with the references tracking, since a
@@ -331,7 +334,7 @@ curve is doc/plots/model_phase.py on the sweep files of the CI run named above, 
 come from the layout scripts. The two frequency curves are doc/plots/frequency.py (`make
 frequency-plots`) on the model parameters of a clean-clone CI run of commit 64a0079, stopped after
 its channel runs, with 8 seeded readings a point, so each precision point is known to about 27%
-only, and the high points at 40 kHz have not been checked with more seeds. The frequency-error plot is doc/plots/ferr_phase.py
+only, and the high points at 40 kHz have not been checked with more seeds. Those runs had the schematic signal path and reltol 1e-4, which can move a 4 kHz transistor point by up to 0.1 degree (note on the channel deck's reltol); the two curves have not been redrawn since. The frequency-error plot is doc/plots/ferr_phase.py
 on two channel runs of commit de0f42f at typical with the LED driver 1% fast, with and without
 restarts, through a scratch configuration without the project's rows.
 
@@ -429,8 +432,8 @@ channel is assembled.
 ## Supply ripple, crossings and design failures
 
 With 1 mV peak of supply ripple at 45 degrees from the excitation, the phase error at typical is
-0.0085 degree at 150 kHz and 0.0160 at 4 kHz (phase_supply_ripple and phase_supply_ripple_4k in the
-table above), against 0.0038 and -0.0051 without ripple.
+0.0042 degree at 150 kHz and 0.0148 at 4 kHz (phase_supply_ripple and phase_supply_ripple_4k in the
+table above), against 0.0021 and 0.0020 without ripple.
 
 Each block's shortest bench was run once at the crossings of the ranges (typical at 1.08 V, slow
 and fast process at both temperatures and supplies, passives against transistors). The whole
