@@ -131,18 +131,8 @@ XDUT vdd 0 iin ibias clki clkq clks hold d0 d1 d2 d3 cmp outi outq channel
 CLI outi 0 10p
 CLQ outq 0 10p
 
-* Rf at this corner, temperature and die, from a replica of its eight legs at 20 mV
-* The extracted TIA numbers its devices, so Rf's own current cannot be probed by name. The
-* replica's mismatch adds about 0.75% of the residual, 0.01 uA at most.
-VRFR rfr 0 20m
-XRFR1 rfr rfr1 0 rppd w=1u l=48.39u
-XRFR2 rfr1 rfr2 0 rppd w=1u l=48.39u
-XRFR3 rfr2 rfr3 0 rppd w=1u l=48.39u
-XRFR4 rfr3 rfr4 0 rppd w=1u l=48.39u
-XRFR5 rfr4 rfr5 0 rppd w=1u l=48.39u
-XRFR6 rfr5 rfr6 0 rppd w=1u l=48.39u
-XRFR7 rfr6 rfr7 0 rppd w=1u l=48.39u
-XRFR8 rfr7 0 0 rppd w=1u l=48.39u
+* Rf at this corner, temperature and die, from a replica of its legs
+.include $ROOT/benches/rf_replica.inc
 
 * reltol 1e-5: with the drawn signal path, 1e-4 moved the phase by up to 0.012 degree at 150 kHz
 * and 0.1 at 4 kHz (note on the channel deck's reltol)
