@@ -41,8 +41,9 @@ drawn next. "Extracted signal path" below means all five drawn blocks from their
 bias block as a schematic. The run column names the bench of `signoff/miclockin.toml` and the
 corner. Every figure is from one run of `.ci/run` on a clean clone of commit 9ab7406, which took
 39 minutes on 8 cores and ended SIGNOFF PASS for all six configurations (miclockin, comparator,
-dac, tia, mixer and buffer), with the five planted faults caught. Later commits change documents
-only. The datasheet (doc/datasheet.md) gives every figure at every corner.
+dac, tia, mixer and buffer), with the five planted faults caught. Commit 22d60d9 moved Rf's
+replica into a file that both decks include; its clean-clone CI run gave the same figures in 33
+minutes. Later commits change documents only. The datasheet (doc/datasheet.md) gives every figure at every corner.
 
 | Row | Limit | Figure | View | Run |
 |---|---|---|---|---|

@@ -273,7 +273,8 @@ block runs and the transistor points of an earlier CI run, with the signal path 
 The table is written by doc/datasheet_table.py from the values that `signoff run` left in
 build/signoff/ for each configuration. The run is `.ci/run` on a clean clone of commit 9ab7406, which
 took 39 minutes on 8 cores and ended SIGNOFF PASS for all six configurations (miclockin,
-comparator, dac, tia, mixer and buffer), with the five planted faults caught. A figure "3sigma of
+comparator, dac, tia, mixer and buffer), with the five planted faults caught; the CI run of
+commit 22d60d9, which moved Rf's replica into an included file, gave the same figures. A figure "3sigma of
 N samples" is the mean minus and plus three sigma of N fixed-seed mismatch samples. "Extracted TIA,
 mixers, followers, comparator and DAC array" means that the five drawn blocks are their extracted
 layouts (capacitance only) and the bias block and the wiring between the blocks are schematics
