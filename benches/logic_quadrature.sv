@@ -38,9 +38,11 @@ module logic_quadrature #(
       .hold   (hold)
   );
 
-  // Segments of a reading, N as they are and I with both clocks inverted
-  // A string variable, since Icarus reads no characters out of a string localparam.
-  string pattern = "NIININNI";
+  // Segments of a reading, N as they are and I with both clocks inverted, and T where both clocks
+  // run a tick late
+  // String variables, since Icarus reads no characters out of a string localparam.
+  string pattern = "NNIIIINN";
+  string turns = "T..TT..T";
 
   // Expected sequence, kept as the cycles where each reading and the pre-roll or lead-in before it begin
   // Tick n after the reset's release begins interval n, of cycle n / 4 and phase n % 4.
@@ -79,6 +81,14 @@ module logic_quadrature #(
     if (mode_of(interval) == STOPPED) return 1'b1;
     foreach (readings[index])
       if (cycle == readings[index] - RESTART_LEAD - 1) return 1'b1;
+    return 1'b0;
+  endfunction
+
+  // HOLD is high from the end of each restart cycle until one cycle after the reading
+  function automatic logic hold_of(input int interval);
+    int cycle = interval / 4;
+    foreach (readings[index])
+      if (cycle >= readings[index] - RESTART_LEAD && cycle <= readings[index] + READING_CYCLES) return 1'b1;
     return 1'b0;
   endfunction
 
@@ -125,7 +135,7 @@ module logic_quadrature #(
 
   // Outputs of the current interval against the expected sequence
   task automatic check_outputs();
-    int segment;
+    int segment, phase;
     mode_t mode;
     logic want_clki, want_reading, want_restart, want_hold;
     if (in_reset) begin
@@ -136,12 +146,16 @@ module logic_quadrature #(
       if (clkq !== 1'b0) miss("CLKQ in reset", clkq, 1'b0);
     end else begin
       mode = mode_of(ticks);
-      if (mode == READ) segment = segment_of(ticks);
+      phase = ticks % 4;
+      if (mode == READ) begin
+        segment = segment_of(ticks);
+        if (turns.substr(segment, segment) == "T") phase = (ticks + 3) % 4;
+      end
       if (mode == STOPPED) want_clki = 1'b0;
-      else want_clki = (ticks % 4 < 2) ^ !(mode == READ && pattern.substr(segment, segment) == "N");
+      else want_clki = (phase < 2) ^ !(mode == READ && pattern.substr(segment, segment) == "N");
       want_reading = mode == READ;
       want_restart = restart_of(ticks);
-      want_hold = mode != STOPPED;
+      want_hold = hold_of(ticks);
       if (clkq !== last_clki) miss("CLKQ against CLKI a tick earlier", clkq, last_clki);
       check_spacing();
     end

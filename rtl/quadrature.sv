@@ -1,11 +1,13 @@
 // Demodulation clocks and reading sequence from one master clock at four times the excitation.
 // A tick counter from reset marks the excitation cycles, and a start begins, at the next cycle
 // boundary, ten inverted cycles of pre-roll when the clocks are stopped or a four-cycle lead-in when
-// they idle, then a reading of eight four-cycle segments, N I I N I N N I with I inverting both clocks.
-// CLKQ is always CLKI one tick later, and after a reading the clocks stay inverted.
-// RESTART is high while stopped and for the one cycle that ends two cycles before every reading, so
-// the Q demodulation of the last cycle before it is over. HOLD is high from the first pre-roll cycle
-// until reset.
+// they idle, then a reading of eight four-cycle segments, N N I I I I N N with I inverting both
+// clocks, in which the first, fourth, fifth and last segments turn both clocks a tick later, so that
+// CLKI takes CLKQ's timing and CLKQ that of inverted CLKI. CLKQ is always CLKI one tick later, and
+// after a reading the clocks stay inverted and unturned. RESTART is high while stopped and for the
+// one cycle that ends two cycles before every reading. HOLD is high from the end of that cycle until
+// one cycle after the reading, so the references are sampled afresh before every reading and stay
+// held through its last Q window.
 
 module quadrature (
     input  logic clk,
@@ -30,8 +32,10 @@ module quadrature (
   localparam int RESTART_LEAD = 2;
   localparam int READING_CYCLES = 32;
 
-  // Inverted segments of a reading, N I I N I N N I from bit 0
-  localparam logic [7:0] INVERTED = 8'b1001_0110;
+  // Segments of a reading from bit 0: inverted N N I I I I N N, turned in the first, fourth, fifth
+  // and last
+  localparam logic [7:0] INVERTED = 8'b0011_1100;
+  localparam logic [7:0] TURNED = 8'b1001_1001;
 
   logic [1:0] tick;
   logic [4:0] cycle;
@@ -45,7 +49,9 @@ module quadrature (
   logic pending_next;
   logic [2:0] segment_next;
   logic boundary, rising, waiting, accepted;
-  logic inverted_next, running_next;
+  logic inverted_next, turned_next, running_next;
+  logic [1:0] phase_next;
+  logic high_next;
 
   // Start edge and cycle boundary
   // The tick that moves the counter from 3 to 0 opens a cycle, and the outputs take that
@@ -94,12 +100,16 @@ module quadrature (
   end
 
   // Clock level of the coming tick, high for the first two ticks of a normal cycle
+  // A turned segment takes the level of the tick before, so its cycles run a quarter period late.
   assign segment_next = cycle_next[4:2];
 
   always_comb begin
     running_next  = mode_next != STOPPED;
     inverted_next = mode_next == PREROLL || mode_next == IDLE ||
                     (mode_next == READ && INVERTED[segment_next]);
+    turned_next   = mode_next == READ && TURNED[segment_next];
+    phase_next    = tick_next - {1'b0, turned_next};
+    high_next     = phase_next < 2'd2;
   end
 
   // State and outputs
@@ -126,12 +136,14 @@ module quadrature (
       mode       <= mode_next;
       pending    <= pending_next;
       start_seen <= start;
-      clki       <= running_next && ((tick_next[1] == 1'b0) != inverted_next);
+      clki       <= running_next && (high_next != inverted_next);
       clkq       <= clki;
       reading    <= mode_next == READ;
       restart    <= mode_next == STOPPED ||
                     (mode_next == PREROLL && cycle_next == 5'(PREROLL_CYCLES - RESTART_LEAD - 1));
-      hold       <= running_next;
+      if (boundary)
+        hold <= mode_next == READ || mode == READ ||
+                (mode_next == PREROLL && cycle_next >= 5'(PREROLL_CYCLES - RESTART_LEAD));
     end
   end
 

@@ -78,19 +78,20 @@ if ci_delay < 0 or ci_delay > 5e-9
   echo "FAIL first CLKI rise $&ci_delay s after its tick, expected 0 to 5 ns"
 end
 
-* HOLD rises on the pre-roll's first tick. RESTART falls there, again at the end of the pre-roll's
-* eighth cycle and at the end of the lead-in's second, two cycles before each reading.
+* HOLD rises at the end of the pre-roll's eighth cycle, two cycles before the first reading, where
+* RESTART falls for the second time. RESTART falls first on the pre-roll's first tick, and last at the
+* end of the lead-in's second cycle.
 meas tran hold_rise when v(hold)=0.5 rise=1
 meas tran restart_fall1 when v(restart)=0.5 fall=1
 meas tran restart_fall2 when v(restart)=0.5 fall=2
 meas tran restart_fall3 when v(restart)=0.5 fall=3
-let hold_delay = hold_rise - tclocks
+let hold_delay = hold_rise - tclocks - 32*tick
 let restart_delay1 = restart_fall1 - tclocks
 let restart_delay2 = restart_fall2 - tclocks - 32*tick
 let restart_delay3 = restart_fall3 - tlead - 8*tick
 if hold_delay < 0 or hold_delay > 5e-9
   let edge_failures = edge_failures + 1
-  echo "FAIL HOLD rise $&hold_delay s after the pre-roll's first tick, expected 0 to 5 ns"
+  echo "FAIL HOLD rise $&hold_delay s after cycle 44 begins, expected 0 to 5 ns"
 end
 if restart_delay1 < 0 or restart_delay1 > 5e-9
   let edge_failures = edge_failures + 1
@@ -132,9 +133,12 @@ if code <> 10 or done_seen <> 1
 end
 
 * Every tick from the first whole cycle after reset to the end
-* Interval n follows tick n. Its cycle sets the mode, segment pattern N I I N I N N I. RESTART is
-* high while stopped, in the pre-roll's eighth cycle, 43, and in the lead-in's second, 79.
-compose pattern values 0 1 1 0 1 0 0 1
+* Interval n follows tick n. Its cycle sets the mode, segment pattern N N I I I I N N, with both
+* clocks a tick late in the first, fourth, fifth and last segments. RESTART is high while stopped, in
+* the pre-roll's eighth cycle, 43, and in the lead-in's second, 79. HOLD is high from cycle 44 to one
+* cycle after the reference reading, 78, and from 80 to one cycle after the sensing reading, 114.
+compose pattern values 0 0 1 1 1 1 0 0
+compose turned values 1 0 0 1 1 0 0 1
 let first = 4*4
 let last = 117*4
 let n = first
@@ -145,26 +149,36 @@ while n le last
   let running = 1
   let inverted = 1
   let in_reading = 0
+  let turn = 0
   let want_restart = 0
+  let want_hold = 0
   if cycle lt 36
     let running = 0
   end
   if cycle lt 36 or cycle eq 43 or cycle eq 79
     let want_restart = 1
   end
+  if (cycle ge 44 and cycle le 78) or (cycle ge 80 and cycle le 114)
+    let want_hold = 1
+  end
   if cycle ge 46 and cycle lt 78
     let in_reading = 1
     let segment = floor((cycle - 46)/4)
     let inverted = pattern[segment]
+    let turn = turned[segment]
   end
   if cycle ge 82 and cycle lt 114
     let in_reading = 1
     let segment = floor((cycle - 82)/4)
     let inverted = pattern[segment]
+    let turn = turned[segment]
   end
   let want_i = 0
   if running
     let want_i = (phase lt 2)
+    if turn
+      let want_i = (phase gt 0 and phase lt 3)
+    end
     if inverted
       let want_i = 1 - want_i
     end
@@ -177,9 +191,9 @@ while n le last
   let seen_hold = floor(v(hold)[k] + 0.5)
   let cases = cases + 1
   if n gt first
-    if seen_i <> want_i or seen_q <> previous or seen_r <> in_reading or seen_restart <> want_restart or seen_hold <> running
+    if seen_i <> want_i or seen_q <> previous or seen_r <> in_reading or seen_restart <> want_restart or seen_hold <> want_hold
       let failures = failures + 1
-      echo "FAIL tick $&n cycle $&cycle phase $&phase: CLKI $&seen_i CLKQ $&seen_q reading $&seen_r RESTART $&seen_restart HOLD $&seen_hold, expected $&want_i $&previous $&in_reading $&want_restart $&running"
+      echo "FAIL tick $&n cycle $&cycle phase $&phase: CLKI $&seen_i CLKQ $&seen_q reading $&seen_r RESTART $&seen_restart HOLD $&seen_hold, expected $&want_i $&previous $&in_reading $&want_restart $&want_hold"
     end
   end
   let previous = want_i
