@@ -157,50 +157,50 @@ def read_spectrum(path):
     return frequency, density
 
 
-def reading_weight(fexc, segment, settling, pattern, per_cycle):
-    """Weight in 1/s that turns the TIA input current into a reading's I difference.
+def reading_weight(fexc, segment, settling, pattern, per_cycle, turns=""):
+    """Weights in 1/s that turn the TIA input current into a reading's I and Q differences.
 
     The hold mixer is taken as a multiplier by its clock (1 while high, 0 while low) whose
     filter output is averaged. A normal window adds 2 clock(t) / T, an inverted one subtracts
-    2 (1 - clock(t)) / T, where T is the length of all normal (or inverted) windows together,
-    so a sine of peak A gives (4/pi) A cos(phase).
+    2 clock(t) / T, where T is the length of all normal (or inverted) windows of its kind together,
+    so a sine of peak A gives (4/pi) A cos(phase). CLKQ is CLKI a quarter period later and Q's
+    windows follow it. In a turned segment (T in turns) both clocks run a quarter period late, OUTI
+    reads Q and OUTQ minus I, and each difference is the mean of its reading on the two paths.
     """
+    turns = turns or "." * len(pattern)
     step = 1.0 / (fexc * per_cycle)
-    count = segment * len(pattern) * per_cycle
-    normal = sum(1 for state in pattern if state == "N") * (segment - settling) / fexc
-    inverted = sum(1 for state in pattern if state == "I") * (segment - settling) / fexc
-    weight = []
+    count = segment * len(pattern) * per_cycle + per_cycle // 4
+    lengths = {}
+    for state, turn in zip(pattern, turns):
+        lengths[state, turn] = lengths.get((state, turn), 0.0) + (segment - settling) / fexc
+    parts = {(output, turn): [0.0] * count for output in "IQ" for turn in set(turns)}
     for index in range(count):
-        cycles = (index + 0.5) / per_cycle
-        high = cycles % 1.0 < 0.5
-        state = pattern[int(cycles // segment)]
-        if cycles % segment < settling:
-            weight.append(0.0)
-        elif state == "N":
-            weight.append(2.0 * high / normal)
-        else:
-            weight.append(-2.0 * (not high) / inverted)
-    return step, weight
+        for output, delay in (("I", 0.0), ("Q", 0.25)):
+            cycles = (index + 0.5) / per_cycle - delay
+            position = int(cycles // segment)
+            if cycles < 0 or position >= len(pattern) or cycles % segment < settling:
+                continue
+            state, turn = pattern[position], turns[position]
+            high = (cycles - 0.25 * (turn == "T")) % 1.0 < 0.5
+            if state == "N":
+                parts[output, turn][index] = 2.0 * high / lengths[state, turn]
+            else:
+                parts[output, turn][index] = -2.0 * (not high) / lengths[state, turn]
+    if "T" not in turns:
+        return step, parts["I", "."], parts["Q", "."]
+    weight_i = [(plain - turned) / 2.0 for plain, turned in zip(parts["I", "."], parts["Q", "T"])]
+    weight_q = [(plain + turned) / 2.0 for plain, turned in zip(parts["Q", "."], parts["I", "T"])]
+    return step, weight_i, weight_q
 
 
-def precision(frequency, density, fexc, segment, settling, pattern, peak, per_cycle=32):
-    """Phase sigma in degrees of sensing minus reference from an input-referred spectrum.
-
-    The variance of a reading is the spectrum weighted by the squared Fourier transform of
-    its weight, over the spectrum's own band. The two readings are taken as independent.
-    """
-    if not pattern or set(pattern) - {"N", "I"} or "N" not in pattern or "I" not in pattern:
-        raise NoiseError(f"pattern {pattern!r} must hold N and I segments only, and both")
-    if not 0 <= settling < segment:
-        raise NoiseError("the settling cycles must be fewer than a segment's")
-    step, weight = reading_weight(fexc, segment, settling, pattern, per_cycle)
-
+def variance(frequency, density, step, weight):
+    """Variance of the weighted sum of a noise of this one-sided spectrum, over the spectrum's band."""
     # Fourier transform on a grid eight times finer than the reading
     points = 8 * len(weight)
     resolution = 1.0 / (points * step)
     logs = [math.log(value) for value in frequency]
     log_density = [math.log(value) for value in density]
-    variance = 0.0
+    total = 0.0
     first = max(1, math.ceil(frequency[0] / resolution))
     last = min(points // 2, math.floor(frequency[-1] / resolution))
     times = [(index + 0.5) * step for index in range(len(weight))]
@@ -213,8 +213,32 @@ def precision(frequency, density, fexc, segment, settling, pattern, peak, per_cy
         position = min(max(bisect.bisect_right(frequency, at) - 1, 0), len(frequency) - 2)
         share = (math.log(at) - logs[position]) / (logs[position + 1] - logs[position])
         level = math.exp(log_density[position] * (1 - share) + log_density[position + 1] * share)
-        variance += level * level * (real * real + imaginary * imaginary) * resolution
-    reading = math.sqrt(variance) / (4 / math.pi * peak)
+        total += level * level * (real * real + imaginary * imaginary) * resolution
+    return total
+
+
+def precision(frequency, density, fexc, segment, settling, pattern, peak, per_cycle=32, turns=""):
+    """Phase sigma in degrees of sensing minus reference from an input-referred spectrum.
+
+    The variance of each of a reading's differences is the spectrum weighted by the squared
+    Fourier transform of its weight, over the spectrum's own band, and the phase takes the mean
+    of the two, as it would at a phase drawn at random. The two readings are taken as independent.
+    """
+    if not pattern or set(pattern) - {"N", "I"} or "N" not in pattern or "I" not in pattern:
+        raise NoiseError(f"pattern {pattern!r} must hold N and I segments only, and both")
+    if turns and (len(turns) != len(pattern) or set(turns) - {"T", "."}):
+        raise NoiseError(f"turns {turns!r} must give T or . for each of the {len(pattern)} segments")
+    if turns and "T" in turns:
+        for turn in "T.":
+            kinds = {pattern[k] for k in range(len(pattern)) if turns[k] == turn}
+            if kinds != {"N", "I"}:
+                raise NoiseError(f"turns {turns!r} leave the {'turned' if turn == 'T' else 'plain'} "
+                                 "segments without both N and I")
+    if not 0 <= settling < segment:
+        raise NoiseError("the settling cycles must be fewer than a segment's")
+    step, weight_i, weight_q = reading_weight(fexc, segment, settling, pattern, per_cycle, turns)
+    mean = (variance(frequency, density, step, weight_i) + variance(frequency, density, step, weight_q)) / 2
+    reading = math.sqrt(mean) / (4 / math.pi * peak)
     return math.degrees(reading) * math.sqrt(2)
 
 
@@ -231,7 +255,8 @@ def main(argv=None):
     parser.add_argument("--fexc", type=float, default=150e3, help="excitation frequency, Hz")
     parser.add_argument("--segment", type=int, default=4, help="cycles of one normal or inverted segment")
     parser.add_argument("--settling", type=int, default=1, help="cycles at the start of a segment left out")
-    parser.add_argument("--pattern", default="NIININNI", help="order of normal (N) and inverted (I) segments")
+    parser.add_argument("--pattern", default="NNIIIINN", help="order of normal (N) and inverted (I) segments")
+    parser.add_argument("--turns", default="T..TT..T", help="segments with both clocks a quarter period late (T)")
     parser.add_argument("--peak", type=float, default=100e-9, help="peak photodiode AC current, A")
     try:
         arguments = parser.parse_args(argv)
@@ -240,7 +265,8 @@ def main(argv=None):
             frequency, density = read_spectrum(arguments.spectrum)
             figures["precision_estimate_deg"] = precision(frequency, density, arguments.fexc,
                                                           arguments.segment, arguments.settling,
-                                                          arguments.pattern, arguments.peak)
+                                                          arguments.pattern, arguments.peak,
+                                                          turns=arguments.turns)
     except NoiseError as error:
         print(f"noise: error: {error}", file=sys.stderr)
         return 1

@@ -9,8 +9,10 @@ import sys
 
 READINGS = ("ref", "sens", "sens2", "sens3")
 REQUIRED = ("ref", "sens")
+# Segments with both clocks as they are or inverted, and the same with both clocks a quarter period late
 HALVES = ("normal", "inverted")
-WINDOWS = tuple(f"{reading}_{half}" for reading in READINGS for half in HALVES)
+TURNED = ("turned_normal", "turned_inverted")
+WINDOWS = tuple(f"{reading}_{half}" for reading in READINGS for half in HALVES + TURNED)
 
 # Figure names of the sensing readings
 FIGURE_OF = {"sens": "phase", "sens2": "phase2", "sens3": "phase3"}
@@ -103,10 +105,11 @@ def read_segments(path):
     """Return fexc, the Q windows' shift, the averaging windows and the applied phases from the bench's segment file.
 
     Each half (ref_normal, ref_inverted, sens_normal, ...) may have many windows. The reference
-    and the first sensing reading must be there; sens2 and sens3 are further sensing readings. The
-    Q windows are the I windows moved by qshift cycles, because CLKQ follows CLKI, inversions
-    included, by a quarter period. An 'applied READING DEGREES' line gives a sensing reading's
-    applied phase.
+    and the first sensing reading must be there; sens2 and sens3 are further sensing readings. A
+    reading may also have turned halves (ref_turned_normal, ref_turned_inverted), whose segments
+    run both clocks a quarter period late, and then needs both. The Q windows are the I windows
+    moved by qshift cycles, because CLKQ follows CLKI, inversions and turns included, by a quarter
+    period. An 'applied READING DEGREES' line gives a sensing reading's applied phase.
     """
     fexc = None
     qshift = None
@@ -156,8 +159,12 @@ def read_segments(path):
     if fexc is None:
         raise PhaseError(f"{path}: no fexc line")
     present = {line[1] for line in lines}
-    wanted = [f"{reading}_{half}" for reading in READINGS for half in HALVES
-              if reading in REQUIRED or any(f"{reading}_{other}" in present for other in HALVES)]
+    wanted = []
+    for reading in READINGS:
+        if reading in REQUIRED or any(f"{reading}_{other}" in present for other in HALVES + TURNED):
+            wanted += [f"{reading}_{half}" for half in HALVES]
+        if any(f"{reading}_{other}" in present for other in TURNED):
+            wanted += [f"{reading}_{half}" for half in TURNED]
     missing = [name for name in wanted if name not in present]
     if missing:
         raise PhaseError(f"{path}: no window {', '.join(missing)}")
@@ -245,19 +252,25 @@ def compute(time, outi, outq, fexc, qshift, windows, applied=None):
         means[name] = (mean_i, mean_q)
 
     # Normal minus inverted
+    # In a turned segment OUTI carries Q and OUTQ carries minus I, so each of I and Q is read
+    # through both paths, and the two kinds of segment count alike.
     readings = {}
     for reading in [reading for reading in READINGS if f"{reading}_normal" in windows]:
-        normal = means[reading + "_normal"]
-        inverted = means[reading + "_inverted"]
-        delta_i = normal[0] - inverted[0]
-        delta_q = normal[1] - inverted[1]
+        groups = [f"{reading}_"] + ([f"{reading}_turned_"] if f"{reading}_turned_normal" in windows else [])
+        steps = [[means[group + "normal"][k] - means[group + "inverted"][k] for k in (0, 1)]
+                 for group in groups]
+        delta_i, delta_q = steps[0]
+        if len(steps) == 2:
+            delta_i = (delta_i - steps[1][1]) / 2.0
+            delta_q = (delta_q + steps[1][0]) / 2.0
         if math.hypot(delta_i, delta_q) < ZERO_AMPLITUDE:
             raise PhaseError(f"{reading} reading has zero amplitude")
+        halves = [means[group + half] for group in groups for half in ("normal", "inverted")]
         readings[reading] = {
             "phase": math.degrees(math.atan2(delta_q, delta_i)),
             "amplitude": math.hypot(delta_i, delta_q),
-            "level_i": (normal[0] + inverted[0]) / 2.0,
-            "level_q": (normal[1] + inverted[1]) / 2.0,
+            "level_i": math.fsum(mean[0] for mean in halves) / len(halves),
+            "level_q": math.fsum(mean[1] for mean in halves) / len(halves),
         }
 
     ref, sens = readings["ref"], readings["sens"]

@@ -89,6 +89,31 @@ class Precision(unittest.TestCase):
         blocked = noise.precision(frequency, density, 150e3, 4, 1, "NNNNIIII", 100e-9)
         self.assertGreater(blocked, 5 * balanced)
 
+    def test_turned_reading_of_white_noise(self):
+        # Each of I and Q is the mean of two paths' differences over half the windows each, which
+        # leaves the white-noise variance as it was.
+        frequency, density = noise.read_spectrum(os.path.join(CASES, "noise_spectrum_white.txt"))
+        plain = noise.precision(frequency, density, 150e3, 4, 1, "NIININNI", 100e-9)
+        turned = noise.precision(frequency, density, 150e3, 4, 1, "NNIIIINN", 100e-9, turns="T..TT..T")
+        self.assertAlmostEqual(turned / plain, 1.0, delta=0.005)
+
+    def test_turned_order_rejects_low_frequencies(self):
+        # N N I I I I N N turned in the first, fourth, fifth and last segments cancels a straight
+        # drift in I and in Q; turned in the last four it does not. A spectrum falling as 1/f^3 in
+        # power below 1 kHz is mostly drift over a reading.
+        frequency = [10.0, 1e3, 1.1e3, 1e7]
+        density = [1e-6, 1e-9, 1e-18, 1e-18]
+        balanced = noise.precision(frequency, density, 150e3, 4, 1, "NNIIIINN", 100e-9, turns="T..TT..T")
+        unbalanced = noise.precision(frequency, density, 150e3, 4, 1, "NNIIIINN", 100e-9, turns="....TTTT")
+        self.assertGreater(unbalanced, 4 * balanced)
+
+    def test_bad_turns(self):
+        frequency, density = noise.read_spectrum(os.path.join(CASES, "noise_spectrum_white.txt"))
+        for turns in ("T..T", "T..TX..T", "TT....TT"):
+            with self.subTest(turns=turns):
+                with self.assertRaises(noise.NoiseError):
+                    noise.precision(frequency, density, 150e3, 4, 1, "NNIIIINN", 100e-9, turns=turns)
+
     def test_bad_pattern(self):
         frequency, density = noise.read_spectrum(os.path.join(CASES, "noise_spectrum_white.txt"))
         for pattern in ("", "NNNN", "NIXN"):

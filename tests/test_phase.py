@@ -22,7 +22,8 @@ PERIOD = 1.0 / FEXC
 FIRST_READING = 47
 SEGMENT = 4
 SETTLING = 1
-PATTERN = "NIININNI"
+PATTERN = "NNIIIINN"
+TURNS = "T..TT..T"
 READING = SEGMENT * len(PATTERN)
 READINGS_APART = READING + SEGMENT
 SWITCH = PERIOD / 8
@@ -33,7 +34,7 @@ TOLERANCE_DEG = 0.01
 FIGURE = re.compile(r"^\s*\w+\s*=", re.MULTILINE)
 
 
-def run_windows(segment=SEGMENT, settling=SETTLING, sensing=1):
+def run_windows(segment=SEGMENT, settling=SETTLING, sensing=1, turns=TURNS, turned_names=True):
     """The bench's averaging windows in whole cycles, as (name, first, last)."""
     windows = []
     apart = segment * (len(PATTERN) + 1)
@@ -43,6 +44,8 @@ def run_windows(segment=SEGMENT, settling=SETTLING, sensing=1):
         for index, state in enumerate(PATTERN):
             start = first + index * segment
             half = "normal" if state == "N" else "inverted"
+            if turns[index] == "T" and turned_names:
+                half = "turned_" + half
             windows.append((f"{reading}_{half}", start + settling, start + segment))
     return windows
 
@@ -72,6 +75,9 @@ def synthetic_run(
     q_gain=1.0,
     q_sign=1.0,
     q_leads=False,
+    q_skew=0.0,
+    turns=TURNS,
+    turned_names=True,
     swap_columns=False,
     swap_sensing_halves=False,
     segment=SEGMENT,
@@ -84,8 +90,10 @@ def synthetic_run(
     drift. Each output is an RC that tracks the signal while its clock is high
     and holds while it is low, solved exactly between clock edges. CLKI is
     inverted an eighth of a period into each inverted segment and back into each
-    normal one, and CLKQ is CLKI a quarter period later, inversions included.
-    Both readings follow inverted cycles, so that they start alike.
+    normal one, runs a quarter period late through each turned segment (T in turns),
+    and CLKQ is CLKI a quarter period later, inversions and turns included, and
+    q_skew periods later still. Both readings follow inverted cycles, so that they
+    start alike.
     The first sensing reading lags the reference by applied_deg from a cycle into the gap
     between the readings on, and each further reading by its phase in further_deg.
     applied_lines, when given, are the phases that segments.txt states for the
@@ -107,21 +115,22 @@ def synthetic_run(
         shift = reference_deg + (phases[passed - 1] if passed else 0.0)
         return math.radians(shift)
 
-    def inverted(t):
+    def segment_state(t):
         cycle = (t - SWITCH) / PERIOD - FIRST_READING
         reading = min(max(math.floor(cycle / readings_apart), 0), len(phases))
         count = math.floor((cycle - reading * readings_apart) / segment)
         if count < 0 or count >= len(PATTERN):
-            return True
+            return True, False
         state = PATTERN[count] == "I"
         if reading >= 1 and swap_sensing_halves:
             state = not state
-        return state
+        return state, turns[count] == "T"
 
     def clock_high(t, quarter):
         delayed = t - quarter * PERIOD / 4
-        high = (delayed * FEXC) % 1.0 < 0.5
-        return high != inverted(delayed)
+        inverted, turned = segment_state(delayed)
+        high = ((delayed - turned * PERIOD / 4) * FEXC) % 1.0 < 0.5
+        return high != inverted
 
     def steady(t, shift):
         return (LEVEL + input_slope * (t - TAU)
@@ -140,7 +149,7 @@ def synthetic_run(
     grid.sort()
 
     # Hold filters
-    q_quarter = -1 if q_leads else 1
+    q_quarter = (-1 if q_leads else 1) + q_skew
     out_i = [LEVEL]
     out_q = [LEVEL]
     for t0, t1 in zip(grid, grid[1:]):
@@ -170,7 +179,7 @@ def synthetic_run(
     segments_path = os.path.join(directory, "segments.txt")
     with open(segments_path, "w") as handle:
         handle.write(f"fexc {FEXC:.0f}\nqshift 0.25\n")
-        for name, first, last in run_windows(segment, settling, len(phases)):
+        for name, first, last in run_windows(segment, settling, len(phases), turns, turned_names):
             handle.write(f"cycles {name} {first} {last}\n")
         for name, value in zip(("sens", "sens2", "sens3"), applied_lines or ()):
             handle.write(f"applied {name} {value:g}\n")
@@ -212,7 +221,6 @@ class KnownPhase(unittest.TestCase):
 
     def test_each_mistake_moves_the_answer_out_of_tolerance(self):
         mistakes = {
-            "q gain doubled": {"q_gain": 2.0},
             "i and q swapped": {"swap_columns": True},
             "q sign swapped": {"q_sign": -1.0},
             "q clock leads i": {"q_leads": True},
@@ -223,17 +231,30 @@ class KnownPhase(unittest.TestCase):
                 figures = self.figures(**options)
                 self.assertGreater(abs(figures["phase_err_deg"]), 100 * TOLERANCE_DEG)
 
+    def test_q_gain_matters_without_turns_only(self):
+        # A reading without turned segments reads Q through the Q path alone, so a Q gain of 2
+        # moves the phase by tens of degrees. With them I and Q each take both paths' gains, and
+        # only the paths' different settling after the turns is left.
+        plain = self.figures(q_gain=2.0, turns="........")["phase_err_deg"]
+        turned = self.figures(q_gain=2.0)["phase_err_deg"]
+        self.assertGreater(abs(plain), 100 * TOLERANCE_DEG)
+        self.assertLess(abs(turned), 0.01 * abs(plain))
+
     def test_q_windows_must_follow_the_delayed_clock(self):
-        # Read at I's windows, Q settles differently after each inversion and the
-        # error grows past half a degree.
+        # Read at I's windows, Q settles differently after each inversion, and without turned
+        # segments the error grows past a fifth of a degree.
         with tempfile.TemporaryDirectory() as directory:
-            data, segments = synthetic_run(directory)
+            data, segments = synthetic_run(directory, turns="........")
             with open(segments) as handle:
                 text = handle.read()
             with open(segments, "w") as handle:
                 handle.write(text.replace("qshift 0.25\n", ""))
             figures = phase.extract(data, segments, applied=30.0)
-        self.assertGreater(abs(figures["phase_err_deg"]), 50 * TOLERANCE_DEG)
+        self.assertGreater(abs(figures["phase_err_deg"]), 20 * TOLERANCE_DEG)
+
+    def test_reading_without_turns(self):
+        figures = self.figures(turns="........")
+        self.assertLess(abs(figures["phase_err_deg"]), TOLERANCE_DEG)
 
     def test_command_prints_every_figure(self):
         with tempfile.TemporaryDirectory() as directory:
@@ -289,6 +310,24 @@ class FurtherReadings(unittest.TestCase):
             figures = phase.extract(data, segments, applied=30.0)
         self.assertLess(abs(figures["phase_err_deg"]), TOLERANCE_DEG)
         self.assertLess(abs(figures["phase3_err_deg"]), TOLERANCE_DEG)
+
+
+class QuadratureError(unittest.TestCase):
+    """A CLKQ late by 1% of a period, read at 90 degrees with and without the turned segments."""
+
+    def error_at_90(self, turns):
+        with tempfile.TemporaryDirectory() as directory:
+            data, segments = synthetic_run(directory, applied_deg=90.0, q_skew=0.04, turns=turns)
+            return phase.extract(data, segments, applied=90.0)["phase_err_deg"]
+
+    def test_turned_segments_cancel_the_skew(self):
+        # Without turns the Q demodulation lags by 3.6 degrees, which a 90-degree reading shows
+        # nearly whole against the reference's. With the turned half each of I and Q is read on
+        # both clocks, and the lag drops out to first order.
+        plain = self.error_at_90("........")
+        turned = self.error_at_90(TURNS)
+        self.assertGreater(abs(plain), 1.0)
+        self.assertLess(abs(turned), 0.1 * abs(plain))
 
 
 class FrequencyOffset(unittest.TestCase):
@@ -385,6 +424,34 @@ class HandWorkedCase(unittest.TestCase):
                     self.assertAlmostEqual(float(printed[name]), value, places=5)
 
 
+class HandWorkedTurned(unittest.TestCase):
+    """Flat levels of readings with turned segments, worked out by hand.
+
+    Reference: I = (0.040 + 0.036)/2, Q = (0.020 + 0.024)/2. Sensing: I = (0.030 + 0.030)/2,
+    Q = (0.054 + 0.052)/2. Each level is the mean of the output's four halves.
+    """
+
+    expected = {
+        "phase_ref_deg": 30.068583,
+        "phase_sens_deg": 60.488501,
+        "phase_deg": 30.419919,
+        "phase_err_deg": 0.419919,
+        "amplitude_mv": 43.908997,
+        "level_drift_i_mv": 0.25,
+        "level_drift_q_mv": 0.75,
+    }
+
+    def test_figures(self):
+        result = run_command("--data", os.path.join(CASES, "outputs_turned_ok.txt"),
+                             "--segments", os.path.join(CASES, "segments_turned_ok.txt"),
+                             "--applied", "30")
+        self.assertEqual(result.returncode, 0, result.stderr)
+        printed = dict(line.split(" = ") for line in result.stdout.splitlines())
+        self.assertEqual(list(printed), list(self.expected))
+        for name, value in self.expected.items():
+            self.assertAlmostEqual(float(printed[name]), value, places=5)
+
+
 class BadInput(unittest.TestCase):
 
     cases = [
@@ -423,6 +490,7 @@ class BadInput(unittest.TestCase):
         ("outputs_ok.txt", "segments_applied_garbled.txt", "expected 'applied READING DEGREES'"),
         ("outputs_ok.txt", "segments_applied_unread.txt", "applied phase for sens2, which has no windows"),
         ("outputs_ok.txt", "segments_further_half.txt", "no window sens2_inverted"),
+        ("outputs_turned_ok.txt", "segments_turned_half.txt", "no window sens_turned_inverted"),
     ]
 
     def check_refused(self, result, fragment):
