@@ -62,8 +62,10 @@ module channel_model;
       .hold   (hold)
   );
 
-  // Segment pattern N I I N I N N I, four cycles each
-  int pattern[8] = '{0, 1, 1, 0, 1, 0, 0, 1};
+  // Segment pattern N N I I I I N N, four cycles each, with both clocks a tick late in the first,
+  // fourth, fifth and last
+  int pattern[8] = '{0, 0, 1, 1, 1, 1, 0, 0};
+  int turned[8] = '{1, 0, 0, 1, 1, 0, 0, 1};
   localparam int SEGMENT = 4;
 
   function automatic real noise_at(input real t);
@@ -138,6 +140,7 @@ module channel_model;
         first = (reading == 0 ? tread : tsens) / tper + segment * SEGMENT + 1;
         last = (reading == 0 ? tread : tsens) / tper + segment * SEGMENT + SEGMENT;
         window = reading == 0 ? "ref" : "sens";
+        if (turned[segment]) window = {window, "_turned"};
         if (pattern[segment]) window = {window, "_inverted"};
         else window = {window, "_normal"};
         $fdisplay(handle, "cycles %s %0d %0d", window, $rtoi(first + 0.5), $rtoi(last + 0.5));

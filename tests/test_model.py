@@ -25,7 +25,8 @@ PRE_ROLL = 10
 GAP = 36
 RESTART_LEAD = 2
 SEGMENT = 4
-PATTERN = "NIININNI"
+PATTERN = "NNIIIINN"
+TURNS = "T..TT..T"
 
 BUILD = None
 
@@ -70,7 +71,9 @@ def expected_readings(figures, windows, fexc, applied, ferr=0.0, restarts=1):
     """Amplitude (mV) and phase (deg) of the reference and sensing readings, from the model's equations.
 
     A reading's amplitude is hypot(dI, dQ), where dI is the mean of the I output over the normal
-    windows less that over the inverted ones, and dQ the same on Q a quarter period later. A mixer
+    windows less that over the inverted ones, and dQ the same on Q a quarter period later. In the
+    turned segments both clocks run a quarter period late, so OUTI reads Q and OUTQ minus I, and
+    each of dI and dQ is the mean of its two readings. A mixer
     that multiplied by a square wave of +-1 would give dI = 2 (2/pi) A Rf G cos(phi) for a peak
     current A and follower gain G, 50.9 mV here. Ours tracks through tau for half a period and holds
     the other half, and has only one cycle after each inversion to settle, so we follow its capacitor
@@ -109,17 +112,19 @@ def expected_readings(figures, windows, fexc, applied, ferr=0.0, restarts=1):
         light = [(clocks, switch, drive * cmath.exp(-1j * omega * clocks)),
                  (switch, math.inf, drive * cmath.exp(-1j * (omega * clocks + lag)))]
 
-    def inverted(t):
+    def segment_state(t):
         for start in starts.values():
             if start <= t < start + length:
-                return PATTERN[int((t - start) // (SEGMENT * period))] == "I"
-        return True
+                index = int((t - start) // (SEGMENT * period))
+                return PATTERN[index] == "I", TURNS[index] == "T"
+        return True, False
 
     def conducting(t, delay):
         if t < clocks + delay:
             return False
-        cycles = (t - clocks - delay) / period
-        return ((cycles - math.floor(cycles)) < 0.5) != inverted(t - delay)
+        inverted, turned = segment_state(t - delay)
+        cycles = (t - clocks - delay) / period - 0.25 * turned
+        return ((cycles - math.floor(cycles)) < 0.5) != inverted
 
     def phasor(t):
         for start, stop, value in light:
@@ -129,7 +134,7 @@ def expected_readings(figures, windows, fexc, applied, ferr=0.0, restarts=1):
 
     def window_integral(tau, delay, stop):
         path = 1.0 / complex(1, omega * tau)
-        edges = {clocks + delay + k * period / 2 for k in range(int((stop - clocks) / (period / 2)) + 2)}
+        edges = {clocks + delay + k * period / 4 for k in range(int((stop - clocks) / (period / 4)) + 2)}
         edges |= {start + delay + k * SEGMENT * period for start in starts.values() for k in range(len(PATTERN) + 1)}
         edges |= {edge for start, stop_, _ in light for edge in (start, stop_) if edge < stop}
         edges = sorted(edge for edge in edges if edge < stop) + [stop]
@@ -165,15 +170,17 @@ def expected_readings(figures, windows, fexc, applied, ferr=0.0, restarts=1):
     found = {}
     for reading in starts:
         difference = {}
-        for output, shift in (("i", 0.0), ("q", period / 4)):
-            means = {}
-            for half in ("normal", "inverted"):
-                spans = windows[f"{reading}_{half}"]
-                span = sum(end - start for start, end in spans)
-                means[half] = sum(outputs[output](start + shift, end + shift) for start, end in spans) / span
-            difference[output] = figures["follower_gain"] * (means["normal"] - means["inverted"])
-        found[reading] = (1e3 * math.hypot(difference["i"], difference["q"]),
-                          math.degrees(math.atan2(difference["q"], difference["i"])))
+        for group in ("", "turned_"):
+            for output, shift in (("i", 0.0), ("q", period / 4)):
+                means = {}
+                for half in ("normal", "inverted"):
+                    spans = windows[f"{reading}_{group}{half}"]
+                    span = sum(end - start for start, end in spans)
+                    means[half] = sum(outputs[output](start + shift, end + shift) for start, end in spans) / span
+                difference[group + output] = figures["follower_gain"] * (means["normal"] - means["inverted"])
+        delta_i = (difference["i"] - difference["turned_q"]) / 2
+        delta_q = (difference["q"] + difference["turned_i"]) / 2
+        found[reading] = (1e3 * math.hypot(delta_i, delta_q), math.degrees(math.atan2(delta_q, delta_i)))
     return found
 
 
