@@ -24,6 +24,8 @@ DRIVER_PARAMETERS = {"fexc": 150e3, "ferr": 0.0, "restarts": 1.0}
 # Model runs, at the channel deck's default conditions or a row's excitation
 APPLIED = 30.0
 SWEEP = [10.0 * step for step in range(10)]
+# Frequency errors of the LED driver's modulation for the model's sweep with the error
+SWEEP_ERRORS = (0.01, -0.01)
 PRECISION_AMPLITUDE = 100e-9
 # 24 readings fit CI and know the sigma to about 15%; make precision runs more outside CI
 PRECISION_SEEDS = 24
@@ -291,6 +293,18 @@ def model_figures(run, header, netlist, cells, transistor_error, conditions, see
         figures["model_nonlinearity_deg"] = max(map(abs, errors))
         (folder / "sweep.txt").write_text("applied_deg phase_err_deg\n"
                                           + "".join(f"{a:g} {e:.6f}\n" for a, e in zip(SWEEP, errors)))
+
+    # largest error over 0 to 90 degrees with the LED driver 1% fast and 1% slow, restarted before
+    # each reading, at the run's excitation frequency
+    if conditions["ferr"] == 0 and conditions["restarts"] == 1:
+        rows = []
+        for ferr in SWEEP_ERRORS:
+            shifted = dict(conditions, ferr=ferr)
+            rows += [(ferr, applied, model_reading(model, folder / f"ferr{ferr:+g}_applied{int(applied)}", params,
+                                                   applied, shifted)["phase_err_deg"]) for applied in SWEEP]
+        figures["model_ferr_sweep_deg"] = max(abs(error) for _, _, error in rows)
+        (folder / "ferr_sweep.txt").write_text("ferr applied_deg phase_err_deg\n"
+                                               + "".join(f"{f:g} {a:g} {e:.6f}\n" for f, a, e in rows))
 
     # sigma at 100 nA peak with the noise of this corner's .noise run
     spectrum = noise_spectrum(run, header, netlist, cells)

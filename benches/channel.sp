@@ -1,4 +1,4 @@
-miclockin channel: search, then a reference reading and sensing readings of 30, 60 and 90 degrees, each of eight normal and inverted segments
+miclockin channel: search, then a reference reading and sensing readings of 30, 60 and 90 degrees, each of eight normal, inverted and turned segments
 
 .include $ROOT/design/channel.spice
 .include $ROOT/design/bias.spice
@@ -11,9 +11,11 @@ miclockin channel: search, then a reference reading and sensing readings of 30, 
 
 * timing, all from the one excitation frequency
 * A reading is eight segments of four cycles, normal (N) or with both clocks inverted (I), in the order
-* N I I N I N N I, so a straight drift cancels. Each segment's first cycle settles, the other three are averaged.
-* The logic's clock sequencer makes CLKI and CLKQ from a master clock at four times fexc, with CLKQ a
-* quarter period after CLKI, inversions included, so the I and Q filters settle alike.
+* N N I I I I N N, and the first, fourth, fifth and last turned (T), with both clocks a quarter period
+* late, so that each of I and Q is read through both paths and a straight drift cancels on each output.
+* Each segment's first cycle settles, the other three are averaged. The logic's clock sequencer makes
+* CLKI and CLKQ from a master clock at four times fexc, with CLKQ a quarter period after CLKI,
+* inversions and turns included, so the I and Q filters settle alike.
 .param fexc=150k
 .param tper={1/fexc}
 .param tedge=5n
@@ -27,7 +29,9 @@ miclockin channel: search, then a reference reading and sensing readings of 30, 
 * follow the reference reading's last Q window, and its final code comes 14 cycles before tsens.
 .param paths=0
 .param tsearch2={tread + 40*tper}
-.param tsens={tread + (paths ? 84 : 36)*tper}
+* With wait cycles the clocks idle between the reference reading and the sensing reading's lead-in.
+.param wait=0
+.param tsens={tread + (paths ? 84 : 36 + wait)*tper}
 * Further sensing readings follow the first every 36 cycles, each at its own applied phase. Each
 * start comes where the reading before ends, and its reading follows a four-cycle lead-in.
 .param sensing=3
@@ -46,9 +50,14 @@ miclockin channel: search, then a reference reading and sensing readings of 30, 
 .param ibias=10u
 .param ibias_ripple=0
 .param ibias_ripple_phase=45
-* LED driver: frequency error of its modulation, and whether it restarts at every RESTART or only once
+* LED driver: frequency error of its modulation, whether it restarts at every RESTART or only once,
+* its delay from RESTART's fall on each path, the modulation it leaves while held, and its third harmonic
 .param ferr=0
 .param restarts=1
+.param latency=0
+.param latency_sens={latency}
+.param residual=0
+.param harmonic=0
 .csparam fexc={fexc}
 .csparam tper={tper}
 .csparam tread={tread}
@@ -74,15 +83,11 @@ XMIRROR ibias vddb vddi bias_mirror current={ibias} ripple={ibias_ripple} ripple
 
 * LED driver
 * While RESTART is high the driver holds its light at the mean, so the search sees only DC. When
-* RESTART falls, on a master-clock edge, the modulation starts from phase zero at fexc(1 + ferr).
-* The edge's tick count is sampled from a ramp and rounded, which places the restart on the tick
-* itself, as a driver clocked by the same master clock would.
-BGATE gate 0 v = v(restart)*({restarts} + (1 - {restarts})*u({tclocks + tper/2} - time))
-BTICKS ticks 0 v = time*4*{fexc}
-SRESTART ticks restart_tick gate 0 restart_switch
-CRESTART restart_tick 0 1n
-.model restart_switch sw vt={vdd/2} vh=0 ron=1m roff=1e15
-BMOD modulation 0 v = (1 - v(gate)/{vdd})*sin(2*pi*{fexc*(1 + ferr)}*(time - floor(v(restart_tick) + 0.5)*({tper/4})) - v(lag)*pi/180)
+* RESTART falls, on a master-clock edge, the modulation starts from phase zero at fexc(1 + ferr),
+* latency later. With restarts = 0 only the first fall restarts it.
+.include $ROOT/benches/led_driver.inc
+XLED restart lag sel light led_driver fexc={fexc} ferr={ferr} restarts={restarts} tonly={tclocks + tper/2}
++ latency={latency} latency_sens={latency_sens} residual={residual} harmonic={harmonic} vdd={vdd}
 
 * photodiode: 10 pF, DC and peak current of the reference path, then of the sensing path
 * The AC part is in phase with CLKI's fundamental in the reference reading. Half a cycle into
@@ -93,7 +98,7 @@ VSEL sel 0 pwl 0 0 {tpath} 0 {tpath + 1u} 1
 VSEL2 sel2 0 pwl 0 0 {tsens2 - 2.5*tper} 0 {tsens2 - 2.5*tper + 1u} 1
 VSEL3 sel3 0 pwl 0 0 {tsens3 - 2.5*tper} 0 {tsens3 - 2.5*tper + 1u} 1
 BLAG lag 0 v = v(sel)*{phase} + v(sel2)*({phase2} - {phase}) + v(sel3)*({phase3} - {phase2})
-BPD iin 0 i = {ipd_ref} + ({ipd} - {ipd_ref})*v(sel) + ({amp_ref} + ({amp} - {amp_ref})*v(sel))*v(modulation)
+BPD iin 0 i = {ipd_ref} + ({ipd} - {ipd_ref})*v(sel) + ({amp_ref} + ({amp} - {amp_ref})*v(sel))*v(light)
 CPD iin 0 10p
 
 * start of the clock sequencer, half a tick before a cycle boundary
@@ -165,7 +170,8 @@ else
   set wr_vecnames
   set numdgt=15
   wrdata outputs.txt v(outi) v(outq)
-  compose pattern values 0 1 1 0 1 0 0 1
+  compose pattern values 0 0 1 1 1 1 0 0
+  compose turned values 1 0 0 1 1 0 0 1
   let segment = 4
   echo "fexc $&fexc" > segments.txt
   echo "qshift 0.25" >> segments.txt
@@ -189,34 +195,23 @@ else
     while count lt length(pattern)
       let first = start + count*segment + 1
       let last = start + count*segment + segment
-      let state = pattern[count]
-      if $reading eq 0
-        if state eq 0
-          set label = ref_normal
-        else
-          set label = ref_inverted
-        end
-      end
+      set reading_name = ref
       if $reading eq 1
-        if state eq 0
-          set label = sens_normal
-        else
-          set label = sens_inverted
-        end
+        set reading_name = sens
       end
       if $reading eq 2
-        if state eq 0
-          set label = sens2_normal
-        else
-          set label = sens2_inverted
-        end
+        set reading_name = sens2
       end
       if $reading eq 3
-        if state eq 0
-          set label = sens3_normal
-        else
-          set label = sens3_inverted
-        end
+        set reading_name = sens3
+      end
+      set half = normal
+      if pattern[count] eq 1
+        set half = inverted
+      end
+      set label = {$reading_name}_{$half}
+      if turned[count] eq 1
+        set label = {$reading_name}_turned_{$half}
       end
       echo cycles $label $&first $&last >> segments.txt
       let count = count + 1

@@ -6,13 +6,14 @@ miclockin hold: the sampled VREFH and reference sink gate on the front end at 4 
 .include $ROOT/design/dac_array.spice
 
 * timing from the 4 kHz excitation
-* The droop run holds for the 40 ms of a whole 4 kHz run. Each ripple run measures four cycles
+* The droop run holds for the longest time that HOLD stays high, 35 cycles from the end of a restart
+* cycle to one cycle after the reading, 8.75 ms at 4 kHz. Each ripple run measures four cycles
 * tracking, then raises HOLD and measures four cycles held.
 .param fexc=4k
 .param tper={1/fexc}
 .param tedge=5n
 .param thold={2*tper}
-.param tdroop=40m
+.param tdroop={35*tper}
 .param tsettle=10u
 .param tdroop_stop={thold + tsettle + tdroop}
 .param ttrack={2*tper}

@@ -17,9 +17,11 @@ miclockin search: the four-step search of the DAC code on the whole front end, a
 .param tfinal={tstrobe + 4*tstrobes + 1u}
 .param ipd=5u
 .param amp=0.4u
-* 1: the LED driver holds its light at the mean while RESTART is high, as the datasheet asks.
-* 0: it modulates throughout, which leaves the search to the comparator's filter alone.
+* 1: the LED driver holds its light at the mean while RESTART is high, as the datasheet asks, less a
+* residual fraction of its modulation. 0: it modulates throughout, which leaves the search to the
+* comparator's filter alone.
 .param held=1
+.param residual=0
 .param ibias=10u
 .param ibias_ripple=0
 .param ibias_ripple_phase=45
@@ -33,6 +35,7 @@ miclockin search: the four-step search of the DAC code on the whole front end, a
 .csparam tstop={tstop}
 .csparam ipd={ipd}
 .csparam held={held}
+.csparam residual={residual}
 
 * supplies, ramped at power-up
 * The transient starts from every node at zero (uic), which is the power-up itself.
@@ -44,8 +47,10 @@ VDDB vddb 0 pwl 0 0 5u {vdd}
 XMIRROR ibias vddb vddb bias_mirror current={ibias} ripple={ibias_ripple} ripple_phase={ibias_ripple_phase} freq={fexc}
 
 * photodiode: 5 uA DC, 400 nA peak, 10 pF
-* The logic holds RESTART high through the search, so with held = 1 the light stays at its mean.
-BPD iin 0 i = {ipd} + {amp}*(1 - {held}*v(restart)/{vdd})*sin(2*pi*{fexc}*time)
+* The logic holds RESTART high through the search, so with held = 1 only the residual is left.
+.include $ROOT/benches/led_driver.inc
+XLED restart 0 0 light led_driver fexc={fexc} held={held} residual={residual} vdd={vdd}
+BPD iin 0 i = {ipd} + {amp}*v(light)
 CPD iin 0 10p
 
 * the clock sequencer stays stopped: demodulation clocks low, references tracking
@@ -73,10 +78,14 @@ CLQ outq 0 10p
 .control
 set num_threads=1
 save v(iin) v(xdut.tout) v(xdut.cmpin) v(d0) v(d1) v(d2) v(d3) v(done) v(vdd) i(vrfr)
-* steps from the period with the light modulated, 50 ns at 150 kHz, and from the strobes with it held
+* steps from the period with the light modulated, 50 ns at 150 kHz, and from the strobes with it held,
+* or from the period where that is shorter and a residual modulation is left
 let tmax = tper*0.0075
 if held gt 0
   let tmax = tstrobes*0.005
+  if residual gt 0 and tper*0.0075 lt tmax
+    let tmax = tper*0.0075
+  end
 end
 tran 10n $&tstop 0 $&tmax uic
 

@@ -75,5 +75,6 @@ XSHP VREF HOLD VREFH VDD sg13_lv_pmos w=4u l=0.13u
 * Wider switches leak more into VREFH: this PMOS gives it 21 pA at fast and hot, the NMOS 2 pA.
 XCH VREFH VSS cap_cmim w=129u l=129u
 * 25 pF, kT/C 13 uV. The TIA's input pair draws up to 11 pA, and with the switch's leakage VREFH moves
-* 14 mV at most over the 40 ms of a 4 kHz run, a straight drift that the readings' segments remove.
+* 3.5 mV at most over the 8.75 ms of the longest hold at 4 kHz, a straight drift that the readings'
+* segments remove.
 .ends bias
