@@ -11,7 +11,7 @@ CHANNEL_RTL := rtl/sar_search.sv rtl/quadrature.sv rtl/channel_logic.sv rtl/chan
 
 LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/*.py))
 
-.PHONY: all gds logic channel reltol-check crossings flow model-fault precision signoff test test-logic test-extract clean
+.PHONY: all gds logic channel channel-rows reltol-check crossings flow model-fault precision signoff test test-logic test-extract clean
 
 all: logic gds
 
@@ -65,10 +65,20 @@ test-logic: $(LOGIC_DIR)/sar_cosim.so $(LOGIC_DIR)/channel_cosim.so
 test-extract:
 	PYTHONDONTWRITEBYTECODE=1 $(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 
-# Main job: the whole channel at the typical corner, printing the phase
-# signoff sim exits with 1 when a row on this bench is missed; the
-# verdict is signoff run's, so the main job ignores that status.
+# Main job: the whole channel at the typical corner, printing the phase and the model's figures
+# The scratch configuration keeps only the specification's rows, so the channel runs once, with its
+# reference reading, its sensing readings at 30, 60 and 90 degrees and the model. signoff sim exits
+# with 1 when a row on this bench is missed; the verdict is signoff run's, so the main job ignores
+# that status.
+CHANNEL_DIR := build/channel
+
 channel: logic gds
+	mkdir -p $(CHANNEL_DIR)
+	sed -e '/^\[\[fault\]\]/,$$d' -e '/^\[\[spec\]\]/,/^$$/d' signoff/miclockin.toml > $(CHANNEL_DIR)/channel.toml
+	-$(SIGNOFF) sim $(CHANNEL_DIR)/channel.toml channel --corner tt --samples 0 --out $(CHANNEL_DIR)/out
+
+# Every row of the channel bench at the typical corner, the project's own cases included
+channel-rows: logic gds
 	-$(SIGNOFF) sim signoff/miclockin.toml channel --corner tt --samples 0
 
 # Search logic through the stock OpenROAD flow
