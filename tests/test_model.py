@@ -225,6 +225,15 @@ class KnownAnswer(unittest.TestCase):
         self.assertLess(abs(kept), 1.0)
         self.assertAlmostEqual(free, wrap(-360.0 * 0.01 * GAP), delta=2.0)
 
+    def test_frequency_error_at_90_degrees(self):
+        # With the turned segments each of I and Q is read with both clocks, so the quarter period
+        # that a 1% error turns the light between them drops out too: a few hundredths of a degree,
+        # where the transistor channel without turns read -0.73 (fast) and +0.41 (slow) at typical.
+        for ferr in (0.01, -0.01):
+            with self.subTest(ferr=ferr):
+                error = self.check(NOMINAL, 90.0, f"+ferr={ferr}", ferr=ferr)
+                self.assertLess(abs(error), 0.05)
+
     def test_figures_follow_the_file(self):
         # Reordered, with comments and blank lines, and other follower and mixer figures
         changed = {"follower_gain": "0.9", "mixer_tau_i": "1.5e-6", "mixer_tau_q": "1.5e-6"}
