@@ -5,8 +5,9 @@ The plan was reviewed before any circuit was drawn, by reading the specification
 working concrete cases through them by hand. Each finding below is a case that was shown to fail,
 with its fix as built and the run that now covers it. A second reading of the plan added the second
 table, a review of the first complete channel, run with the project's own benches, the third, and
-a review of its inputs off nominal the fourth, the excitation from 4 to 150 kHz the fifth, and the
-drawing of the signal path the sixth.
+a review of its inputs off nominal the fourth, the excitation from 4 to 150 kHz the fifth, the
+drawing of the signal path the sixth, and a review of the frequency error, the held references and
+the LED driver the seventh.
 Figures name the bench, corner and view that produced them. They are from the schematic unless they
 say extracted; before the sixth table only the comparator and the DAC unit array were drawn, and
 since then the TIA, the mixer pair and the follower pair are too.
@@ -528,6 +529,133 @@ third of the 0.5 degree limit. The two views draw their mismatch on different de
 extraction's merged fingers, its MIM units and the drawn comparator and DAC array against the
 schematics'), so the samples are not paired die by die, and we have not traced the difference to a
 block yet.
+
+Findings on the frequency error, the held references and the LED driver
+-----------------------------------------------------------------------
+
+A review of the channel with its signal path drawn (commit f0b277d) ran the project's benches on a
+scratch configuration with only the parameters named changed, typical and 150 kHz unless said. The
+fix for the first three cases is one change of the reading, compared in the next table. Figures
+after the fix are from the runs named; CI's figures are in the datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 30 23
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Test or run that covers it
+   * - 1
+     - A frequency error e turns the light by e times 90 degrees between an I window and its Q
+       window, a CLKQ lag of e T/4. The restart makes it the same in both readings, but the
+       quadrature error grows with the applied phase: 1% fast at 150 kHz read -0.407, -0.774 and
+       -0.732 degree at 30, 60 and 90 degrees, 1% slow at 4 kHz -0.351, -0.765 and -0.833. Every
+       error row read 30 degrees only.
+     - serious
+     - Half of each reading's segments turn both clocks a quarter period, so that I and Q are each
+       read through both paths and Q's windows come after I's in half the segments and before them
+       in the other half (note on I and Q read through both paths). The reading is N N I I I I N N,
+       turned in the first, fourth, fifth and last segments. The error rows read all three phases,
+       and the model sweeps 0 to 90 degrees with 1% fast and slow at every corner.
+     - own rows phase_ferr_plus, phase_ferr_minus and their 4 kHz twins at 30, 60 and 90
+       degrees (tt), model_ferr_sweep and model_ferr_sweep_4k (every corner)
+   * - 2
+     - A drawn mismatch between the I and Q paths acts the same way: phase_mismatch_90 spread
+       -0.151 to +0.137 degree with the extracted signal path against -0.063 to +0.066 at 30.
+     - moderate
+     - The same exchange of the paths.
+     - own rows phase_mismatch and phase_mismatch_90
+   * - 3
+     - CLKQ late against CLKI at the pins: 2 ns moved the 90-degree reading by 0.105 degree.
+     - moderate
+     - The same exchange; the datasheet gives the skew tolerated.
+     - channel bench with qskew, scratch configuration (next table)
+   * - 4
+     - HOLD stayed high from the first pre-roll until reset, so the held levels drifted for as
+       long as the microcontroller waited between readings: VREFH moved +15 mV in 40 ms at fast.
+     - moderate
+     - HOLD is low while the clocks idle and in every restart cycle, and high from the end of
+       the restart cycle to one cycle after the reading, so each reading holds levels sampled one
+       cycle before its lead-in ends and keeps them through its last Q window. The longest hold is
+       35 cycles, 8.75 ms at 4 kHz: VREFH moves -1.1, -0.45 and +3.5 mV in it at tt, slow and fast
+       (hold bench, scratch run, commit 806756f). A channel run that waits 8 idle cycles at 4 kHz
+       between its readings read 0.0046 degree (scratch configuration, commit 806756f).
+     - vrefh_droop over 35 cycles at 4 kHz (every corner, 6.5 mV, the earlier row's 0.75 mV a
+       millisecond); own row phase_wait_4k (tt); the logic bench checks HOLD tick by tick
+   * - 5
+     - The light restarted exactly on a master-clock tick in the bench. A driver that takes
+       RESTART on its own clock restarts up to one of its periods late, and a latency that changes
+       between the readings turns the phase by 0.054 degree a nanosecond at 150 kHz.
+     - moderate
+     - The bench's LED driver (benches/led_driver.inc) starts its modulation a set latency after
+       RESTART falls, with its own value on the sensing path. 100 ns on every reading read 0.0041
+       degree; 2 ns more on the sensing path read 0.112, 0.054 degree a nanosecond (scratch
+       configuration, commit 806756f). The datasheet states the variation tolerated.
+     - own row phase_restart_latency (tt)
+   * - 6
+     - search_ripple_4k multiplied the light's AC part by (1 - RESTART), so it read 0.000007 mV and
+       could not fail.
+     - minor
+     - The LED driver leaves a set fraction of its modulation while held. With 5% the search at
+       4 kHz reads 1.91, 2.05 and 1.76 mV at tt, slow and fast, and 3.82 mV with 10% at tt (scratch
+       configuration, commit 806756f); the datasheet states the residual tolerated.
+     - own row search_ripple_4k (every corner, 5% left)
+   * - 7
+     - 1% of third harmonic in the light, lagging as a delay would, read -0.126, +0.220 and -0.006
+       degree at 30, 60 and 90 degrees. Square-wave demodulation reads odd harmonics, and nothing
+       stated what the LED driver may give.
+     - moderate
+     - A harmonic parameter in the bench's LED driver. At 0.5% and 1% the 60-degree reading moved
+       by +0.108 and +0.219 degree at 150 kHz, and by -0.413 and -0.841 at 4 kHz, where the mixers
+       track and hold, so a hold carries each harmonic at full weight (scratch configuration,
+       commit 806756f). The datasheet states the harmonic tolerated at each end.
+     - channel bench with harmonic, outside CI
+   * - 8
+     - The held sink's copy chain widened residual_dc to -0.66..+0.83 uA, and the noise bench,
+       with HOLD low, counts that chain in model_precision's spectrum.
+     - moderate
+     - Open: the bias block is sized again and drawn next. The exchange of case 1 costs a little
+       precision too (note on I and Q read through both paths).
+     - residual_dc; pending row model_precision
+
+The reading with and without the exchange, at typical and 150 kHz unless said, each on the
+channel bench through a scratch configuration with only the named parameters changed: without,
+commit f0b277d with the signal path extracted (mismatch from its clean-clone CI run); with, commit
+806756f.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Case
+     - N I I N I N N I (before)
+     - N N I I I I N N, four turned
+   * - 1% fast, 150 kHz, errors at 30, 60 and 90 degrees
+     - -0.407, -0.774, -0.732
+     - +0.009, +0.004, -0.011
+   * - 1% slow, 150 kHz
+     - -0.251, -0.052, +0.406
+     - -0.005, -0.012, -0.001
+   * - 1% fast, 4 kHz
+     - +0.241, +0.031, -0.418
+     - +0.007, +0.007, -0.005
+   * - 1% slow, 4 kHz
+     - -0.351, -0.765, -0.833
+     - -0.012, -0.024, -0.031
+   * - phase_mismatch_90, 10 samples, mean plus and minus 3 sigma
+     - -0.151 to +0.137 (mean -0.007, sigma 0.048)
+     - -0.019 to +0.001 (mean -0.009, sigma 0.003)
+   * - phase_mismatch, 30 degrees, the same samples
+     - -0.063 to +0.066 (mean 0.002, sigma 0.022)
+     - -0.003 to +0.014 (mean 0.005, sigma 0.003)
+   * - CLKQ 2 ns late, errors at 30, 60 and 90 degrees
+     - +0.018, +0.067, +0.102
+     - +0.004, -0.004, -0.011
+   * - no error, errors at 30, 60 and 90 degrees
+     - +0.002, -0.001, -0.003 (CI run of commit 9ab7406)
+     - +0.005, -0.002, -0.009
 
 Planted circuit fault
 ---------------------
