@@ -84,11 +84,14 @@ module logic_quadrature #(
     return 1'b0;
   endfunction
 
-  // HOLD is high from the end of each restart cycle until one cycle after the reading
+  // HOLD is high from the start of each pre-roll or lead-in until one cycle after its reading, but
+  // low in the restart cycle
   function automatic logic hold_of(input int interval);
     int cycle = interval / 4;
     foreach (readings[index])
-      if (cycle >= readings[index] - RESTART_LEAD && cycle <= readings[index] + READING_CYCLES) return 1'b1;
+      if (cycle >= leads[index] && cycle <= readings[index] + READING_CYCLES &&
+          cycle != readings[index] - RESTART_LEAD - 1)
+        return 1'b1;
     return 1'b0;
   endfunction
 

@@ -5,9 +5,9 @@
 // clocks, in which the first, fourth, fifth and last segments turn both clocks a tick later, so that
 // CLKI takes CLKQ's timing and CLKQ that of inverted CLKI. CLKQ is always CLKI one tick later, and
 // after a reading the clocks stay inverted and unturned. RESTART is high while stopped and for the
-// one cycle that ends two cycles before every reading. HOLD is high from the end of that cycle until
-// one cycle after the reading, so the references are sampled afresh before every reading and stay
-// held through its last Q window.
+// one cycle that ends two cycles before every reading. HOLD is high through a pre-roll or lead-in, the
+// reading and one cycle after it, but low in each restart cycle, so the references are sampled afresh
+// before every reading, always at a cycle boundary, and stay held through its last Q window.
 
 module quadrature (
     input  logic clk,
@@ -143,7 +143,7 @@ module quadrature (
                     (mode_next == PREROLL && cycle_next == 5'(PREROLL_CYCLES - RESTART_LEAD - 1));
       if (boundary)
         hold <= mode_next == READ || mode == READ ||
-                (mode_next == PREROLL && cycle_next >= 5'(PREROLL_CYCLES - RESTART_LEAD));
+                (mode_next == PREROLL && cycle_next != 5'(PREROLL_CYCLES - RESTART_LEAD - 1));
     end
   end
 

@@ -78,20 +78,19 @@ if ci_delay < 0 or ci_delay > 5e-9
   echo "FAIL first CLKI rise $&ci_delay s after its tick, expected 0 to 5 ns"
 end
 
-* HOLD rises at the end of the pre-roll's eighth cycle, two cycles before the first reading, where
-* RESTART falls for the second time. RESTART falls first on the pre-roll's first tick, and last at the
-* end of the lead-in's second cycle.
+* HOLD rises on the pre-roll's first tick. RESTART falls there, again at the end of the pre-roll's
+* eighth cycle and at the end of the lead-in's second, two cycles before each reading.
 meas tran hold_rise when v(hold)=0.5 rise=1
 meas tran restart_fall1 when v(restart)=0.5 fall=1
 meas tran restart_fall2 when v(restart)=0.5 fall=2
 meas tran restart_fall3 when v(restart)=0.5 fall=3
-let hold_delay = hold_rise - tclocks - 32*tick
+let hold_delay = hold_rise - tclocks
 let restart_delay1 = restart_fall1 - tclocks
 let restart_delay2 = restart_fall2 - tclocks - 32*tick
 let restart_delay3 = restart_fall3 - tlead - 8*tick
 if hold_delay < 0 or hold_delay > 5e-9
   let edge_failures = edge_failures + 1
-  echo "FAIL HOLD rise $&hold_delay s after cycle 44 begins, expected 0 to 5 ns"
+  echo "FAIL HOLD rise $&hold_delay s after the pre-roll's first tick, expected 0 to 5 ns"
 end
 if restart_delay1 < 0 or restart_delay1 > 5e-9
   let edge_failures = edge_failures + 1
@@ -135,8 +134,8 @@ end
 * Every tick from the first whole cycle after reset to the end
 * Interval n follows tick n. Its cycle sets the mode, segment pattern N N I I I I N N, with both
 * clocks a tick late in the first, fourth, fifth and last segments. RESTART is high while stopped, in
-* the pre-roll's eighth cycle, 43, and in the lead-in's second, 79. HOLD is high from cycle 44 to one
-* cycle after the reference reading, 78, and from 80 to one cycle after the sensing reading, 114.
+* the pre-roll's eighth cycle, 43, and in the lead-in's second, 79. HOLD is high from the pre-roll's
+* first cycle, 36, to one cycle after the sensing reading, 114, but low in those two restart cycles.
 compose pattern values 0 0 1 1 1 1 0 0
 compose turned values 1 0 0 1 1 0 0 1
 let first = 4*4
@@ -158,7 +157,7 @@ while n le last
   if cycle lt 36 or cycle eq 43 or cycle eq 79
     let want_restart = 1
   end
-  if (cycle ge 44 and cycle le 78) or (cycle ge 80 and cycle le 114)
+  if cycle ge 36 and cycle le 114 and cycle ne 43 and cycle ne 79
     let want_hold = 1
   end
   if cycle ge 46 and cycle lt 78
