@@ -32,7 +32,8 @@ OWN_VIEWS = {("dac", "search"): "extracted DAC array, schematic elsewhere",
              ("buffer", "buffer"): "extracted followers, schematic elsewhere"}
 MODEL_ROWS = {"model_agreement": "model against the channel bench's transistors",
               "model_agreement_4k": "model against the channel bench's transistors",
-              "model_nonlinearity": "model", "model_precision": "model", "model_precision_4k": "model"}
+              "model_nonlinearity": "model", "model_precision": "model", "model_precision_4k": "model",
+              "model_ferr_sweep": "model", "model_ferr_sweep_4k": "model"}
 
 
 def rows_of(configuration):

@@ -394,6 +394,17 @@ class WindowMean(unittest.TestCase):
         self.assertAlmostEqual(phase.window_mean(time, values, 1.5, 2.0), 0.5, places=12)
 
 
+def check_printed(test, data, segments, expected):
+    """The command's figures for two case files, against values worked out by hand."""
+    result = run_command("--data", os.path.join(CASES, data), "--segments", os.path.join(CASES, segments),
+                         "--applied", "30")
+    test.assertEqual(result.returncode, 0, result.stderr)
+    printed = dict(line.split(" = ") for line in result.stdout.splitlines())
+    test.assertEqual(list(printed), list(expected))
+    for name, value in expected.items():
+        test.assertAlmostEqual(float(printed[name]), value, places=5)
+
+
 class HandWorkedCase(unittest.TestCase):
     """Flat levels typed in by hand, with the figures worked out by hand."""
 
@@ -414,14 +425,7 @@ class HandWorkedCase(unittest.TestCase):
                                ("outputs_ok.txt", "segments_split_ok.txt"),
                                ("data_time_repeated.txt", "segments_ok.txt")):
             with self.subTest(data=data, segments=segments):
-                result = run_command("--data", os.path.join(CASES, data),
-                                     "--segments", os.path.join(CASES, segments),
-                                     "--applied", "30")
-                self.assertEqual(result.returncode, 0, result.stderr)
-                printed = dict(line.split(" = ") for line in result.stdout.splitlines())
-                self.assertEqual(list(printed), list(self.expected))
-                for name, value in self.expected.items():
-                    self.assertAlmostEqual(float(printed[name]), value, places=5)
+                check_printed(self, data, segments, self.expected)
 
 
 class HandWorkedTurned(unittest.TestCase):
@@ -442,14 +446,7 @@ class HandWorkedTurned(unittest.TestCase):
     }
 
     def test_figures(self):
-        result = run_command("--data", os.path.join(CASES, "outputs_turned_ok.txt"),
-                             "--segments", os.path.join(CASES, "segments_turned_ok.txt"),
-                             "--applied", "30")
-        self.assertEqual(result.returncode, 0, result.stderr)
-        printed = dict(line.split(" = ") for line in result.stdout.splitlines())
-        self.assertEqual(list(printed), list(self.expected))
-        for name, value in self.expected.items():
-            self.assertAlmostEqual(float(printed[name]), value, places=5)
+        check_printed(self, "outputs_turned_ok.txt", "segments_turned_ok.txt", self.expected)
 
 
 class BadInput(unittest.TestCase):
