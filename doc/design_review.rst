@@ -576,12 +576,15 @@ after the fix are from the runs named; CI's figures are in the datasheet.
      - HOLD stayed high from the first pre-roll until reset, so the held levels drifted for as
        long as the microcontroller waited between readings: VREFH moved +15 mV in 40 ms at fast.
      - moderate
-     - HOLD is low while the clocks idle and in every restart cycle, and high from the end of
-       the restart cycle to one cycle after the reading, so each reading holds levels sampled one
-       cycle before its lead-in ends and keeps them through its last Q window. The longest hold is
-       35 cycles, 8.75 ms at 4 kHz: VREFH moves -1.1, -0.45 and +3.5 mV in it at tt, slow and fast
-       (hold bench, scratch run, commit 806756f). A channel run that waits 8 idle cycles at 4 kHz
-       between its readings read 0.0046 degree (scratch configuration, commit 806756f).
+     - HOLD is high through each pre-roll or lead-in, the reading and one cycle after it, and low
+       while the clocks idle and in each restart cycle, so each reading holds levels sampled two
+       cycles before it, always on a cycle boundary, and keeps them through its last Q window. The
+       longest hold is 35 cycles, 8.75 ms at 4 kHz: VREFH moves -1.1, -0.45 and +3.5 mV in it at
+       tt, slow and fast (CI run of commit ec0427c). A channel run that waits 8 idle cycles at
+       4 kHz between its readings read 0.0046 degree (same run). Rising only at the end of the
+       restart cycle, HOLD first let the sink's sampling
+       step reach the reference reading through the gate line (note on when the references are
+       sampled).
      - vrefh_droop over 35 cycles at 4 kHz (every corner, 6.5 mV, the earlier row's 0.75 mV a
        millisecond); own row phase_wait_4k (tt); the logic bench checks HOLD tick by tick
    * - 5
@@ -590,17 +593,19 @@ after the fix are from the runs named; CI's figures are in the datasheet.
        between the readings turns the phase by 0.054 degree a nanosecond at 150 kHz.
      - moderate
      - The bench's LED driver (benches/led_driver.inc) starts its modulation a set latency after
-       RESTART falls, with its own value on the sensing path. 100 ns on every reading read 0.0041
-       degree; 2 ns more on the sensing path read 0.112, 0.054 degree a nanosecond (scratch
-       configuration, commit 806756f). The datasheet states the variation tolerated.
+       RESTART falls, with its own value on the sensing path. 100 ns on every reading read 0.0007
+       degree against 0.0015 without (CI run of commit ec0427c); 2 ns more on the sensing path
+       moved the reading by 0.108 degree, 0.054 degree a nanosecond (scratch configuration, commit
+       806756f). The datasheet states the variation tolerated.
      - own row phase_restart_latency (tt)
    * - 6
      - search_ripple_4k multiplied the light's AC part by (1 - RESTART), so it read 0.000007 mV and
        could not fail.
      - minor
      - The LED driver leaves a set fraction of its modulation while held. With 5% the search at
-       4 kHz reads 1.91, 2.05 and 1.76 mV at tt, slow and fast, and 3.82 mV with 10% at tt (scratch
-       configuration, commit 806756f); the datasheet states the residual tolerated.
+       4 kHz reads 1.91, 2.05 and 1.76 mV at tt, slow and fast (CI run of commit ec0427c), and
+       3.82 mV with 10% at tt (scratch configuration, commit 806756f); the datasheet states the
+       residual tolerated.
      - own row search_ripple_4k (every corner, 5% left)
    * - 7
      - 1% of third harmonic in the light, lagging as a delay would, read -0.126, +0.220 and -0.006
@@ -608,7 +613,7 @@ after the fix are from the runs named; CI's figures are in the datasheet.
        stated what the LED driver may give.
      - moderate
      - A harmonic parameter in the bench's LED driver. At 0.5% and 1% the 60-degree reading moved
-       by +0.108 and +0.219 degree at 150 kHz, and by -0.413 and -0.841 at 4 kHz, where the mixers
+       by +0.110 and +0.221 degree at 150 kHz, and by -0.427 and -0.855 at 4 kHz, where the mixers
        track and hold, so a hold carries each harmonic at full weight (scratch configuration,
        commit 806756f). The datasheet states the harmonic tolerated at each end.
      - channel bench with harmonic, outside CI
@@ -620,10 +625,11 @@ after the fix are from the runs named; CI's figures are in the datasheet.
        precision too (note on I and Q read through both paths).
      - residual_dc; pending row model_precision
 
-The reading with and without the exchange, at typical and 150 kHz unless said, each on the
-channel bench through a scratch configuration with only the named parameters changed: without,
-commit f0b277d with the signal path extracted (mismatch from its clean-clone CI run); with, commit
-806756f.
+The reading with and without the exchange, at typical and 150 kHz unless said, on the channel bench
+with the signal path extracted. Without: commit f0b277d through a scratch configuration with only
+the named parameters changed, the mismatch and the case without an error from the clean-clone CI run
+of commit 9ab7406. With: the clean-clone CI run of commit ec0427c, the skew through a scratch
+configuration of commit 806756f, whose clocks are the same.
 
 .. list-table::
    :header-rows: 1
@@ -634,10 +640,10 @@ commit f0b277d with the signal path extracted (mismatch from its clean-clone CI 
      - N N I I I I N N, four turned
    * - 1% fast, 150 kHz, errors at 30, 60 and 90 degrees
      - -0.407, -0.774, -0.732
-     - +0.009, +0.004, -0.011
+     - +0.010, +0.004, -0.011
    * - 1% slow, 150 kHz
      - -0.251, -0.052, +0.406
-     - -0.005, -0.012, -0.001
+     - -0.010, -0.016, -0.006
    * - 1% fast, 4 kHz
      - +0.241, +0.031, -0.418
      - +0.007, +0.007, -0.005
@@ -646,16 +652,16 @@ commit f0b277d with the signal path extracted (mismatch from its clean-clone CI 
      - -0.012, -0.024, -0.031
    * - phase_mismatch_90, 10 samples, mean plus and minus 3 sigma
      - -0.151 to +0.137 (mean -0.007, sigma 0.048)
-     - -0.019 to +0.001 (mean -0.009, sigma 0.003)
+     - -0.023 to -0.003 (mean -0.013, sigma 0.003)
    * - phase_mismatch, 30 degrees, the same samples
      - -0.063 to +0.066 (mean 0.002, sigma 0.022)
-     - -0.003 to +0.014 (mean 0.005, sigma 0.003)
+     - -0.007 to +0.011 (mean 0.002, sigma 0.003)
    * - CLKQ 2 ns late, errors at 30, 60 and 90 degrees
      - +0.018, +0.067, +0.102
      - +0.004, -0.004, -0.011
    * - no error, errors at 30, 60 and 90 degrees
-     - +0.002, -0.001, -0.003 (CI run of commit 9ab7406)
-     - +0.005, -0.002, -0.009
+     - +0.002, -0.001, -0.003
+     - +0.002, -0.006, -0.012
 
 Planted circuit fault
 ---------------------

@@ -13,8 +13,10 @@ The block sits beside the probe's LED driver and the microcontroller. The integr
 bias current, a master clock at four times the excitation frequency, the search strobes, a reset
 and a start, and reads OUTI and OUTQ with an ADC. The logic makes the I and Q clocks and the
 search code from these, and gives the LED driver a RESTART signal, which holds the light at its
-mean during the search and restarts the modulation before each reading. The restart makes a
-frequency error of up to 1% between the LED driver and the master clock drop out of the phase.
+mean during the search and restarts the modulation before each reading. With the restart, and with
+I and Q each read through both paths within a reading, a frequency error of 1% either way between
+the LED driver and the master clock moves the phase by a few hundredths of a degree at any applied
+phase from 0 to 90 degrees.
 
 ## Ports
 
@@ -25,7 +27,7 @@ frequency error of up to 1% between the LED driver and the master clock drop out
 | IBIAS | input | sinks 10 uA, plus or minus 10%, into an NMOS diode | bias current; every current in the block is a copy of it |
 | CLKI, CLKQ | input | CMOS, 0 to VDD | square demodulation clocks at the excitation frequency |
 | CLKS | input | CMOS, 0 to VDD | search strobe |
-| HOLD | input | CMOS, 0 to VDD | high while readings run: the TIA's reference is held on a capacitor, low during the search, when it tracks VREF |
+| HOLD | input | CMOS, 0 to VDD | high through each reading: the TIA's reference and the DAC's reference sink are held on capacitors; low during the search, while the clocks idle and in each restart cycle, when they track |
 | D0 to D3 | input | CMOS, 0 to VDD | DAC code from sar_search |
 | CMP | output | CMOS, 0 to VDD | comparator decision, held by an SR latch between strobes |
 | OUTI, OUTQ | output | near VDD/2, within about 0.1 V of it | demodulated I and Q, for loads up to 10 pF |
@@ -46,7 +48,7 @@ makes CLKI and CLKQ from the master clock:
 | clki, clkq | output | CLKI and CLKQ, straight from flip-flops of clk, through kit buffers |
 | reading | output | high for the 32 cycles of a reading |
 | restart | output | to the LED driver: high while stopped and for one cycle two cycles before each reading, falling on a cycle boundary; while it is high the driver holds its light at the mean, and when it falls the modulation starts at phase zero |
-| hold | output | HOLD, through a kit buffer: low after reset, high from the first pre-roll cycle until reset |
+| hold | output | HOLD, through a kit buffer: high through each pre-roll or lead-in, the reading and one cycle after it; low after reset, while the clocks idle and in each restart cycle |
 
 ## A reading
 
@@ -59,23 +61,35 @@ characterisation benches at 150, 20 and 4 kHz.
 |---|---|---|---|---|
 | reset | until 20 us | until 10 ns | until 10 ns | rst_n low, released just after a cycle boundary; the code is 0, RESTART high, HOLD low |
 | search | strobes at 30, 80, 130, 180 and 230 us | the same | the same | each falling edge of CLKS sets the next trial bit, the light held at its mean; the code is final at 231 us |
-| pre-roll | 36 T to 46 T (240 to 307 us) | 5 T to 15 T (0.25 to 0.75 ms) | 1 T to 11 T (0.25 to 2.75 ms) | begun by a start half a tick before the first cycle boundary after 240 us: both clocks inverted, HOLD high, the light modulated from phase zero, RESTART high in the eighth cycle |
-| reference reading | 46 T to 78 T (0.31 to 0.52 ms) | 15 T to 47 T (0.75 to 2.35 ms) | 11 T to 43 T (2.75 to 10.75 ms) | eight segments of four cycles, normal (N) or with both clocks inverted (I), in the order N I I N I N N I |
-| lead-in | 78 T to 82 T | 47 T to 51 T | 43 T to 47 T | begun by a start half a tick before the reading ends; RESTART high in its second cycle, when the LED driver moves to the sensing path |
+| pre-roll | 36 T to 46 T (240 to 307 us) | 5 T to 15 T (0.25 to 0.75 ms) | 1 T to 11 T (0.25 to 2.75 ms) | begun by a start half a tick before the first cycle boundary after 240 us: both clocks inverted, the light modulated from phase zero, HOLD high, and in the eighth cycle RESTART high and HOLD low |
+| reference reading | 46 T to 78 T (0.31 to 0.52 ms) | 15 T to 47 T (0.75 to 2.35 ms) | 11 T to 43 T (2.75 to 10.75 ms) | eight segments of four cycles, normal (N) or with both clocks inverted (I), in the order N N I I I I N N, the first, fourth, fifth and last turned a quarter period late |
+| lead-in | 78 T to 82 T | 47 T to 51 T | 43 T to 47 T | begun by a start half a tick before the reading ends; RESTART high and HOLD low in its second cycle, when the LED driver moves to the sensing path and the references are sampled afresh |
 | sensing reading | 82 T to 114 T (0.55 to 0.76 ms) | 51 T to 83 T (2.55 to 4.15 ms) | 47 T to 79 T (11.75 to 19.75 ms) | the same eight segments |
 | further readings | each 36 T after the last | the same | the same | the characterisation's sensing readings at 60 and 90 degrees, each with its own start and lead-in |
 
 Every reading begins exactly two cycles after RESTART falls, and the light's modulation restarts
 from phase zero on that edge, so every reading sees the light with the same phase history.
 
-The sequencer switches an inversion exactly at its segment's first cycle boundary. CLKQ is CLKI
-delayed by one tick, a quarter period, inversions included, so that the Q filter settles after each
-inversion exactly as the I filter does. A skew between the two at the pins turns into a phase error
-that grows with the applied phase (see Bias, clocks and supply). The ADC averages each output over the last three whole cycles of
-each segment, Q's windows a quarter period after I's. The mean of the N windows minus the mean of
-the I windows gives dI and dQ of one reading, and its phase is atan2(dQ, dI). The reported phase is
-the sensing reading's minus the reference reading's, so the TIA's and filters' own lags and every
-static offset drop out. At 400 nA peak the difference dI, dQ has an amplitude of about 50 mV.
+The sequencer switches an inversion or a turn exactly at its segment's first cycle boundary. CLKQ
+is CLKI delayed by one tick, a quarter period, inversions and turns included, so that the Q filter
+settles after each change as the I filter does. In a turned segment both clocks run a tick late, so
+OUTI demodulates with CLKQ's timing and carries Q, and OUTQ, with inverted CLKI's timing, carries
+minus I. The ADC averages each output over the last three whole cycles of each segment, Q's windows
+a quarter period after I's. In the plain segments the mean of the N windows minus the mean of the I
+windows gives dI on OUTI and dQ on OUTQ; in the turned segments the same difference gives dQ on
+OUTI and minus dI on OUTQ. A reading's I and Q are the means of their two differences, and its
+phase is atan2(Q, I). The reported phase is the sensing reading's minus the reference reading's, so
+the TIA's and filters' own lags and every static offset drop out, and the two paths' gains and time
+constants enter I and Q alike. At 400 nA peak the difference has an amplitude of about 47 mV.
+
+| Output | Segments averaged, + added and - subtracted | Gives |
+|---|---|---|
+| OUTI | 2 +, 3 -, 6 -, 7 + | I |
+| OUTI | 1 +, 4 -, 5 -, 8 + | Q |
+| OUTQ | 2 +, 3 -, 6 -, 7 + | Q |
+| OUTQ | 1 -, 4 +, 5 +, 8 - | I |
+
+Each line's windows have one centre, so a constant and a straight drift of either output drop out.
 
 If the two light paths differ in DC level, the sensing reading gets a search of its own: a reset
 from three to two cycles before a second set of five strobes that ends 14 cycles before the
@@ -99,30 +113,37 @@ early and gives it a pre-roll of its own (the phase_own_paths row).
   clock, through kit buffers (sg13g2_buf_1 in the channel bench). The LED driver may run from its
   own oscillator, within 1% of the excitation frequency, as long as it restarts its modulation at
   phase zero when RESTART falls (see The LED driver).
-- **Skew of CLKQ against CLKI** at the pins must stay within 1.9 ns of lag to keep the
-  90-degree reading within 0.1 degree of its value with no skew. A skew delays the Q demodulation
-  against the I demodulation, which rotates a reading by an amount that grows with its phase. The
-  channel bench at typical with CLKQ late by 1, 2 and 4 ns (`signoff sim` of the channel bench with
-  `--at qskew=1e-9,2e-9,4e-9` on commit 28beb4c) moved the errors as follows:
+- **Skew of CLKQ against CLKI** at the pins turns the Q demodulation against the I demodulation.
+  Because each of I and Q is read with both clocks, a skew drops out to first order. The channel
+  bench at typical and 150 kHz with CLKQ late by 2, 5, 10 and 20 ns (`signoff sim` of the channel
+  bench with `--at qskew=...` through a scratch configuration without the project's rows, commit
+  806756f) moved the errors as follows:
 
   | CLKQ late by | 30 deg error | 60 deg error | 90 deg error |
   |---|---|---|---|
-  | 0 | 0.0103 | 0.0266 | 0.0204 |
-  | 1 ns | 0.0202 | 0.0644 | 0.0769 |
-  | 2 ns | 0.0265 | 0.0941 | 0.1259 |
-  | 4 ns | 0.0385 | 0.1563 | 0.2277 |
+  | 0 | 0.0048 | -0.0021 | -0.0086 |
+  | 2 ns | 0.0039 | -0.0039 | -0.0112 |
+  | 5 ns | 0.0024 | -0.0069 | -0.0140 |
+  | 10 ns | 0.0019 | -0.0102 | -0.0188 |
+  | 20 ns | -0.0014 | -0.0190 | -0.0296 |
 
-  That is 0.053 degree a nanosecond at 90 degrees. The stock flow's routing of channel_logic gives
-  CLKQ 11 ps ahead of CLKI at slow and 5 ps ahead at fast (the flow bench), well inside the limit.
+  That is about 0.001 degree a nanosecond at 90 degrees, so 20 ns of lag keeps the 90-degree
+  reading within 0.03 degree of its value with no skew; larger skews were not run. The reading
+  before the paths were exchanged tolerated 1.9 ns for 0.1 degree. The stock flow's routing of
+  channel_logic gives CLKQ 12 ps ahead of CLKI at slow and 5 ps ahead at fast (the flow bench).
 - **CLKS** gives five 1 us pulses 50 us apart for each search and stays low while reading. The
   comparator's input filter needs the 49 us between a trial and its strobe.
 - **VDD** may carry ripple at the excitation frequency from the LED driver, which neither the clock
   inversion nor the reading difference removes. VMID and VREF are decoupled to VSS behind two poles
   near 30 kHz, which is enough at 150 kHz. At lower frequencies the TIA's reference is sampled:
   while HOLD is high a transmission gate is open between VREF and VREFH, and the TIA's
-  non-inverting input keeps VREF's level on 25 pF to VSS. The held level drifts by a few millivolts
-  over the 40 ms of a 4 kHz run and steps by tens of microvolts when the switch opens (rows
-  vrefh_droop and vrefh_hold_step); the segment order removes a straight drift.
+  non-inverting input keeps VREF's level on 25 pF to VSS. HOLD is low while the clocks idle and in
+  each restart cycle, so each reading samples its levels afresh and holds them for at most 35
+  cycles (8.75 ms at 4 kHz). The held level drifts by up to 3.5 mV in that time and steps by tens of
+  microvolts when the switch opens (rows vrefh_droop and vrefh_hold_step); the segment order removes
+  a straight drift. No limit remains on the wait between readings: a run with 8 idle cycles (2 ms)
+  between the reference and the sensing reading at 4 kHz reads its phase as a run without (row
+  phase_wait_4k).
 
 ### The LED driver
 
@@ -137,8 +158,36 @@ The restart is the frequency-error calibration of the reference interface. The d
 its own oscillator, up to 1% off the excitation frequency of the master clock. The error then turns
 the light against the demodulation by 3.6 degrees a cycle at 1%, but every reading sees the same
 turn from the same start, and it drops out of the difference. Without the restart the two readings
-would see the light 36 cycles apart, 130 degrees at 1%. The duty on the driver is its mean current
-from reset until the first pre-roll, about 250 us, and one cycle at every reading.
+would see the light 36 cycles apart, 130 degrees at 1%. What the restart leaves is the turn between
+an I window and its Q window, e times 90 degrees, which would grow with the applied phase; reading
+I and Q through both paths takes it out. With 1% fast or slow the channel reads its 30, 60 and
+90-degree phases within 0.032 degree at 150 and 4 kHz at typical (rows phase_ferr_plus,
+phase60_ferr_plus, phase90_ferr_plus and their slow and 4 kHz twins), and the model's largest error
+over 0 to 90 degrees at every corner is 0.033 degree or less (rows model_ferr_sweep and
+model_ferr_sweep_4k). The tolerated frequency error is therefore 1% either way; larger errors were
+not run. The duty on the driver is its mean current from reset until the first pre-roll, about
+250 us, and one cycle at every reading.
+
+The driver must meet three more conditions, each from runs at typical, the rows' in the CI run named
+under Performance and the others through a scratch configuration without the project's rows
+(commit 806756f, whose reading is the same):
+
+- **Restart latency.** The modulation may start a fixed time after RESTART falls: 100 ns on every
+  reading read 0.0007 degree at 150 kHz against 0.0015 without (row phase_restart_latency). A
+  latency that changes between the reference and the sensing reading is a phase shift of the light:
+  2 ns more on the sensing path moved the reading by 0.108 degree, 0.054 degree a nanosecond at
+  150 kHz, which is 360 degrees times fexc. For 0.1 degree the latency may vary by 1.8 ns at 150 kHz and by 69 ns at
+  4 kHz, so the driver must take RESTART on the master clock's edge or hold its latency that steady.
+- **Residual modulation while held.** The search tolerates what the driver leaves of its modulation
+  while RESTART is high up to 6% of the AC amplitude at 4 kHz: 5% left puts 1.91, 2.05 and 1.76 mV
+  on the comparator at typical, slow and fast, against the 2.5 mV of search_ripple_4k, and 10%
+  puts 3.82 mV at typical.
+- **Third harmonic.** Square-wave demodulation reads odd harmonics of the light. With the third
+  harmonic lagging three times the fundamental, as a delay in the film gives it, 0.5% and 1% of it
+  moved the 60-degree reading by +0.110 and +0.221 degree at 150 kHz and by -0.427 and -0.855 at
+  4 kHz, where the mixers track and hold, so the held half of each cycle carries the harmonic at
+  full weight. For 0.1 degree at 60 degrees the driver may give 0.45% of third harmonic at 150 kHz
+  and 0.11% at 4 kHz. The 90-degree reading moved by less than 0.001 degree at both.
 
 ### IBIAS tolerance and ripple
 
@@ -173,12 +222,18 @@ with and without `--at ibias_ripple_phase=135`, against 0.0026 degree without ri
 scratch configuration without the project's rows, commit 0591cac). The largest move over all
 ripple phases is therefore 0.034 degree for 10 nA. Taking the move as proportional to the ripple,
 about 15 nA peak keeps it within 0.05 degree at any phase. Those runs came before the reference
-sink was held. With the held sink the ripple reaches the DAC only during the search, at any
-frequency. The rows phase_ibias_ripple (150 kHz) and phase_ibias_ripple_4k (4 kHz), each 10 nA peak
-at 45 degrees with 100 nA of signal, read 0.0072 and -0.0008 degree in the CI run named under
+sink was held. With the held sink the ripple reaches the DAC only while the references track, at
+any frequency: during the search, while the clocks idle and in each restart cycle. Every sample
+falls on a cycle boundary, so a ripple at the excitation frequency is held at one phase in every
+reading. The rows phase_ibias_ripple (150 kHz) and phase_ibias_ripple_4k (4 kHz), each 10 nA peak
+at 45 degrees with 100 nA of signal, read -0.0012 and 0.0036 degree in the CI run named under
 Performance, and the hold bench puts 0.004 nA of the 10 nA at the TIA output at 4 kHz (note on
-holding the DAC reference sink). The tolerated IBIAS ripple is therefore 10 nA peak at every
-excitation frequency, with the phase moved by 0.01 degree or less.
+holding the DAC reference sink). After idle cycles the sink's sample steps from its tracked level
+four cycles before the reading, and at 150 kHz the gate line's 14 us settling still reaches the
+reading: with 8 idle cycles the same 10 nA case read -0.0137 degree (channel bench, scratch
+configuration, commit 8c261ae; note on when the references are sampled). The tolerated IBIAS ripple
+is therefore 10 nA peak at every excitation frequency, with the phase moved by 0.014 degree or
+less.
 
 ## Excitation from 4 to 150 kHz
 
@@ -201,10 +256,10 @@ follow for the user.
   white noise up to about 125 kHz as well as by the noise near 4 kHz (row model_precision_4k).
 
 In the CI run named under Performance the channel at 4 kHz reads its 30-, 60- and 90-degree phases
-within 0.022 degree at every corner, and the model agrees with it within 0.0044 degree. With the LED
-driver 1% fast or slow the error stays within 0.41 degree at 150 and 4 kHz (rows phase_ferr_plus,
-phase_ferr_minus, phase_ferr_plus_4k and phase_ferr_minus_4k). The same 1% at 150 kHz without the
-restarts moves the phase by -130.4 degree, as the plot below shows cycle by cycle.
+within 0.018 degree at every corner, and the model agrees with it within 0.0065 degree. With the
+LED driver 1% fast or slow the errors at 30, 60 and 90 degrees stay within 0.032 degree at 150 and
+4 kHz (the frequency-error rows). The same 1% at 150 kHz without the restarts moves the phase by
+-130.4 degree, as the plot below shows cycle by cycle (a run with the earlier reading order).
 
 ![Phase with a frequency error](ferr_phase.png)
 
@@ -220,8 +275,8 @@ block runs and the transistor points of an earlier CI run, with the signal path 
 
 | Configuration | Row | Limit | Figure | View | Bench |
 |---|---|---|---|---|---|
-| miclockin | phase_typical | -0.3 to 0.3 deg | 0.00208 (tt) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias | channel |
-| miclockin | phase_corners | -0.5 to 0.5 deg | 0.00208 (tt); -0.003098 (slow); 0.002441 (fast) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias | channel |
+| miclockin | phase_typical | -0.3 to 0.3 deg | 0.001525 (tt) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias | channel |
+| miclockin | phase_corners | -0.5 to 0.5 deg | 0.001525 (tt); 0.001122 (slow); -0.000471 (fast) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias | channel |
 | miclockin | residual_dc | -1 to 1 uA | -0.4428 (slow temp=-20, 3sigma of 20 samples); 0.3651 (slow temp=-20, 3sigma of 20 samples); -0.6645 (slow temp=85, 3sigma of 20 samples); 0.8251 (slow temp=85, 3sigma of 20 samples) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias | search |
 | miclockin | comparator_offset | -30 to 30 mV | -8.472 (slow temp=-20, 3sigma of 30 samples); 11.94 (slow temp=-20, 3sigma of 30 samples); -9.234 (slow temp=85, 3sigma of 30 samples); 13.1 (slow temp=85, 3sigma of 30 samples) | extracted comparator | comparator |
 | miclockin | tia_bandwidth | at least 1 MHz | 1.818 (tt); 1.463 (slow); 2.198 (fast) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias | tia |
@@ -229,52 +284,63 @@ block runs and the transistor points of an earlier CI run, with the signal path 
 | miclockin | buffer_stability | at least 45 deg | 78.42 (tt); 77.96 (slow); 79.14 (fast) | extracted mixers and followers, schematic bias | buffer |
 | miclockin | input_noise | at most 1.5 pA/rtHz | 1.276 (tt temp=85) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias; .noise estimate | noise |
 | miclockin | power | at most 600 uW | 200.1 (tt) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias | channel |
-| miclockin | model_agreement | at most 0.15 deg | 0.004128 (tt); 0.001417 (slow); 0.003132 (fast) | model against the channel bench's transistors | channel |
-| miclockin | model_nonlinearity, stretch | at most 0.3 deg | 0.003907 (tt); 0.007758 (slow); 0.001508 (fast) | model | channel |
-| miclockin | model_precision, stretch | at most 0.2 deg | 0.2359 (tt); 0.2022 (slow); 0.2703 (fast) | model | channel |
+| miclockin | model_agreement | at most 0.15 deg | 0.000471 (tt); 0.003067 (slow); 0.001259 (fast) | model against the channel bench's transistors | channel |
+| miclockin | model_nonlinearity, stretch | at most 0.3 deg | 0.004694 (tt); 0.01182 (slow); 0.0014 (fast) | model | channel |
+| miclockin | model_precision, stretch | at most 0.2 deg | 0.2527 (tt); 0.2476 (slow); 0.2521 (fast) | model | channel |
 | miclockin | logic_bench | at most 0 count | 0 (tt) | RTL in Icarus, on the model | logic |
 | miclockin | logic_reset | at most 0 count | 0 (tt) | RTL in Icarus, on the model | logic |
 | miclockin | flow_violations | at most 0 count | 0 (tt) | routed layout from the stock flow | flow |
-| miclockin | flow_setup_slack | at least 0 ns | 5.007 (tt) | routed layout from the stock flow | flow |
-| miclockin | flow_hold_slack | at least 0 ns | 0.1446 (tt) | routed layout from the stock flow | flow |
-| miclockin | phase_4k_corners | -0.5 to 0.5 deg | 0.002011 (tt fexc=4000.0); 0.004367 (slow fexc=4000.0); 0.000643 (fast fexc=4000.0) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias | channel |
-| miclockin | phase60_4k_corners | -0.5 to 0.5 deg | 0.01748 (tt fexc=4000.0); 0.02162 (slow fexc=4000.0); 0.01356 (fast fexc=4000.0) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias | channel |
-| miclockin | phase90_4k_corners | -0.5 to 0.5 deg | 0.01654 (tt fexc=4000.0); 0.01567 (slow fexc=4000.0); 0.01744 (fast fexc=4000.0) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias | channel |
-| miclockin | model_agreement_4k | at most 0.15 deg | 0.002012 (tt fexc=4000.0); 0.004363 (slow fexc=4000.0); 0.000639 (fast fexc=4000.0) | model against the channel bench's transistors | channel |
-| miclockin | model_precision_4k, stretch | at most 0.2 deg | 0.1895 (tt fexc=4000.0); 0.1812 (slow fexc=4000.0); 0.1952 (fast fexc=4000.0) | model | channel |
-| miclockin | phase_mismatch | -0.5 to 0.5 deg | -0.06345 (tt phase2=90 sensing=2, 3sigma of 10 samples); 0.06647 (tt phase2=90 sensing=2, 3sigma of 10 samples) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias | channel |
-| miclockin | phase_mismatch_90 | -0.5 to 0.5 deg | -0.1505 (tt phase2=90 sensing=2, 3sigma of 10 samples); 0.1369 (tt phase2=90 sensing=2, 3sigma of 10 samples) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias | channel |
-| miclockin | phase_supply_ripple | -0.1 to 0.1 deg | 0.004172 (tt ripple=0.001 sensing=1) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias | channel |
-| miclockin | phase_ibias_ripple | -0.05 to 0.05 deg | 0.007246 (tt amp=1e-07 ibias_ripple=1e-08 sensing=1) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias | channel |
-| miclockin | phase_own_paths | -0.5 to 0.5 deg | -0.00974 (tt amp_ref=2.5e-07 ipd_ref=2.5e-06 paths=1 sensing=1) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias | channel |
-| miclockin | phase_ferr_plus | -0.5 to 0.5 deg | -0.4074 (tt ferr=0.01 sensing=1) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias | channel |
-| miclockin | phase_ferr_minus | -0.5 to 0.5 deg | -0.2514 (tt ferr=-0.01 sensing=1) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias | channel |
-| miclockin | phase_supply_ripple_4k | -0.1 to 0.1 deg | 0.01481 (tt fexc=4000.0 ripple=0.001 sensing=1) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias | channel |
-| miclockin | phase_ibias_ripple_4k | -0.05 to 0.05 deg | -0.000755 (tt amp=1e-07 fexc=4000.0 ibias_ripple=1e-08 sensing=1) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias | channel |
-| miclockin | phase_ferr_plus_4k | -0.5 to 0.5 deg | 0.241 (tt ferr=0.01 fexc=4000.0 sensing=1) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias | channel |
-| miclockin | phase_ferr_minus_4k | -0.5 to 0.5 deg | -0.3514 (tt ferr=-0.01 fexc=4000.0 sensing=1) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias | channel |
-| miclockin | phase60_corners | -0.5 to 0.5 deg | -0.000946 (tt); -0.01028 (slow); 0.005044 (fast) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias | channel |
-| miclockin | phase90_corners | -0.5 to 0.5 deg | -0.00338 (tt); -0.01569 (slow); 0.003411 (fast) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias | channel |
+| miclockin | flow_setup_slack | at least 0 ns | 5.202 (tt) | routed layout from the stock flow | flow |
+| miclockin | flow_hold_slack | at least 0 ns | 0.1479 (tt) | routed layout from the stock flow | flow |
+| miclockin | phase_4k_corners | -0.5 to 0.5 deg | 0.004688 (tt fexc=4000.0); 0.006479 (slow fexc=4000.0); 0.000236 (fast fexc=4000.0) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias | channel |
+| miclockin | phase60_4k_corners | -0.5 to 0.5 deg | 0.01384 (tt fexc=4000.0); 0.01804 (slow fexc=4000.0); 0.004707 (fast fexc=4000.0) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias | channel |
+| miclockin | phase90_4k_corners | -0.5 to 0.5 deg | 0.004643 (tt fexc=4000.0); 0.003516 (slow fexc=4000.0); -0.003628 (fast fexc=4000.0) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias | channel |
+| miclockin | model_agreement_4k | at most 0.15 deg | 0.004697 (tt fexc=4000.0); 0.006487 (slow fexc=4000.0); 0.000247 (fast fexc=4000.0) | model against the channel bench's transistors | channel |
+| miclockin | model_precision_4k, stretch | at most 0.2 deg | 0.1849 (tt fexc=4000.0); 0.1814 (slow fexc=4000.0); 0.1844 (fast fexc=4000.0) | model | channel |
+| miclockin | model_ferr_sweep | -0.5 to 0.5 deg | 0.01363 (tt); 0.03248 (slow); 0.01179 (fast) | model | channel |
+| miclockin | model_ferr_sweep_4k | -0.5 to 0.5 deg | 0.02907 (tt fexc=4000.0); 0.02887 (slow fexc=4000.0); 0.02923 (fast fexc=4000.0) | model | channel |
+| miclockin | phase_mismatch | -0.5 to 0.5 deg | -0.007379 (tt phase2=90 sensing=2, 3sigma of 10 samples); 0.01072 (tt phase2=90 sensing=2, 3sigma of 10 samples) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias | channel |
+| miclockin | phase_mismatch_90 | -0.5 to 0.5 deg | -0.02318 (tt phase2=90 sensing=2, 3sigma of 10 samples); -0.002731 (tt phase2=90 sensing=2, 3sigma of 10 samples) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias | channel |
+| miclockin | phase_supply_ripple | -0.1 to 0.1 deg | 0.005214 (tt ripple=0.001 sensing=1) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias | channel |
+| miclockin | phase_ibias_ripple | -0.05 to 0.05 deg | -0.001165 (tt amp=1e-07 ibias_ripple=1e-08 sensing=1) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias | channel |
+| miclockin | phase_own_paths | -0.5 to 0.5 deg | -0.008232 (tt amp_ref=2.5e-07 ipd_ref=2.5e-06 paths=1 sensing=1) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias | channel |
+| miclockin | phase_restart_latency | -0.05 to 0.05 deg | 0.000738 (tt latency=1e-07 sensing=1) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias | channel |
+| miclockin | phase_ferr_plus | -0.5 to 0.5 deg | 0.009826 (tt ferr=0.01) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias | channel |
+| miclockin | phase60_ferr_plus | -0.5 to 0.5 deg | 0.003786 (tt ferr=0.01) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias | channel |
+| miclockin | phase90_ferr_plus | -0.5 to 0.5 deg | -0.01103 (tt ferr=0.01) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias | channel |
+| miclockin | phase_ferr_minus | -0.5 to 0.5 deg | -0.01035 (tt ferr=-0.01) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias | channel |
+| miclockin | phase60_ferr_minus | -0.5 to 0.5 deg | -0.01635 (tt ferr=-0.01) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias | channel |
+| miclockin | phase90_ferr_minus | -0.5 to 0.5 deg | -0.006077 (tt ferr=-0.01) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias | channel |
+| miclockin | phase_supply_ripple_4k | -0.1 to 0.1 deg | 0.01749 (tt fexc=4000.0 ripple=0.001 sensing=1) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias | channel |
+| miclockin | phase_ibias_ripple_4k | -0.05 to 0.05 deg | 0.00358 (tt amp=1e-07 fexc=4000.0 ibias_ripple=1e-08 sensing=1) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias | channel |
+| miclockin | phase_wait_4k | -0.3 to 0.3 deg | 0.004618 (tt fexc=4000.0 sensing=1 wait=8) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias | channel |
+| miclockin | phase_ferr_plus_4k | -0.5 to 0.5 deg | 0.006994 (tt ferr=0.01 fexc=4000.0) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias | channel |
+| miclockin | phase60_ferr_plus_4k | -0.5 to 0.5 deg | 0.00717 (tt ferr=0.01 fexc=4000.0) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias | channel |
+| miclockin | phase90_ferr_plus_4k | -0.5 to 0.5 deg | -0.005186 (tt ferr=0.01 fexc=4000.0) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias | channel |
+| miclockin | phase_ferr_minus_4k | -0.5 to 0.5 deg | -0.01172 (tt ferr=-0.01 fexc=4000.0) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias | channel |
+| miclockin | phase60_ferr_minus_4k | -0.5 to 0.5 deg | -0.02397 (tt ferr=-0.01 fexc=4000.0) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias | channel |
+| miclockin | phase90_ferr_minus_4k | -0.5 to 0.5 deg | -0.03107 (tt ferr=-0.01 fexc=4000.0) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias | channel |
+| miclockin | phase60_corners | -0.5 to 0.5 deg | -0.005737 (tt); -0.008784 (slow); -0.003702 (fast) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias | channel |
+| miclockin | phase90_corners | -0.5 to 0.5 deg | -0.01228 (tt); -0.01858 (slow); -0.009354 (fast) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias | channel |
 | miclockin | tia_bandwidth_slow_hot | at least 1 MHz | 1.455 (slow temp=85) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias | tia |
 | miclockin | search_ripple | at most 2.5 mV | 1.797 (tt held=0); 1.444 (slow held=0); 2.267 (fast held=0) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias | search |
-| miclockin | search_ripple_4k | at most 2.5 mV | 9.975e-07 (tt fexc=4000.0); 4.732e-06 (slow fexc=4000.0); 7.192e-06 (fast fexc=4000.0) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias | search |
+| miclockin | search_ripple_4k | at most 2.5 mV | 1.908 (tt fexc=4000.0 residual=0.05); 2.045 (slow fexc=4000.0 residual=0.05); 1.762 (fast fexc=4000.0 residual=0.05) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias | search |
 | miclockin | residual_ibias_low | -1 to 1 uA | 0.3816 (slow ibias=9e-06 ipd=7.5e-06 temp=-20, 3sigma of 10 samples); 0.7698 (slow ibias=9e-06 ipd=7.5e-06 temp=-20, 3sigma of 10 samples); 0.3127 (slow ibias=9e-06 ipd=7.5e-06 temp=85, 3sigma of 10 samples); 0.6149 (slow ibias=9e-06 ipd=7.5e-06 temp=85, 3sigma of 10 samples) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias | search |
 | miclockin | residual_4k | -1 to 1 uA | -0.5566 (slow fexc=4000.0 temp=-20, 3sigma of 10 samples); 0.5468 (slow fexc=4000.0 temp=-20, 3sigma of 10 samples); -0.599 (slow fexc=4000.0 temp=85, 3sigma of 10 samples); 0.8904 (slow fexc=4000.0 temp=85, 3sigma of 10 samples) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias | search |
 | miclockin | mixer_settling | at most 3 us | 2.057 (tt); 2.496 (slow); 1.685 (fast) | extracted mixers and followers, schematic bias | mixer |
 | miclockin | vrefh_hold_step | -500 to 500 uV | 37.3 (tt); 28.2 (slow); 54.7 (fast) | extracted TIA and DAC array, schematic bias | hold |
-| miclockin | vrefh_droop | -30000 to 30000 uV | -4954 (tt); -2060 (slow); 1.506e+04 (fast) | extracted TIA and DAC array, schematic bias | hold |
+| miclockin | vrefh_droop | -6500 to 6500 uV | -1092 (tt); -451.5 (slow); 3505 (fast) | extracted TIA and DAC array, schematic bias | hold |
 | miclockin | supply_ripple_held | at most 1 nA | 0.2633 (tt) | extracted TIA and DAC array, schematic bias | hold |
 | comparator | comparator_offset_extracted | -30 to 30 mV | -8.472 (slow temp=-20, 3sigma of 30 samples); 11.94 (slow temp=-20, 3sigma of 30 samples); -9.234 (slow temp=85, 3sigma of 30 samples); 13.1 (slow temp=85, 3sigma of 30 samples) | extracted comparator | comparator |
 | dac | residual_dc_extracted | -1 to 1 uA | -0.3696 (slow temp=-20, 3sigma of 20 samples); 0.2334 (slow temp=-20, 3sigma of 20 samples); -0.6365 (slow temp=85, 3sigma of 20 samples); 0.8944 (slow temp=85, 3sigma of 20 samples) | extracted DAC array, schematic elsewhere | search |
 | tia | tia_bandwidth_extracted | at least 1 MHz | 1.818 (tt); 1.462 (slow); 2.203 (fast) | extracted TIA, schematic elsewhere | tia |
-| mixer | phase_typical_extracted | -0.3 to 0.3 deg | 0.003702 (tt) | extracted mixers, schematic elsewhere | channel |
+| mixer | phase_typical_extracted | -0.3 to 0.3 deg | 0.002511 (tt) | extracted mixers, schematic elsewhere | channel |
 | buffer | buffer_stability_extracted | at least 45 deg | 78.43 (tt); 77.96 (slow); 79.14 (fast) | extracted followers, schematic elsewhere | buffer |
 
 The table is written by doc/datasheet_table.py from the values that `signoff run` left in
-build/signoff/ for each configuration. The run is `.ci/run` on a clean clone of commit 9ab7406, which
-took 39 minutes on 8 cores and ended SIGNOFF PASS for all six configurations (miclockin,
-comparator, dac, tia, mixer and buffer), with the five planted faults caught; the CI run of
-commit 22d60d9, which moved Rf's replica into an included file, gave the same figures. A figure "3sigma of
+build/signoff/ for each configuration. The run is `.ci/run` on a clean clone of commit ec0427c, which
+took 38 minutes on 8 cores and ended SIGNOFF PASS for all six configurations (miclockin,
+comparator, dac, tia, mixer and buffer), with the five planted faults caught. A figure "3sigma of
 N samples" is the mean minus and plus three sigma of N fixed-seed mismatch samples. "Extracted TIA,
 mixers, followers, comparator and DAC array" means that the five drawn blocks are their extracted
 layouts (capacitance only) and the bias block and the wiring between the blocks are schematics
@@ -282,20 +348,25 @@ with estimated wire loads; the configuration of one drawn block simulates that b
 its layout. Model rows take the model's parameters from block runs of that corner.
 
 The stretch rows, model_nonlinearity, model_precision and model_precision_4k, are printed and gate nothing. Rows
-that are not met or not yet built stand in signoff/pending, which reads at this run:
+that are not met or not yet built stand in signoff/pending, which reads:
 
 | Key | Reason |
 |---|---|
-| model_precision | stretch row, unmet at every corner: sigma 0.236 deg at tt, 0.202 at slow and 0.270 at fast against 0.2 from CI's 24 seeded readings at 100 nA peak and 150 kHz (clean-clone CI run of commit 9ab7406); the .noise spectrum behind it is taken with HOLD low, because a held node has no operating point in .noise, so it counts the noise of the DAC reference's copy chain, which the held sink gate freezes during the readings, and it overstates; before the held sink CI read 0.172, 0.149 and 0.2006 (clean-clone CI run of commit fdb64e6) |
+| model_precision | stretch row, unmet at every corner: sigma 0.253 deg at tt, 0.248 at slow and 0.252 at fast against 0.2 from CI's 24 seeded readings at 100 nA peak and 150 kHz (clean-clone CI run of commit ec0427c); the .noise spectrum behind it is taken with HOLD low, because a held node has no operating point in .noise, so it counts the noise of the DAC reference's copy chain, which the held sink gate freezes during the readings, and it overstates; the reading with turned segments no longer cancels a quadratic drift, and before it CI read 0.236, 0.202 and 0.270 (clean-clone CI run of commit 9ab7406); before the held sink CI read 0.172, 0.149 and 0.2006 (clean-clone CI run of commit fdb64e6) |
 | channel_area | the plan's area budget of 0.25 mm2 for the assembled block is not met by estimate: 0.088 mm2 drawn (TIA, mixer pair, follower pair, comparator, DAC array, signoff's area figures) and about 0.21 mm2 for the undrawn bias block and comparator filter, most of it MIM, so about 0.30 mm2 side by side or 0.26 mm2 with the MIM over the transistor blocks; no row of the specification limits the area, and the bias block and the assembly are still to be drawn |
+| input_noise_extracted | not built yet: the bias block is not drawn, so there is no extracted bias block for the noise estimate to judge; the schematic channel meets input_noise |
+| phase_assembled_extracted | not built yet: the channel is not assembled as one drawn cell, so there is no extracted channel to judge; the channel with its five drawn leaves extracted meets phase_typical |
 
 Every binding row is met. The precision row reads over 0.2 degree at every corner since the DAC's
 reference sink is held. Its .noise spectrum has to be taken with the references tracking, since a
 held node has no operating point in .noise, so it counts the noise of the sink's copy chain, which
-the held gate keeps out of the readings: the estimate overstates the readings' noise. Before the
-sink was held, CI read 0.172, 0.149 and 0.2006 degree at tt, slow and fast (commit fdb64e6), and 96
-readings a corner gave 0.154, 0.137 and 0.176 (`make precision`, commit 67e193f). At 4 kHz the same
-spectrum gives 0.19 degree or less at every corner (row model_precision_4k). A user who needs more
+the held gate keeps out of the readings: the estimate overstates the readings' noise. The turned
+segments cost some of it too, because a reading that reads I and Q through both paths cancels a
+straight drift but not a quadratic one (note on I and Q read through both paths); the reading before
+them read 0.236, 0.202 and 0.270 (CI run of commit 9ab7406). Before the sink was held, CI read
+0.172, 0.149 and 0.2006 degree at tt, slow and fast (commit fdb64e6), and 96 readings a corner gave
+0.154, 0.137 and 0.176 (`make precision`, commit 67e193f). At 4 kHz the same spectrum gives 0.185
+degree or less at every corner (row model_precision_4k). A user who needs more
 can average readings, which divides the sigma by the square root of their number where their noise
 is independent.
 
@@ -383,17 +454,18 @@ allow about 0.4 V either side of mid-supply at 1.08 V, and that shaped every blo
   current from VREF. R_m's noise reaches the input as sqrt(4kT R_m)/Rf, which sets R_m.
 - **Chopped readings.** With 40 mV of signal, a 0.1 degree phase is 0.09 mV on Q, far below the
   millivolts of offset in the TIA's residual, the mixers' charge injection and the followers. Each
-  reading alternates normal and inverted segments (N I I N I N N I), and the difference removes
-  every static error and a straight drift, and chops the 1/f noise of the bias chain at about
-  19 kHz.
-- **Frequency error.** As in the source, the excitation is restarted in step with the readings, so a
-  frequency error of up to 1% between the LED driver and the demodulation drops out of the
-  difference. The restart comes from the logic's RESTART output, which also holds the light at its
-  mean through the search, because at 1.2 V the comparator's filter cannot keep a 4 kHz signal off
-  the decision.
+  reading alternates normal and inverted segments (N N I I I I N N), and the difference removes
+  every static error and a straight drift, and chops the 1/f noise of the bias chain. Half of the
+  segments turn both clocks a quarter period, so that I and Q are each read through both paths.
+- **Frequency error.** As in the source, the excitation is restarted in step with the readings, so
+  the turn that a frequency error of up to 1% gives the light over a reading is the same in both
+  readings. The quarter period between I's and Q's windows would still leave a quadrature error that
+  grows with the applied phase; the turned segments take it out. The restart comes from the logic's
+  RESTART output, which also holds the light at its mean through the search, because at 1.2 V the
+  comparator's filter cannot keep a 4 kHz signal off the decision.
 - **Sampled references.** The source's references are static at 5 V. Here the TIA's reference and the
-  DAC's reference sink are sampled through the readings, so supply and IBIAS ripple at the
-  excitation frequency stay out at 4 kHz, where no on-chip RC could filter them.
+  DAC's reference sink are sampled afresh before each reading and held through it, so supply and
+  IBIAS ripple at the excitation frequency stay out at 4 kHz, where no on-chip RC could filter them.
 
 ## Layout and area
 
@@ -433,8 +505,8 @@ channel is assembled.
 ## Supply ripple, crossings and design failures
 
 With 1 mV peak of supply ripple at 45 degrees from the excitation, the phase error at typical is
-0.0042 degree at 150 kHz and 0.0148 at 4 kHz (phase_supply_ripple and phase_supply_ripple_4k in the
-table above), against 0.0021 and 0.0020 without ripple.
+0.0052 degree at 150 kHz and 0.0175 at 4 kHz (phase_supply_ripple and phase_supply_ripple_4k in the
+table above), against 0.0015 and 0.0047 without ripple.
 
 Each block's shortest bench was run once at the crossings of the ranges (typical at 1.08 V, slow
 and fast process at both temperatures and supplies, passives against transistors). The whole
@@ -489,6 +561,8 @@ The design failures met, each with its note in doc/notes/:
 | IBIAS ripple at 4 kHz through the reference sink | thick-oxide sink with its gate sampled | held-reference-sink |
 | a start on the tick where a reading ends was ignored | a start counts when the interval it opens would be idle | logic-start-where-reading-ends |
 | the restart cut each reading's last Q window short | RESTART in the lead-in's second cycle | restart-after-reading |
+| a frequency error, the I to Q mismatch and a CLKQ skew read larger at 60 and 90 degrees than at 30 | I and Q each read through both paths, in four turned segments of N N I I I I N N | reading-turned-segments |
+| IBIAS ripple at 150 kHz read 0.030 degree once the references were sampled two cycles before each reading | HOLD high from each pre-roll's and lead-in's start and low only in the restart cycle | hold-sample-timing |
 | no restart in the first frequency-error runs | B-source multiplies by a parenthesised brace | bench-brace-division |
 | sequencer bench cases ended before their reading, Icarus and control-script traps | bench fixes | logic-bench-early-idle, logic-bench-tool-traps |
 | silent zero residual once Rf was split into legs | Rf's current read from a replica of its legs in the decks | rf-probe-by-name |

@@ -21,8 +21,9 @@ before, and is low only in the restart cycle, where the references are sampled a
 before the reading. Every sample falls on a cycle boundary, so a ripple at the excitation frequency
 is sampled at one phase, and the second sample of a pre-roll or lead-in repeats the first. The step
 from tracking now comes ten cycles before the reference reading. The same runs (channel bench at
-typical, one sensing reading, scratch configuration on the fixed sequencer) read -0.0012 degree for
-the IBIAS ripple and 0.0052 for the supply ripple at 150 kHz, and 0.0036 and 0.0175 at 4 kHz.
+typical, one sensing reading, scratch configuration, commit 8c261ae) read -0.0012 degree for the
+IBIAS ripple and 0.0052 for the supply ripple at 150 kHz, and 0.0036 and 0.0175 at 4 kHz, and the
+clean-clone CI run of commit ec0427c gave the same four figures.
 
 A lead-in that follows idle cycles steps from tracking four cycles before its reading, so at
 150 kHz some of the step still reaches it: with 8 idle cycles the IBIAS ripple case read -0.0137

@@ -22,9 +22,9 @@ segment and OUTQ a quarter period later; only the sums change.
 **The order.** A reading keeps eight segments of four cycles. On each path, each of the two
 estimates uses four segments, so each group of four must hold two normal and two inverted segments
 whose centres balance, and the plain and turned groups must share one centre. Twelve orders that
-begin with a normal segment do; we
-compared the four best on an ideal square-wave lock-in with hold-type mixers of R_m C_m = 0.3 T
-(150 kHz) and 0.008 T (4 kHz), written in NumPy as a scratch script outside the project:
+begin with a normal segment do. We compared the four best on an ideal square-wave lock-in with
+hold-type mixers of R_m C_m = 0.3 T (150 kHz) and 0.008 T (4 kHz), written in NumPy as a scratch
+script outside the project:
 
 | Inversions, turned segments | 1% error, worst of 30/60/90 deg | 5% tau mismatch | 1% gain mismatch | quadratic drift |
 |---|---|---|---|---|
@@ -55,7 +55,15 @@ both estimates.
 **What it costs.** The old order cancelled a quadratic drift too (1, 4, 6 and 7 against 2, 3, 5 and
 8 have equal sums of squares). Four segments a line cannot, so the reading now passes more of the
 noise below a few kilohertz. On the typical .noise spectrum at 85 C with the DAC at code 10 (the
-model's spectrum in the channel bench at tt), the noise summary's precision estimate rises from
-0.215 to 0.241 degree at 150 kHz and from 0.157 to 0.179 at 4 kHz, and the model's 24 noisy
-readings from 0.236 to 0.253 degree at typical (stretch row model_precision, on the pending list
-before and after).
+model's spectrum in the channel bench at tt, commit 806756f), the noise summary's precision estimate
+rises from 0.215 to 0.241 degree at 150 kHz and from 0.157 to 0.179 at 4 kHz. The model's 24 noisy
+readings went from 0.236, 0.202 and 0.270 degree at tt, slow and fast (clean-clone CI run of commit
+9ab7406) to 0.253, 0.248 and 0.252 (clean-clone CI run of commit ec0427c); the stretch row
+model_precision was on the pending list before and stays there.
+
+**On transistors.** The clean-clone CI run of commit ec0427c reads 1% fast and slow at 150 and
+4 kHz within 0.032 degree at 30, 60 and 90 degrees, against up to 0.83 before, and phase_mismatch_90
+from -0.023 to -0.003 degree, against -0.151 to +0.137. 2 ns of CLKQ skew moved the 90-degree
+reading by 0.003 degree, against 0.105 (channel bench at typical, scratch configurations of commits
+806756f and f0b277d). The design review's table of the reading with and without the exchange has
+every case.
