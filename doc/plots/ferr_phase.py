@@ -25,19 +25,25 @@ def cycle_phases(run):
     found = {}
     for reading in READINGS:
         cycles = []
-        for half, sign in (("normal", 1.0), ("inverted", -1.0)):
-            for start, stop in windows[f"{reading}_{half}"]:
+        for half, sign in (("normal", 1.0), ("inverted", -1.0), ("turned_normal", 1.0), ("turned_inverted", -1.0)):
+            for start, stop in windows.get(f"{reading}_{half}", []):
                 count = round((stop - start) * fexc)
                 for index in range(count):
                     first = start + index / fexc
                     i = phase.window_mean(time, outi, first, first + 1 / fexc)
                     q = phase.window_mean(time, outq, first + qshift, first + qshift + 1 / fexc)
-                    cycles.append((first, sign, i, q))
+                    cycles.append((first, sign, half.startswith("turned"), i, q))
         # The output level is the mean over the reading, whose halves carry the signal with opposite signs.
-        level_i = math.fsum(c[2] for c in cycles) / len(cycles)
-        level_q = math.fsum(c[3] for c in cycles) / len(cycles)
-        found[reading] = sorted((first, math.degrees(math.atan2(sign * (q - level_q), sign * (i - level_i))))
-                                for first, sign, i, q in cycles)
+        # In a turned cycle OUTI carries Q and OUTQ minus I.
+        level_i = math.fsum(c[3] for c in cycles) / len(cycles)
+        level_q = math.fsum(c[4] for c in cycles) / len(cycles)
+        points = []
+        for first, sign, turned, i, q in cycles:
+            i, q = sign * (i - level_i), sign * (q - level_q)
+            if turned:
+                i, q = -q, i
+            points.append((first, math.degrees(math.atan2(q, i))))
+        found[reading] = sorted(points)
     return found
 
 
