@@ -44,7 +44,7 @@ bias block as a schematic. The run column names the bench of `signoff/miclockin.
 corner. Every figure is from one run of `.ci/run` on a clean clone of commit ec0427c, which took
 38 minutes (2256 s) on 8 cores and ended SIGNOFF PASS for all six configurations (miclockin,
 comparator, dac, tia, mixer and buffer), with the five planted faults caught. Later commits change
-documents only. The datasheet (doc/datasheet.md) gives every figure at every corner.
+documents and the frequency-error plot's script only, which CI does not run. The datasheet (doc/datasheet.md) gives every figure at every corner.
 
 | Row | Limit | Figure | View | Run |
 |---|---|---|---|---|
