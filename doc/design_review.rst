@@ -64,7 +64,8 @@ Findings on the plan
      - moderate
      - Gate-line tau of 14 us typical and 15.5 us at the wcs resistor and capacitor corner; the
        demodulation clocks start ten cycles before the first reading. A reading is now eight
-       segments in the order N I I N I N N I, which cancels a straight drift outright.
+       segments, first N I I N I N N I and since the seventh table N N I I I I N N with four of them
+       turned, which cancels a straight drift on each output outright.
      - channel bench records level_drift_i_mv and level_drift_q_mv; rows phase_typical and
        phase_corners
    * - 6
