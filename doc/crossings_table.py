@@ -21,8 +21,8 @@ WHERE = {
 COLUMNS = [
     ("tia", "bandwidth_mhz", "TIA MHz", "{:.3f}"),
     ("tia", "phase_margin_deg", "TIA PM deg", "{:.1f}"),
-    ("buffer", "phase_margin_deg", "follower PM deg", "{:.1f}"),
-    ("buffer", "loop_gain_db", "follower loop dB", "{:.1f}"),
+    ("buffer", "phase_margin_deg", "follower PM deg, 10 pF on each output", "{:.1f}"),
+    ("buffer", "loop_gain_db", "follower loop dB, 10 pF on each output", "{:.1f}"),
     ("comparator", "offset_mv", "comparator offset mV", "{:.2f}"),
     ("comparator", "decision_ns", "decision ns", "{:.2f}"),
     ("noise", "input_noise_pa_rthz", "noise pA/rtHz", "{:.3f}"),

@@ -18,7 +18,7 @@ VIEWS = {
     "search": DRAWN,
     "tia": DRAWN,
     "noise": DRAWN + "; .noise estimate",
-    "buffer": "extracted mixers and followers, schematic bias",
+    "buffer": "extracted mixers and followers, schematic bias; 10 pF on each output",
     "mixer": "extracted mixers and followers, schematic bias",
     "comparator": "extracted comparator",
     "logic": "RTL in Icarus, on the model",
@@ -29,7 +29,7 @@ VIEWS = {
 OWN_VIEWS = {("dac", "search"): "extracted DAC array, schematic elsewhere",
              ("tia", "tia"): "extracted TIA, schematic elsewhere",
              ("mixer", "channel"): "extracted mixers, schematic elsewhere",
-             ("buffer", "buffer"): "extracted followers, schematic elsewhere"}
+             ("buffer", "buffer"): "extracted followers, schematic elsewhere; 10 pF on each output"}
 MODEL_ROWS = {"model_agreement": "model against the channel bench's transistors",
               "model_agreement_4k": "model against the channel bench's transistors",
               "model_nonlinearity": "model", "model_precision": "model", "model_precision_4k": "model",

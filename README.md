@@ -44,7 +44,8 @@ bias block as a schematic. The run column names the bench of `signoff/miclockin.
 corner. Every figure is from one run of `.ci/run` on a clean clone of commit ec0427c, which took
 38 minutes (2256 s) on 8 cores and ended SIGNOFF PASS for all six configurations (miclockin,
 comparator, dac, tia, mixer and buffer), with the five planted faults caught. Later commits change
-documents and the frequency-error plot's script only, which CI does not run. The datasheet (doc/datasheet.md) gives every figure at every corner.
+documents and the scripts of the frequency-error plot, the datasheet table and the crossings table
+only, which CI does not run. The datasheet (doc/datasheet.md) gives every figure at every corner.
 
 | Row | Limit | Figure | View | Run |
 |---|---|---|---|---|
@@ -54,7 +55,7 @@ documents and the frequency-error plot's script only, which CI does not run. The
 | Comparator offset (comparator_offset, comparator_offset_extracted) | within 30 mV at mean plus and minus 3 sigma | -9.2 to +13.1 mV | extracted comparator | comparator, slow, -20 and 85 C, 30 mismatch samples each, signoff/comparator.toml |
 | TIA bandwidth (tia_bandwidth, tia_bandwidth_extracted) | at least 1 MHz | 1.463 MHz worst (slow); 1.455 at slow and 85 C | extracted signal path; signoff/tia.toml: 1.462 MHz with the extracted TIA alone | tia, every corner |
 | TIA phase margin (tia_stability) | at least 45 deg | 58.3 deg worst (fast) | extracted signal path | tia, every corner |
-| Follower phase margin (buffer_stability, buffer_stability_extracted) | at least 45 deg | 77.96 deg worst (slow), the same in signoff/buffer.toml | extracted mixers and followers | buffer, every corner |
+| Follower phase margin with 10 pF on each output (buffer_stability, buffer_stability_extracted) | at least 45 deg | 77.96 deg worst (slow), the same in signoff/buffer.toml | extracted mixers and followers | buffer, every corner |
 | Phase error with the extracted mixers (phase_typical_extracted) | within 0.3 deg | 0.0025 deg | extracted mixer pair, other blocks schematic | channel in signoff/mixer.toml, tt, one sensing reading |
 | Input noise at 100 kHz (input_noise) | at most 1.5 pA/rtHz | 1.276 pA/rtHz | extracted signal path | noise, tt, 85 C, .noise estimate |
 | Power (power) | at most 600 uW | 200.1 uW | extracted signal path | channel, tt, from the transient |
@@ -241,7 +242,7 @@ no longer settles it, and R_m's own noise grows with its resistance.
 | HOLD | input | from the logic's sequencer: the TIA's reference and the DAC's reference sink held while high, tracking while low |
 | D0 to D3 | input | DAC code from the logic's sar_search, through kit standard cells |
 | CMP | output | comparator decision, held by the SR latch |
-| OUTI, OUTQ | output | demodulated I and Q, for loads up to 10 pF |
+| OUTI, OUTQ | output | demodulated I and Q, for loads up to 10 pF. The follower phase margin is given with 10 pF on each output. A lighter load leaves less margin. |
 
 ## How a reading works
 

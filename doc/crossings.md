@@ -8,7 +8,7 @@ to build/crossings/table.md with doc/crossings_table.py. The run below is that t
 890570f, with the DAC unit array extracted and the comparator as its schematic (its extracted
 offset is judged in signoff/comparator.toml and signoff/miclockin.toml).
 
-| crossing | TIA MHz | TIA PM deg | follower PM deg | follower loop dB | comparator offset mV | decision ns | noise pA/rtHz | code at 5 uA | residual uA | ripple mV | phase error deg | power uW |
+| crossing | TIA MHz | TIA PM deg | follower PM deg, 10 pF on each output | follower loop dB, 10 pF on each output | comparator offset mV | decision ns | noise pA/rtHz | code at 5 uA | residual uA | ripple mV | phase error deg | power uW |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | typical, 1.2 V, 27 C | 1.799 | 65.5 | 78.5 | 29.9 | 1.29 | 2.44 | 1.233 | 10 | -0.041 | 1.80 | 0.0030 | 191.6 |
 | typical, 1.08 V, 27 C | 1.793 | 65.4 | 78.6 | 29.9 | 1.13 | 2.74 | 1.227 | 10 | 0.103 | 1.80 | 0.0026 | 170.5 |

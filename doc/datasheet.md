@@ -30,7 +30,7 @@ phase from 0 to 90 degrees.
 | HOLD | input | CMOS, 0 to VDD | high through each reading: the TIA's reference and the DAC's reference sink are held on capacitors; low during the search, while the clocks idle and in each restart cycle, when they track |
 | D0 to D3 | input | CMOS, 0 to VDD | DAC code from sar_search |
 | CMP | output | CMOS, 0 to VDD | comparator decision, held by an SR latch between strobes |
-| OUTI, OUTQ | output | near VDD/2, within about 0.1 V of it | demodulated I and Q, for loads up to 10 pF |
+| OUTI, OUTQ | output | near VDD/2, within about 0.1 V of it | demodulated I and Q, for loads up to 10 pF. The follower phase margin is given with 10 pF on each output. A lighter load leaves less margin. |
 
 The logic channel_logic (rtl/channel_logic.sv) is delivered as synthesisable SystemVerilog. It
 holds the search sar_search, between CMP and D0 to D3, and the clock sequencer quadrature, which
@@ -281,7 +281,7 @@ block runs and the transistor points of an earlier CI run, with the signal path 
 | miclockin | comparator_offset | -30 to 30 mV | -8.472 (slow temp=-20, 3sigma of 30 samples); 11.94 (slow temp=-20, 3sigma of 30 samples); -9.234 (slow temp=85, 3sigma of 30 samples); 13.1 (slow temp=85, 3sigma of 30 samples) | extracted comparator | comparator |
 | miclockin | tia_bandwidth | at least 1 MHz | 1.818 (tt); 1.463 (slow); 2.198 (fast) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias | tia |
 | miclockin | tia_stability | at least 45 deg | 64.92 (tt); 70.83 (slow); 58.27 (fast) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias | tia |
-| miclockin | buffer_stability | at least 45 deg | 78.42 (tt); 77.96 (slow); 79.14 (fast) | extracted mixers and followers, schematic bias | buffer |
+| miclockin | buffer_stability | at least 45 deg | 78.42 (tt); 77.96 (slow); 79.14 (fast) | extracted mixers and followers, schematic bias; 10 pF on each output | buffer |
 | miclockin | input_noise | at most 1.5 pA/rtHz | 1.276 (tt temp=85) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias; .noise estimate | noise |
 | miclockin | power | at most 600 uW | 200.1 (tt) | extracted TIA, mixers, followers, comparator and DAC array, schematic bias | channel |
 | miclockin | model_agreement | at most 0.15 deg | 0.000471 (tt); 0.003067 (slow); 0.001259 (fast) | model against the channel bench's transistors | channel |
@@ -335,7 +335,7 @@ block runs and the transistor points of an earlier CI run, with the signal path 
 | dac | residual_dc_extracted | -1 to 1 uA | -0.3696 (slow temp=-20, 3sigma of 20 samples); 0.2334 (slow temp=-20, 3sigma of 20 samples); -0.6365 (slow temp=85, 3sigma of 20 samples); 0.8944 (slow temp=85, 3sigma of 20 samples) | extracted DAC array, schematic elsewhere | search |
 | tia | tia_bandwidth_extracted | at least 1 MHz | 1.818 (tt); 1.462 (slow); 2.203 (fast) | extracted TIA, schematic elsewhere | tia |
 | mixer | phase_typical_extracted | -0.3 to 0.3 deg | 0.002511 (tt) | extracted mixers, schematic elsewhere | channel |
-| buffer | buffer_stability_extracted | at least 45 deg | 78.43 (tt); 77.96 (slow); 79.14 (fast) | extracted followers, schematic elsewhere | buffer |
+| buffer | buffer_stability_extracted | at least 45 deg | 78.43 (tt); 77.96 (slow); 79.14 (fast) | extracted followers, schematic elsewhere; 10 pF on each output | buffer |
 
 The table is written by doc/datasheet_table.py from the values that `signoff run` left in
 build/signoff/ for each configuration. The run is `.ci/run` on a clean clone of commit ec0427c, which

@@ -14,7 +14,7 @@ We now draw every finger within the range, with the sizes unchanged.
 
 `signoff extract signoff/buffer.toml buffer` gives 88 devices, 44 for each follower with its eight dummies. The first drawing, with 4 um pair fingers, had 116, and the wide-finger drawing 26. The channel's and search's commands merge these fingers again before they simulate (note on parallel fingers merged in the channel's runs). The cell is 114.2 x 58.9 um (6729 um2, against 5511 um2 for the wide-finger drawing).
 
-Phase margin and static offset of the I follower in the buffer bench, from `signoff sim signoff/buffer.toml buffer --corner tt,slow,fast --samples 0` on the extracted pair and with `--schematic`, on 2026-12-23. The last two columns are the same generated decks with the earlier finger counts in the schematic.
+Phase margin and static offset of the I follower in the buffer bench, with 10 pF on each output, from `signoff sim signoff/buffer.toml buffer --corner tt,slow,fast --samples 0` on the extracted pair and with `--schematic`, on 2026-12-23. The last two columns are the same generated decks with the earlier finger counts in the schematic.
 
 | Corner | Phase margin, extracted | Phase margin, schematic | Offset, extracted | Offset, schematic | Phase margin, earlier fingers | Offset, earlier fingers |
 |---|---|---|---|---|---|---|

@@ -14,4 +14,4 @@ then compressed the I and Q levels unequally, which no difference of readings re
 
 **Fix.** The mirror is W 64u, L 4u (W/L 16, the same 256 um2 of gate for 1/f noise). The sweep now
 gives a gain of 0.963 to 0.978 from VDD/2 - 40 mV to VDD/2 + 90 mV at every crossing, flat to
-within 0.5% over that range, and the buffer bench keeps 77 to 79 degrees of phase margin.
+within 0.5% over that range, and the buffer bench keeps 77 to 79 degrees of phase margin with 10 pF on each output.
