@@ -626,10 +626,10 @@ after the fix are from the runs named; CI's figures are in the datasheet.
        precision too (note on I and Q read through both paths).
      - residual_dc; pending row model_precision
    * - 9
-     - Follower phase margin quoted without its load, the buffer bench's 10 pF an output. The
-       output node holds the dominant pole, so lighter loads leave less.
+     - Follower phase margin quoted without its load, the buffer bench's 10 pF on each output.
+       The output node holds the dominant pole, so lighter loads leave less.
      - minor
-     - Figures name the 10 pF; the ports table warns of lighter loads.
+     - Figures name it; the ports table warns of lighter loads.
      - buffer_stability
 
 The reading with and without the exchange, at typical and 150 kHz unless said, on the channel bench
